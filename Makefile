@@ -1,0 +1,28 @@
+SIGNOFF ?= signoff
+PYTHON  ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all macro test pytest signoff clean
+all: seq-cosim seq-netlist macro
+
+include rtl.mk
+
+# MAIN JOB
+macro: seq-cosim
+	$(SIGNOFF) sim signoff/presla.toml macro --corner tt
+
+# TESTS
+test: pytest seq-test seq-test-netlist signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+# Every configuration runs to its verdict before make fails, and the open list is printed either way.
+signoff: seq-cosim seq-netlist
+	@status=0; \
+	 for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
+	 echo "OPEN ITEMS (signoff/pending)"; cat signoff/pending; \
+	 exit $$status
+
+clean:
+	rm -rf build

@@ -1,0 +1,40 @@
+PRESLA supply current while powered down, sequencer at transistor level
+.include cells/presla.spice
+.include build/seq/presla_seq_cells.spice
+.param vcm=0.5
+.param rarm=3.5k
+.include benches/bridge.inc
+VID vid 0 0
+
+* SUPPLIES
+* the macro has its own supply, the bench drivers another, so VDD carries the macro alone
+VDD vdd 0 {vdd}
+VDRV vdrv 0 {vdd}
+
+* CHIP-SIDE DRIVERS
+* 10 MHz clock and the digital inputs reach the macro through kit buffers, as from the chip
+VCLKIN clk_in 0 pulse(0 {vdd} 10n 1n 1n 49n 100n)
+VENIN en_in 0 0
+VRSTIN rst_in 0 {vdd}
+XBCLK clk_in 0 0 vdrv vdrv clk sky130_fd_sc_hd__buf_2
+XBEN en_in 0 0 vdrv vdrv en sky130_fd_sc_hd__buf_2
+XBRST rst_in 0 0 vdrv vdrv rst_n sky130_fd_sc_hd__buf_2
+
+* MACRO
+XSEQ vdd 0 clk rst_n en bias_en clamp ready presla_seq_cells
+XDUT vdd 0 inp inn outp outn bias_en clamp presla
+CLP outp 0 2p
+CLN outn 0 2p
+CRDY ready 0 5f
+
+.control
+tran 1n 6u
+meas tran pd_avg avg i(vdd) from=2u to=6u
+meas tran ready_max max v(ready) from=2u to=6u
+meas tran bias_en_max max v(bias_en) from=2u to=6u
+let pd_ua = -1e6*pd_avg
+echo "pd_ua = $&pd_ua"
+echo "ready_max_v = $&ready_max"
+echo "bias_en_max_v = $&bias_en_max"
+.endc
+.end

@@ -1,0 +1,78 @@
+// Wake-up sequencer that biases the preamplifier, then releases its clamp and flags ready.
+
+`timescale 1ns / 1ps
+
+module presla_seq #(
+    parameter int N_REL = 12,
+    parameter int N_RDY = 20
+) (
+    input  logic clk,
+    input  logic rst_n,
+    input  logic en,
+    output logic bias_en,
+    output logic clamp,
+    output logic ready
+);
+
+    localparam int COUNT_WIDTH = $clog2(N_RDY + 1);
+
+    // PARAMETER CHECKS
+    if (N_REL < 1 || N_RDY < N_REL) begin : gen_bad_counts
+        $error("presla_seq needs 1 <= N_REL <= N_RDY");
+    end
+
+    logic                   gated_clock;
+    logic                   clear_n;
+    logic                   sync_first;
+    logic [COUNT_WIDTH-1:0] count;
+    logic [COUNT_WIDTH-1:0] count_next;
+
+    // CLOCK GATE AND CLEAR
+    // The latch inside the gate samples en with no regard to clk, so the first
+    // gated edge may be a runt; only sync_first has D unlike Q at that edge, and
+    // the second synchroniser flop absorbs any metastability.
+    sky130_fd_sc_hd__dlclkp_1 u_clock_gate (
+        .CLK  (clk),
+        .GATE (en),
+        .GCLK (gated_clock)
+    );
+
+    assign clear_n = rst_n & en;
+
+    // ENABLE SYNCHRONISER
+    always_ff @(posedge gated_clock or negedge clear_n) begin
+        if (!clear_n) begin
+            sync_first <= 1'b0;
+            bias_en    <= 1'b0;
+        end else begin
+            sync_first <= 1'b1;
+            bias_en    <= sync_first;
+        end
+    end
+
+    // SETTLING COUNTER
+    always_comb begin
+        count_next = count;
+        if (bias_en && count != COUNT_WIDTH'(N_RDY))
+            count_next = count + 1'b1;
+    end
+
+    always_ff @(posedge gated_clock or negedge clear_n) begin
+        if (!clear_n)
+            count <= '0;
+        else
+            count <= count_next;
+    end
+
+    // CLAMP AND READY
+    always_ff @(posedge gated_clock or negedge clear_n) begin
+        if (!clear_n) begin
+            clamp <= 1'b1;
+            ready <= 1'b0;
+        end else begin
+            clamp <= count_next < COUNT_WIDTH'(N_REL);
+            ready <= count_next == COUNT_WIDTH'(N_RDY);
+        end
+    end
+
+endmodule

@@ -1,0 +1,312 @@
+`timescale 1ns / 1ps
+
+module presla_seq_tb;
+
+    // The product counts, which the netlist run has built in.
+    parameter int N_REL = 12;
+    parameter int N_RDY = 20;
+
+    localparam real PERIOD       = 100.0;
+    localparam real HALF         = PERIOD / 2.0;
+    localparam int  SYNC_EDGES   = 2;
+    localparam int  HOLD_CYCLES  = 2 * N_RDY;
+    localparam int  MIDDLE       = (N_REL + N_RDY) / 2;
+    localparam real SETTLE       = 5.0;
+    localparam real WATCHDOG     = 40.0 * (N_RDY + 20) * PERIOD;
+
+    logic clk;
+    logic rst_n;
+    logic en;
+    logic bias_en;
+    logic clamp;
+    logic ready;
+
+    logic clock_run;
+    logic reset_applied;
+    int   failures;
+    int   clock_edges;
+
+    presla_seq
+`ifndef PRESLA_SEQ_NETLIST
+    #(
+        .N_REL (N_REL),
+        .N_RDY (N_RDY)
+    )
+`endif
+    dut (
+        .clk     (clk),
+        .rst_n   (rst_n),
+        .en      (en),
+        .bias_en (bias_en),
+        .clamp   (clamp),
+        .ready   (ready)
+    );
+
+    // CLOCK
+    initial clk = 1'b0;
+
+    always begin
+        #(HALF);
+        if (clock_run)
+            clk = !clk;
+    end
+
+    always @(posedge clk)
+        clock_edges++;
+
+    // CHECKS
+    task automatic check(input bit condition, input string message);
+        if (!condition) begin
+            failures++;
+            $display("FAIL %0t: %s", $realtime, message);
+        end
+    endtask
+
+    task automatic check_outputs(input logic bias_expected, input logic clamp_expected,
+                                 input logic ready_expected, input string where);
+        check({bias_en, clamp, ready} === {bias_expected, clamp_expected, ready_expected},
+              $sformatf("%s: bias_en clamp ready = %b%b%b, expected %b%b%b", where,
+                        bias_en, clamp, ready, bias_expected, clamp_expected, ready_expected));
+    endtask
+
+    task automatic check_off(input string where);
+        check_outputs(1'b0, 1'b1, 1'b0, where);
+    endtask
+
+    // Once reset has been applied, an unknown output is a failure at any time,
+    // not only at the sampling points of the cases. The reduction XOR stands in
+    // for $isunknown, which Icarus 13 gets wrong on a concatenation.
+    always @(bias_en or clamp or ready or reset_applied)
+        if (reset_applied && (^{bias_en, clamp, ready}) === 1'bx)
+            check(1'b0, $sformatf("unknown output: bias_en clamp ready = %b%b%b",
+                                  bias_en, clamp, ready));
+
+    always @(posedge dut.gated_clock)
+        if (reset_applied && en !== 1'b1)
+            check(1'b0, "gated clock edge while en low");
+
+    // STEPS
+    task automatic after_rising_edge();
+        @(posedge clk);
+        #(SETTLE);
+    endtask
+
+    task automatic wait_cycles(input int cycles);
+        repeat (cycles)
+            after_rising_edge();
+    endtask
+
+    task automatic raise_enable();
+        @(negedge clk);
+        #(HALF / 2.0);
+        en = 1'b1;
+    endtask
+
+    // The enable is raised in the low phase, so the clock gate passes the
+    // next rising edge and bias_en rises on the second one.
+    task automatic wake(input string where);
+        int edges;
+
+        check_off({where, ", before enable"});
+        raise_enable();
+        #(SETTLE);
+        check_off({where, ", just after enable"});
+        edges = 0;
+        while (bias_en !== 1'b1 && edges < SYNC_EDGES + 4) begin
+            after_rising_edge();
+            edges++;
+            if (bias_en !== 1'b1)
+                check_outputs(1'b0, 1'b1, 1'b0, $sformatf("%s, synchroniser edge %0d", where, edges));
+        end
+        check(edges == SYNC_EDGES,
+              $sformatf("%s: bias_en rose %0d edges after enable, expected %0d", where, edges, SYNC_EDGES));
+    endtask
+
+    task automatic wake_from_reset(input string where);
+        for (int edges = 1; edges <= SYNC_EDGES; edges++) begin
+            after_rising_edge();
+            check_outputs(edges >= SYNC_EDGES, 1'b1, 1'b0,
+                          $sformatf("%s, synchroniser edge %0d", where, edges));
+        end
+    endtask
+
+    task automatic count_to_ready(input string where);
+        for (int cycle = 1; cycle <= N_RDY; cycle++) begin
+            after_rising_edge();
+            check_outputs(1'b1, cycle < N_REL, cycle >= N_RDY,
+                          $sformatf("%s, cycle %0d after bias_en", where, cycle));
+        end
+    endtask
+
+    task automatic hold_ready(input string where);
+        int changes;
+        int count_start;
+
+        count_start = dut.count;
+        changes = 0;
+        fork
+            begin
+                wait_cycles(HOLD_CYCLES);
+            end
+            begin
+                forever begin
+                    @(bias_en or clamp or ready or dut.count);
+                    changes++;
+                end
+            end
+        join_any
+        disable fork;
+        check(changes == 0, $sformatf("%s: %0d register changes while ready", where, changes));
+        check(count_start == N_RDY && dut.count == N_RDY,
+              $sformatf("%s: count %0d, expected to hold at %0d", where, dut.count, N_RDY));
+        check_outputs(1'b1, 1'b0, 1'b1, {where, ", holding"});
+    endtask
+
+    task automatic drop_enable_async(input real offset, input string where);
+        int edges_before;
+
+        #(offset);
+        edges_before = clock_edges;
+        en = 1'b0;
+        #(SETTLE);
+        check_off({where, ", after enable fell"});
+        check(clock_edges == edges_before, {where, ": a clock edge came before the check"});
+    endtask
+
+    // The clock stops in the same time step as the clear input falls, so only
+    // the asynchronous clear can bring the outputs to the off state.
+    task automatic clear_with_clock_stopped(input logic clock_level, input bit use_reset,
+                                            input string where);
+        int edges_before;
+
+        wait (clk === clock_level);
+        #(HALF / 4.0);
+        edges_before = clock_edges;
+        clock_run = 1'b0;
+        if (use_reset)
+            rst_n = 1'b0;
+        else
+            en = 1'b0;
+        #(SETTLE);
+        check_off({where, ", just after the clear"});
+        #(10.0 * PERIOD);
+        check_off({where, ", ten periods later"});
+        check(clock_edges == edges_before, {where, ": the clock was not stopped"});
+        check(clk === clock_level, {where, ": the clock moved"});
+    endtask
+
+    task automatic restart_clock();
+        #(HALF / 3.0);
+        clock_run = 1'b1;
+    endtask
+
+    // CASES
+    initial begin
+        $timeformat(-9, 1, " ns", 1);
+        failures      = 0;
+        clock_edges   = 0;
+        reset_applied = 1'b0;
+        clock_run     = 1'b1;
+        rst_n         = 1'b1;
+        en            = 1'b0;
+
+        // reset state
+        #(PERIOD / 4.0);
+        rst_n = 1'b0;
+        #(SETTLE);
+        reset_applied = 1'b1;
+        check_off("reset, en low");
+        en = 1'b1;
+        wait_cycles(5);
+        check_off("reset, en high");
+        en = 1'b0;
+        #(SETTLE);
+        check_off("reset, en low again");
+        wait_cycles(2);
+        rst_n = 1'b1;
+        wait_cycles(5);
+        check_off("reset released, en low");
+
+        // wake sequence
+        wake("first wake");
+        count_to_ready("first wake");
+        hold_ready("first wake");
+
+        // en falls when ready and mid-sequence
+        drop_enable_async(0.0, "en low while ready");
+        wait_cycles(3);
+        check_off("en low while ready, three cycles later");
+        wake("second wake");
+        wait_cycles(MIDDLE);
+        check_outputs(1'b1, MIDDLE < N_REL, MIDDLE >= N_RDY, "second wake, mid-sequence");
+        drop_enable_async(PERIOD / 3.0, "en low mid-sequence");
+        wait_cycles(3);
+        check_off("en low mid-sequence, three cycles later");
+
+        // en falls with the synchroniser half full
+        raise_enable();
+        after_rising_edge();
+        check_off("en low after one edge, before drop");
+        drop_enable_async(PERIOD / 5.0, "en low after one edge");
+        wait_cycles(3);
+        check_off("en low after one edge, three cycles later");
+
+        // en falls as the clock stops
+        wake("third wake");
+        count_to_ready("third wake");
+        clear_with_clock_stopped(1'b1, 1'b0, "en low, clock stopped high");
+        restart_clock();
+        wait_cycles(3);
+        check_off("en low, clock restarted");
+        wake("fourth wake");
+        count_to_ready("fourth wake");
+        clear_with_clock_stopped(1'b0, 1'b0, "en low, clock stopped low");
+
+        // re-wake after a stopped clock
+        restart_clock();
+        wait_cycles(3);
+        check_off("en low, clock restarted again");
+        wake("re-wake");
+        count_to_ready("re-wake");
+        hold_ready("re-wake");
+
+        // rst_n low while awake
+        #(PERIOD / 7.0);
+        rst_n = 1'b0;
+        #(SETTLE);
+        check_off("rst_n low while ready");
+        wait_cycles(4);
+        check_off("rst_n low while ready, four cycles later");
+        @(negedge clk);
+        rst_n = 1'b1;
+        wake_from_reset("rst_n released");
+        count_to_ready("after rst_n");
+        hold_ready("after rst_n");
+
+        // rst_n low with the clock stopped
+        clear_with_clock_stopped(1'b1, 1'b1, "rst_n low, clock stopped high");
+        rst_n = 1'b1;
+        restart_clock();
+        wake_from_reset("rst_n released after a stopped clock");
+        count_to_ready("rst_n released after a stopped clock");
+
+        // power-down last
+        clear_with_clock_stopped(1'b0, 1'b0, "final power-down");
+
+        $display("failures = %0d", failures);
+        if (failures > 0)
+            $fatal(1, "presla_seq_tb: %0d failed checks", failures);
+        $finish;
+    end
+
+    // The watchdog keeps the event queue alive, so a hung case ends in $fatal
+    // instead of an empty queue that vvp would report as success.
+    initial begin
+        #(WATCHDOG);
+        failures++;
+        $display("FAIL %0t: watchdog expired", $realtime);
+        $display("failures = %0d", failures);
+        $fatal(1, "presla_seq_tb: watchdog expired");
+    end
+
+endmodule
