@@ -5,6 +5,7 @@
 * bodies at their own sources, as in the pair
 XM1 VG VG VDDC VDDC sky130_fd_pr__pfet_01v8_lvt w=62.5 l=1 nf=6 ad=9.1 as=10.3 pd=70.7 ps=80.5
 XM2 D2 VG SB SB sky130_fd_pr__pfet_01v8_lvt w=250 l=1 nf=24 ad=36.3 as=39.2 pd=277.4 ps=301.9
+* R_B of 17.3 kohm at the width of R_S and R_D, which sets 5 uA with K = 4
 XRB VDDC SB VSS sky130_fd_pr__res_high_po w=2.85 l=150
 
 * EQUAL V_SD
@@ -16,7 +17,7 @@ XMX VC VC SC SC sky130_fd_pr__pfet_01v8_lvt w=250 l=1 nf=24 ad=36.3 as=39.2 pd=2
 XMC2 VN VC D2 D2 sky130_fd_pr__pfet_01v8_lvt w=250 l=1 nf=24 ad=36.3 as=39.2 pd=277.4 ps=301.9
 
 * NMOS MIRROR
-* L 4 um, so the 0.8 V difference in V_DS between the two sides moves the current by about 2%
+* L 4 um, so the 0.8 V difference in V_DS between the two sides moves the current by about 3.5%
 XNA VN VN FA VSS sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.6 as=4.6 pd=32.6 ps=32.6
 XNB VG VN FB VSS sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.6 as=4.6 pd=32.6 ps=32.6
 XNC VC VN FC VSS sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.6 as=4.6 pd=32.6 ps=32.6
