@@ -42,18 +42,19 @@ class Table:
             raise DataError(f"{self.path}: column '{name}' appears {count} times (complex vector?)")
         return self.data[:, self.names.index(name)].copy()
 
-    def scale(self):
-        return self.data[:, 0].copy()
+
+def read_text(path):
+    if not path.is_file():
+        raise DataError(f"{path}: file not found")
+    try:
+        return path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise DataError(f"{path}: cannot read: {error}") from None
 
 
 def read_wrdata(path):
     path = Path(path)
-    if not path.is_file():
-        raise DataError(f"{path}: file not found")
-    try:
-        text = path.read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise DataError(f"{path}: cannot read: {error}") from None
+    text = read_text(path)
 
     lines = [(number, line.split()) for number, line in enumerate(text.splitlines(), 1)]
     lines = [(number, fields) for number, fields in lines if fields]
@@ -78,19 +79,10 @@ def read_wrdata(path):
     return Table(path, names, rows)
 
 
-def read_columns(path, *names):
-    table = read_wrdata(path)
-    return tuple(table.column(name) for name in names)
-
 
 def read_params(path, required, optional=()):
     path = Path(path)
-    if not path.is_file():
-        raise DataError(f"{path}: file not found")
-    try:
-        text = path.read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise DataError(f"{path}: cannot read: {error}") from None
+    text = read_text(path)
 
     known = set(required) | set(optional)
     values = {}

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from presla.wrdata import DataError, read_columns, read_params, read_wrdata
+from presla.wrdata import DataError, read_params, read_wrdata
 
 SAMPLE = """ v-sweep          vin              vout
  -5.00000000e-02 -5.00000000e-02  1.00000000e-01
@@ -18,21 +18,22 @@ def write(tmp_path, text, name="table.dat"):
 
 # TABLES
 def test_columns_by_name(tmp_path):
-    vout, vin = read_columns(write(tmp_path, SAMPLE), "vout", "vin")
+    table = read_wrdata(write(tmp_path, SAMPLE))
+    vout, vin = table.column("vout"), table.column("vin")
     np.testing.assert_array_equal(vin, [-0.05, 0.0, 0.05])
     np.testing.assert_array_equal(vout, [0.1, 0.0025, -0.095])
 
 
-def test_scale_and_length(tmp_path):
+def test_names_and_length(tmp_path):
     table = read_wrdata(write(tmp_path, SAMPLE))
     assert table.names == ["v-sweep", "vin", "vout"]
     assert len(table) == 3
-    np.testing.assert_array_equal(table.scale(), [-0.05, 0.0, 0.05])
+    np.testing.assert_array_equal(table.column("v-sweep"), [-0.05, 0.0, 0.05])
 
 
 def test_round_trip_of_fixture(write_table):
     path = write_table("a.dat", ["time", "vout"], [[0.0, 1e-6], [1.25e-3, -2.5e-3]])
-    np.testing.assert_array_equal(read_columns(path, "vout")[0], [1.25e-3, -2.5e-3])
+    np.testing.assert_array_equal(read_wrdata(path).column("vout"), [1.25e-3, -2.5e-3])
 
 
 def test_missing_file(tmp_path):
@@ -42,13 +43,13 @@ def test_missing_file(tmp_path):
 
 def test_missing_column(tmp_path):
     with pytest.raises(DataError, match="no column 'vdiff'"):
-        read_columns(write(tmp_path, SAMPLE), "vin", "vdiff")
+        read_wrdata(write(tmp_path, SAMPLE)).column("vdiff")
 
 
 def test_complex_vector_is_ambiguous(tmp_path):
     text = " frequency v(out) v(out)\n 1.0e+01 1.0e+00 0.0e+00\n"
     with pytest.raises(DataError, match="appears 2 times"):
-        read_columns(write(tmp_path, text), "v(out)")
+        read_wrdata(write(tmp_path, text)).column("v(out)")
 
 
 @pytest.mark.parametrize(
