@@ -43,6 +43,7 @@ CRDY ready 0 5f
 .control
 set wr_singlescale
 set wr_vecnames
+set numdgt=15
 tran 1n 10u
 let vout = v(outp)-v(outn)
 let supply = -i(vdd)

@@ -22,6 +22,7 @@ CLN outn 0 2p
 .control
 set wr_singlescale
 set wr_vecnames
+set numdgt=15
 tran 5n 45u
 let ibias = (v(vdd)-v(xbias.sb))/17.3k
 wrdata startup.dat ibias

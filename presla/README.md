@@ -12,7 +12,7 @@ It prints one `name = value` line per figure on standard output. Any fault in th
 
 ## Data files
 
-The benches write every table with `set wr_singlescale`, `set wr_vecnames` and `wrdata FILE vec1 vec2 ...`. We look columns up by their header names, so each bench names its vectors with `let` before writing them. A complex vector takes two columns under one name, and we refuse to read it. The reader also requires strictly increasing time. ngspice prints nine digits by default, which is too few for nearby transient points. Sign-off runs every deck with `numdgt=10`, which has served the 45 us start-up record at a 5 ns step, and a longer record at a finer step needs `set numdgt` in its deck.
+The benches write every table with `set wr_singlescale`, `set wr_vecnames` and `wrdata FILE vec1 vec2 ...`. We look columns up by their header names, so each bench names its vectors with `let` before writing them. A complex vector takes two columns under one name, and we refuse to read it. The reader also requires strictly increasing time. ngspice prints nine digits by default, which is too few for nearby transient points. The transient benches therefore set `numdgt=15`.
 
 | Kind | File | Columns | Parameter file and keys |
 | --- | --- | --- | --- |
