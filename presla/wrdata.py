@@ -79,7 +79,6 @@ def read_wrdata(path):
     return Table(path, names, rows)
 
 
-
 def read_params(path, required, optional=()):
     path = Path(path)
     text = read_text(path)
