@@ -20,12 +20,5 @@ alter vid acmag=1
 noise v(outp,outn) vid dec 50 1 20k 1
 setplot noise1
 wrdata noise.dat inoise_spectrum
-
-* Thermal noise of the 2R_S body at 1 kHz, referred to the input, shows that the kit resistors are noisy.
-* The grid starts at 1 Hz with 50 points a decade, so point 150 is 1 kHz.
-let gain_1k = onoise_spectrum[150]/inoise_spectrum[150]
-let rs_density = onoise_r.xdut.xinput.xrs.rbody_thermal
-let rs_noise_nv = 1e9*rs_density[150]/gain_1k
-echo "rs_noise_nv = $&rs_noise_nv"
 .endc
 .end
