@@ -9,25 +9,26 @@ XMC1 S1 VBC T1 VDD sky130_fd_pr__pfet_01v8 w=120 l=0.5 nf=12 ad=17.4 as=18.6 pd=
 XMC2 S2 VBC T2 VDD sky130_fd_pr__pfet_01v8 w=120 l=0.5 nf=12 ad=17.4 as=18.6 pd=133.4 ps=144.8
 
 * PAIR
-* lvt for headroom, L 1 um for an Early voltage near 4 V, 1000 um2 a side for gm/I near 18 and low flicker noise
+* lvt for headroom, L 2 um halves g_ds and its mismatch for CMRR at the hot corner, W/L and gm/I kept, 4000 um2 a side for low flicker noise
 * bodies at their own sources, each side in its own n-well
-XMP1 OUTN INP S1 S1 sky130_fd_pr__pfet_01v8_lvt w=1000 l=1 nf=100 ad=145 as=150 pd=1129 ps=1160
-XMP2 OUTP INN S2 S2 sky130_fd_pr__pfet_01v8_lvt w=1000 l=1 nf=100 ad=145 as=150 pd=1129 ps=1160
+XMP1 OUTN INP S1 S1 sky130_fd_pr__pfet_01v8_lvt w=2000 l=2 nf=200 ad=290 as=295 pd=2258 ps=2289
+XMP2 OUTP INN S2 S2 sky130_fd_pr__pfet_01v8_lvt w=2000 l=2 nf=200 ad=290 as=295 pd=2258 ps=2289
 
 * DEGENERATION
-* one 2R_S body, no DC current flows in it
-XRS S1 S2 VSS sky130_fd_pr__res_high_po w=2.85 l=17.4
+* one 2R_S body of 2.44 kohm, no DC current flows in it; its length trims the gain to 2.0 at tt
+XRS S1 S2 VSS sky130_fd_pr__res_high_po w=2.85 l=20.2
 
 * DRAIN LOADS
-* R_D of 3.9 kohm as two series pairs of parallel 3.9 kohm units, 375 um2 of body a side for 0.2% matching
-XRD1A OUTN DN1 VSS sky130_fd_pr__res_high_po w=2.85 l=32.9
-XRD1B OUTN DN1 VSS sky130_fd_pr__res_high_po w=2.85 l=32.9
-XRD1C DN1 VSS VSS sky130_fd_pr__res_high_po w=2.85 l=32.9
-XRD1D DN1 VSS VSS sky130_fd_pr__res_high_po w=2.85 l=32.9
-XRD2A OUTP DP1 VSS sky130_fd_pr__res_high_po w=2.85 l=32.9
-XRD2B OUTP DP1 VSS sky130_fd_pr__res_high_po w=2.85 l=32.9
-XRD2C DP1 VSS VSS sky130_fd_pr__res_high_po w=2.85 l=32.9
-XRD2D DP1 VSS VSS sky130_fd_pr__res_high_po w=2.85 l=32.9
+* R_D of 4.07 kohm as two series pairs of parallel 4.07 kohm units, 392 um2 of body a side for 0.2% matching
+* the length sets V_ocm = I_t R_D near 0.27 V at slow and cold, where INL is set by (50 mV/V_ocm)^2
+XRD1A OUTN DN1 VSS sky130_fd_pr__res_high_po w=2.85 l=34.4
+XRD1B OUTN DN1 VSS sky130_fd_pr__res_high_po w=2.85 l=34.4
+XRD1C DN1 VSS VSS sky130_fd_pr__res_high_po w=2.85 l=34.4
+XRD1D DN1 VSS VSS sky130_fd_pr__res_high_po w=2.85 l=34.4
+XRD2A OUTP DP1 VSS sky130_fd_pr__res_high_po w=2.85 l=34.4
+XRD2B OUTP DP1 VSS sky130_fd_pr__res_high_po w=2.85 l=34.4
+XRD2C DP1 VSS VSS sky130_fd_pr__res_high_po w=2.85 l=34.4
+XRD2D DP1 VSS VSS sky130_fd_pr__res_high_po w=2.85 l=34.4
 
 * WIRING ESTIMATE
 cw_s1 S1 VSS 40f
