@@ -125,3 +125,57 @@ What the first cut showed
      - major
      - Open, in signoff/pending with its figure.
      - cmrr
+
+Reopening the output common-mode window
+---------------------------------------
+
+The first cut's two thin ends were one window, the output common mode V_ocm = I_t·R_D. At slow it was 0.256 V and INL 0.0986 %: the transfer is compressive and odd, the pair's 1/gm term, and with the 1/gm share fixed by the constant-gm bias the INL scales as (50 mV/V_ocm)². At fast it was 0.345 V, which left the pair 0.28 V of V_SD at full scale, and the g_ds mismatch of the pair converted common mode to 71.9 dB. We aimed for INL of 0.085 % or less and CMRR of 77 dB or more on the worst sample at every corner and crossing; these are design targets, not rows. Each attempt ran ``sim transfer`` at slow, tt and fast and ``sim cmrr`` at fast, on the schematic, from a scratch copy.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 16 14 12 16 12 16
+
+   * - Attempt
+     - Pair (W/L a side)
+     - R_D unit / 2R_S length
+     - Gain, all corners
+     - V_ocm slow / tt / fast
+     - INL worst (slow)
+     - CMRR worst (fast, vcm 0.4 V)
+   * - First cut
+     - 1000/1 um, 100 fingers
+     - 32.9 / 17.4 um
+     - 1.969 to 2.018
+     - 0.256 / 0.305 / 0.345 V
+     - 0.0986 %
+     - 71.9 dB
+   * - 1
+     - 2000/2 um, 200 fingers
+     - 32.9 / 17.4 um
+     - 2.05 to 2.10
+     - not kept
+     - 0.1055 %
+     - 80.4 dB
+   * - 2
+     - 2000/2 um
+     - 34.9 / 20.7 um
+     - 1.969 to 2.014
+     - 0.272 / 0.320 / 0.360 V
+     - 0.0787 %
+     - 77.5 dB
+   * - 3 (kept)
+     - 2000/2 um
+     - 34.4 / 20.2 um
+     - 1.970 to 2.015
+     - 0.268 / 0.316 / 0.355 V
+     - 0.0821 %
+     - 78.3 dB
+
+Attempt 1 halved g_ds at the same W/L and gm/I, which took CMRR to 80.4 dB, but the drain resistance no longer shunted R_D, so the gain and the output swing rose and INL got worse (doc/notes/pair-length-gain-rise.md). Attempt 2 trimmed the gain back with longer R_D and 2R_S and moved V_ocm up by 16 mV, which met both targets but left CMRR 0.5 dB from its target at fast (doc/notes/window-overshoot.md). Attempt 3 sits between them. On it, in the runs ``sim BENCH --corner C`` for every bench at slow, tt and fast (schematic, cells as committed), the worst figures are: gain 1.970 (fast, 1.71 V, 0.4 V) to 2.015 (slow, 1.89 V, 0.4 V); INL 0.082 % at slow, 0.055 % at tt and 0.066 % at fast; CMRR 78.3 dB at fast (sample 17), 94.3 dB at slow and 102.3 dB at tt; offset 1.09 mV; noise 2.60, 2.80 and 2.91 uVrms at slow, tt and fast; wake-up 1.37 us; power-down 0.186 uA at fast; supply 200.6 uA at tt and 256.5 uA at fast; start-up 2.11 us.
+
+The pair's gate area doubled to 4000 um² a side. Its gate capacitance is common to both inputs and loads the bridge only, and the wake-up did not move (1.36 us at tt).
+
+The bias core's NMOS mirror
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The mirror sees 0.8 V more V_DS on the M1 side, which changes the core's effective K by about 3.5 %. We lengthened every NMOS of the mirror and its sinks at the same W/L, from 16/4 um to 32/8 um and to 64/16 um, in scratch copies, and ran ``sim transfer`` at slow, tt and fast. The gain moved by 0.2 % at most (fast, 1.71 V, 0.4 V: 1.9703 with L 4 um, 1.9671 with L 8 and 16 um), V_ocm by 3 mV at most, and INL by less than 0.001 %. The gain's dependence on the supply, 0.8 % from 1.71 to 1.89 V at slow, stayed the same, so it does not come from the mirror. The mirror's error is a fixed shift of the current that the 2R_S length already trims, and a cascode would need headroom that VC does not have at slow. We keep the L 4 um mirror.

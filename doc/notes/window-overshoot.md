@@ -1,4 +1,4 @@
-# Raising R_D too far moved the loss to the fast corner
+# R_D at 34.9 um left little CMRR margin at fast
 
 ## What we saw
 
