@@ -178,4 +178,86 @@ The pair's gate area doubled to 4000 um² a side. Its gate capacitance is common
 The bias core's NMOS mirror
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The mirror sees 0.8 V more V_DS on the M1 side, which changes the core's effective K by about 3.5 %. We lengthened every NMOS of the mirror and its sinks at the same W/L, from 16/4 um to 32/8 um and to 64/16 um, in scratch copies, and ran ``sim transfer`` at slow, tt and fast. The gain moved by 0.2 % at most (fast, 1.71 V, 0.4 V: 1.9703 with L 4 um, 1.9671 with L 8 and 16 um), V_ocm by 3 mV at most, and INL by less than 0.001 %. The gain's dependence on the supply, 0.8 % from 1.71 to 1.89 V at slow, stayed the same, so it does not come from the mirror. The mirror's error is a fixed shift of the current that the 2R_S length already trims, and a cascode would need headroom that VC does not have at slow. We keep the L 4 um mirror.
+The mirror sees 0.8 V more V_DS on the M1 side, which changes the core's effective K by about 3.5 %. We lengthened every NMOS of the mirror and its sinks at the same W/L, from 16/4 um to 32/8 um and to 64/16 um, in scratch copies, and ran ``sim transfer`` at slow, tt and fast. The gain moved by 0.2 % at most (fast, 1.71 V, 0.4 V: 1.9703 with L 4 um, 1.9671 with L 8 and 16 um), V_ocm by 3 mV at most, and INL by less than 0.001 %. The gain's dependence on the supply, 0.8 % from 1.71 to 1.89 V at slow, stayed the same, so it does not come from the mirror. The mirror's error is a fixed shift of the current that the 2R_S length already trims. A cascode would add a device and its headroom to every branch and move no row, so we keep the L 4 um mirror.
+
+Crossings
+---------
+
+The locked corners pair slow process with cold, low supply and high resistors, and fast with the opposite. We ran every bench once at four crossings, on the schematic of attempt 3, with ``sim BENCH --corner C`` in a scratch copy whose limits file adds these corners (the cmrr row's corner list is widened there too); the project's limits file is unchanged. The transfer bench sweeps both supplies at every corner, so its figures at the first crossing equal those at slow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 13 13 13
+
+   * - Row (worst over the corner's points)
+     - ss, 1.89 V, −40 °C, R and C high
+     - ff, 1.71 V, 85 °C, R and C low
+     - ss, 1.71 V, −40 °C, R and C low
+     - ff, 1.89 V, 85 °C, R and C high
+   * - gain (V/V)
+     - 1.994 to 2.015
+     - 1.970 to 1.994
+     - 1.988 to 2.006
+     - 1.982 to 2.007
+   * - inl (%)
+     - 0.082
+     - 0.066
+     - 0.079
+     - 0.070
+   * - V_ocm (V)
+     - 0.268 to 0.274
+     - 0.355 to 0.360
+     - 0.271 to 0.277
+     - 0.345 to 0.350
+   * - pair V_SD at zero input, vcm 0.4 V (V)
+     - 0.729
+     - 0.269
+     - 0.742
+     - 0.257
+   * - tail V_SD (V)
+     - 0.171
+     - 0.278
+     - 0.189
+     - 0.252
+   * - cmrr (dB, worst of 30 samples)
+     - 96.6
+     - 78.9
+     - 94.6
+     - 78.2
+   * - offset (mV, worst of 30 samples)
+     - 1.08
+     - 1.08
+     - 1.04
+     - 1.10
+   * - noise (uVrms)
+     - 2.64
+     - 2.89
+     - 2.38
+     - 3.15
+   * - wakeup (us)
+     - 1.37
+     - 1.35
+     - 1.35
+     - 1.37
+   * - powerdown (uA)
+     - 0.091
+     - 0.162
+     - 0.081
+     - 0.186
+   * - supply (uA)
+     - 156.8
+     - 253.1
+     - 206.6
+     - 187.3
+   * - function (V/V)
+     - 2.009
+     - 1.980
+     - 1.986
+     - 2.001
+   * - startup (us)
+     - 2.03
+     - 2.00
+     - 2.03
+     - 2.00
+
+Every row is met at every crossing, and both design targets hold: the worst INL is 0.082 % and the worst CMRR 78.2 dB (ff with high resistors, vcm 0.4 V, sample 17), where the pair keeps the least V_SD. No block stopped working, so no crossing became a row. The noise limit of 3.5 uVrms is set at typical only, and the 3.15 uVrms at ff with high resistors comes from the longer 2R_S.
