@@ -29,12 +29,4 @@ XRD2A OUTP DP1 VSS sky130_fd_pr__res_high_po w=2.85 l=34.4
 XRD2B OUTP DP1 VSS sky130_fd_pr__res_high_po w=2.85 l=34.4
 XRD2C DP1 VSS VSS sky130_fd_pr__res_high_po w=2.85 l=34.4
 XRD2D DP1 VSS VSS sky130_fd_pr__res_high_po w=2.85 l=34.4
-
-* WIRING ESTIMATE
-cw_s1 S1 VSS 40f
-cw_s2 S2 VSS 40f
-cw_outp OUTP VSS 60f
-cw_outn OUTN VSS 60f
-cw_vbt VBT VSS 80f
-cw_vbc VBC VSS 60f
 .ends presla_input

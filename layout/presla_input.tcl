@@ -14,6 +14,7 @@ set rd_l 34.4
 
 # PLAN
 set row_pitch 12.0
+set tap_pitch 14.5
 set well_margin 2.3
 set well_gap 2.0
 set strap_width 2.4
@@ -90,24 +91,25 @@ proc strip_via {x y0 y1} {
     via via1 [expr {$x - 0.13}] $y0 [expr {$x + 0.13}] $y1
 }
 
-# Gate bars join the finger pads above and below the row; straps at both
-# ends tie the bars of all rows.
-proc gate_bars {xc n pitch rows} {
-    global row_pitch
+# Gate bars join the finger pads above and below each row; where no tap
+# lies between two rows the bars merge. Straps at both ends tie all bars.
+proc gate_bars {xc n pitch rows taps} {
     set half [expr {$n * $pitch / 2.0}]
     set x0 [expr {$xc - $half - 1.645}]
     set x1 [expr {$xc + $half + 1.645}]
-    set top [expr {($rows - 1) * $row_pitch}]
-    for {set k 0} {$k < $rows} {incr k} {
-        set yr [expr {$k * $row_pitch}]
-        set yhi [expr {$k == $rows - 1 ? $yr + 5.75 : $yr + $row_pitch - 5.205}]
-        rect m1 $x0 [expr {$yr + 5.205}] $x1 $yhi
+    foreach yr $rows {
+        rect m1 $x0 [expr {$yr + 5.205}] $x1 [expr {$yr + 5.75}]
         rect m1 $x0 [expr {$yr - 5.75}] $x1 [expr {$yr - 5.205}]
+    }
+    foreach lower [lrange $rows 0 end-1] upper [lrange $rows 1 end] {
+        if {$upper - $lower < 13.0} {
+            rect m1 $x0 [expr {$lower + 5.205}] $x1 [expr {$upper - 5.205}]
+        }
     }
     foreach side {-1 1} {
         set a [expr {$xc + $side * ($half + 0.645)}]
         set b [expr {$xc + $side * ($half + 1.645)}]
-        rect m1 [expr {min($a, $b)}] -5.75 [expr {max($a, $b)}] [expr {$top + 5.75}]
+        rect m1 [expr {min($a, $b)}] [expr {[lindex $rows 0] - 5.75}] [expr {max($a, $b)}] [expr {[lindex $rows end] + 5.75}]
     }
 }
 
@@ -140,12 +142,26 @@ load presla_input
 set half_a [expr {$pair_nf_a * $pitch_pair / 2.0}]
 set half_b [expr {$pair_nf_b * $pitch_pair / 2.0}]
 set x_a [expr {$half_b + $well_margin + $well_gap + $half_a + $well_margin}]
-set pair_top [expr {($pair_rows - 1) * $row_pitch}]
-set tap_top [expr {$pair_top + 7.0}]
-set tap_bottom -7.0
+# A tap strip lies under the first row, over the last and between every
+# second pair of rows, which keeps all diffusion within 15 um of a tap (LU.3).
+set pair_y {0.0}
+set pair_taps {-7.0}
+for {set k 1} {$k < $pair_rows} {incr k} {
+    set below [lindex $pair_y end]
+    if {$k % 2 == 0} {
+        lappend pair_taps [expr {$below + $tap_pitch / 2.0}]
+        lappend pair_y [expr {$below + $tap_pitch}]
+    } else {
+        lappend pair_y [expr {$below + $row_pitch}]
+    }
+}
+set pair_top [lindex $pair_y end]
+lappend pair_taps [expr {$pair_top + 7.0}]
+set tap_bottom [lindex $pair_taps 0]
+set tap_top [lindex $pair_taps end]
 
-set y_s2_bar {58.0 62.0}
-set y_s1_bar {64.0 72.0}
+set y_s2_bar [list [expr {$pair_top + 10.0}] [expr {$pair_top + 14.0}]]
+set y_s1_bar [list [expr {$pair_top + 16.0}] [expr {$pair_top + 24.0}]]
 set y_outp_bar {-17.5 -14.5}
 set y_outn_bar {-23.0 -19.0}
 set y_inn_bus {-10.5 -9.0}
@@ -161,8 +177,7 @@ foreach piece $pieces {
     set half [expr {$n * $pitch_pair / 2.0}]
 
     # rows and their buses
-    for {set k 0} {$k < $pair_rows} {incr k} {
-        set yr [expr {$k * $row_pitch}]
+    foreach yr $pair_y {
         place $cell $xc $yr
         rect m2 [expr {$xc - $half - 0.3}] [expr {$yr + 0.35}] [expr {$xc + $half + 0.3}] [expr {$yr + 4.75}]
         rect m2 [expr {$xc - $half - 0.3}] [expr {$yr - 4.75}] [expr {$xc + $half + 0.3}] [expr {$yr - 0.35}]
@@ -177,7 +192,7 @@ foreach piece $pieces {
     }
 
     # gates
-    gate_bars $xc $n $pitch_pair $pair_rows
+    gate_bars $xc $n $pitch_pair $pair_y $pair_taps
     foreach side {-1 1} {
         set a [expr {$xc + $side * ($half + 0.645)}]
         set b [expr {$xc + $side * ($half + 1.645)}]
@@ -189,8 +204,8 @@ foreach piece $pieces {
 
     # well and taps
     rect nwell [expr {$xc - $half - $well_margin}] -7.9 [expr {$xc + $half + $well_margin}] [expr {$tap_top + 0.9}]
-    foreach y [list $tap_bottom $tap_top] {
-        tap n [expr {$xc - $half - 1.6}] [expr {$xc + $half + 1.6}] $y
+    foreach y $pair_taps {
+        tap n [expr {$xc - $half - 0.3}] [expr {$xc + $half + 0.3}] $y
     }
 
     # straps: sources up to their bar, drains down to theirs
@@ -202,11 +217,10 @@ foreach piece $pieces {
         set x1 [expr {$xs + $strap_width / 2.0}]
         if {$j % 2 == 0} {
             rect m3 $x0 [expr {$tap_bottom - 0.6}] $x1 [lindex $s_bar 1]
-            for {set k 0} {$k < $pair_rows} {incr k} {
-                set yr [expr {$k * $row_pitch}]
+            foreach yr $pair_y {
                 via via2 [expr {$x0 + 0.2}] [expr {$yr + 0.55}] [expr {$x1 - 0.2}] [expr {$yr + 4.55}]
             }
-            foreach y [list $tap_bottom $tap_top] {
+            foreach y $pair_taps {
                 rect m2 [expr {$x0 + 0.1}] [expr {$y - 0.3}] [expr {$x1 - 0.1}] [expr {$y + 0.3}]
                 via via1 [expr {$x0 + 0.2}] [expr {$y - 0.13}] [expr {$xs - 0.15}] [expr {$y + 0.13}]
                 via via2 [expr {$xs + 0.15}] [expr {$y - 0.14}] [expr {$x1 - 0.2}] [expr {$y + 0.14}]
@@ -214,8 +228,7 @@ foreach piece $pieces {
             via via3 [expr {$x0 + 0.2}] [expr {[lindex $s_bar 0] + 0.2}] [expr {$x1 - 0.2}] [expr {[lindex $s_bar 1] - 0.2}]
         } else {
             rect m3 $x0 [lindex $d_bar 0] $x1 [expr {$pair_top - 0.35}]
-            for {set k 0} {$k < $pair_rows} {incr k} {
-                set yr [expr {$k * $row_pitch}]
+            foreach yr $pair_y {
                 via via2 [expr {$x0 + 0.2}] [expr {$yr - 4.55}] [expr {$x1 - 0.2}] [expr {$yr - 0.55}]
             }
             via via3 [expr {$x0 + 0.2}] [expr {[lindex $d_bar 0] + 0.2}] [expr {$x1 - 0.2}] [expr {[lindex $d_bar 1] - 0.2}]
@@ -235,10 +248,10 @@ rect m2 [expr {-$edge_b}] [lindex $y_inn_bus 0] $edge_b [lindex $y_inn_bus 1]
 
 # 2R_S AND ROOTS
 # One body, never split: the kit model adds a head to every piece.
-set y_rs 78.5
+set y_rs [expr {[lindex $y_s1_bar 1] + 6.5}]
 place $cell_rs 0 $y_rs 90
-set y_casc 93.0
-set y_tail 105.0
+set y_casc [expr {$y_rs + 15.5}]
+set y_tail [expr {$y_casc + 12.0}]
 set leg_half 1.5
 set root_x [expr {$rs_l / 2.0 + 0.9975}]
 foreach {side bar bus_top} [list -1 $y_s1_bar [expr {$y_casc - 0.35}] 1 $y_s2_bar [expr {$y_casc - 2.75}]] {
@@ -322,7 +335,9 @@ foreach {net xs} {T1 -14.0 T1 14.0 T2 -6.0 T2 6.0} {
 
 # supply well and VDD
 set y_vdd_tap [expr {$y_tail + 7.0}]
-rect nwell [expr {-$tail_half - $well_margin}] [expr {$y_casc - 7.0}] [expr {$tail_half + $well_margin}] [expr {$y_vdd_tap + 0.9}]
+set y_casc_tap [expr {$y_casc - 7.0}]
+rect nwell [expr {-$tail_half - $well_margin}] [expr {$y_casc_tap - 0.9}] [expr {$tail_half + $well_margin}] [expr {$y_vdd_tap + 0.9}]
+tap n [expr {-$casc_half - 0.3}] [expr {$casc_half + 0.3}] $y_casc_tap
 tap n [expr {-$tail_half - 1.6}] [expr {$tail_half + 1.6}] $y_vdd_tap
 rect m2 [expr {-$tail_half - 0.3}] [expr {$y_tail + 1.8}] [expr {$tail_half + 0.3}] [expr {$y_vdd_tap + 0.6}]
 for {set x [expr {-$tail_half + 1.0}]} {$x < $tail_half - 1.0} {set x [expr {$x + 2.0}]} {

@@ -1,0 +1,41 @@
+import sys
+
+import klayout.db as db
+import klayout.lay as lay
+
+# LAYERS
+# GDS layer, datatype, fill colour; drawn in this order
+LAYERS = [
+    (64, 20, 0x9fc5e8),
+    (65, 20, 0x38761d),
+    (65, 44, 0x6aa84f),
+    (66, 20, 0xcc0000),
+    (86, 20, 0xb45f06),
+    (67, 20, 0x8e7cc3),
+    (68, 20, 0x3d85c6),
+    (69, 20, 0xe69138),
+    (70, 20, 0x7f6000),
+    (71, 20, 0x741b47),
+]
+
+gds = sys.argv[1] if len(sys.argv) > 1 else "build/layout/presla_input.gds"
+png = sys.argv[2] if len(sys.argv) > 2 else "doc/presla_input_layout.png"
+
+view = lay.LayoutView()
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.set_config("text-visible", "false")
+index = view.load_layout(gds, True)
+view.max_hier()
+view.clear_layers()
+for layer, datatype, colour in LAYERS:
+    props = lay.LayerPropertiesNode()
+    props.source = f"{layer}/{datatype}@{index + 1}"
+    props.fill_color = colour
+    props.frame_color = colour
+    props.dither_pattern = 1
+    props.transparent = True
+    view.insert_layer(view.end_layers(), props)
+view.zoom_fit()
+
+view.save_image_with_options(png, 1000, 720, 1, 1, 0.0, db.DBox(), False)
