@@ -3,9 +3,10 @@ PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all macro test pytest signoff clean
-all: seq-cosim seq-netlist macro
+all: seq-cosim seq-netlist layout macro
 
 include rtl.mk
+include layout.mk
 
 # MAIN JOB
 macro: seq-cosim
@@ -18,7 +19,7 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration runs to its verdict before make fails, and the open list is printed either way.
-signoff: seq-cosim seq-netlist
+signoff: seq-cosim seq-netlist layout
 	@status=0; \
 	 for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
 	 echo "OPEN ITEMS (signoff/pending)"; cat signoff/pending; \
