@@ -252,7 +252,7 @@ set y_rs [expr {[lindex $y_s1_bar 1] + 6.5}]
 place $cell_rs 0 $y_rs 90
 set y_casc [expr {$y_rs + 15.5}]
 set y_tail [expr {$y_casc + 12.0}]
-set leg_half 1.5
+set leg_half 2.25
 set root_x [expr {$rs_l / 2.0 + 0.9975}]
 foreach {side bar bus_top} [list -1 $y_s1_bar [expr {$y_casc - 0.35}] 1 $y_s2_bar [expr {$y_casc - 2.75}]] {
     set xr [expr {$side * $root_x}]
@@ -406,9 +406,9 @@ foreach side {-1 1} {
     set xs [expr {$side * ($rd_half - 1.25)}]
     rect m3 [expr {$xs - 1.25}] [expr {$y_ring_bottom - 0.3}] [expr {$xs + 1.25}] [lindex $vss_band 1]
     via via2 [expr {$xs - 1.05}] [expr {[lindex $vss_band 0] + 0.25}] [expr {$xs + 1.05}] [expr {[lindex $vss_band 1] - 0.25}]
-    rect m2 [expr {$xs - 1.15}] [expr {$y_ring_bottom - 0.3}] [expr {$xs + 1.15}] [expr {$y_ring_bottom + 0.3}]
-    via via1 [expr {$xs - 1.05}] [expr {$y_ring_bottom - 0.13}] [expr {$xs - 0.15}] [expr {$y_ring_bottom + 0.13}]
-    via via2 [expr {$xs + 0.15}] [expr {$y_ring_bottom - 0.14}] [expr {$xs + 1.05}] [expr {$y_ring_bottom + 0.14}]
+    rect m1 [expr {$xs - 1.25}] [expr {$y_ring_bottom - 0.3}] [expr {$xs + 1.25}] [expr {$y_ring_bottom + 2.1}]
+    via via1 [expr {$xs - 1.0}] $y_ring_bottom [expr {$xs + 1.0}] [expr {$y_ring_bottom + 1.8}]
+    via via2 [expr {$xs - 1.0}] $y_ring_bottom [expr {$xs + 1.0}] [expr {$y_ring_bottom + 1.8}]
 }
 
 # SUBSTRATE RING
