@@ -9,6 +9,7 @@ set tail_fingers 24
 set casc_w 10
 set casc_l 0.5
 set casc_fingers 12
+set casc_unit_fingers 2
 set rs_l 20.2
 set rd_l 34.4
 
@@ -91,8 +92,7 @@ proc strip_via {x y0 y1} {
     via via1 [expr {$x - 0.13}] $y0 [expr {$x + 0.13}] $y1
 }
 
-# Gate bars join the finger pads above and below each row; where no tap
-# lies between two rows the bars merge. Straps at both ends tie all bars.
+# gate bars and end straps
 proc gate_bars {xc n pitch rows taps} {
     set half [expr {$n * $pitch / 2.0}]
     set x0 [expr {$xc - $half - 1.645}]
@@ -127,7 +127,7 @@ set cell_pair_b [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8_lvt \
 set cell_tail [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 \
     w $tail_w l $tail_l nf [expr {2 * $tail_fingers}] guard 0]
 set cell_casc [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 \
-    w $casc_w l $casc_l nf 2 guard 0]
+    w $casc_w l $casc_l nf $casc_unit_fingers guard 0]
 set cell_rd [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_2p85 \
     l $rd_l nx 10 guard 0]
 set cell_rs [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_2p85 \
@@ -266,11 +266,10 @@ foreach {side bar bus_top} [list -1 $y_s1_bar [expr {$y_casc - 0.35}] 1 $y_s2_ba
 }
 
 # CASCODES
-# Units of two fingers, A B B A; outer strips are the source (T1 or T2),
-# the middle strip the drain (S1 or S2).
-set casc_units [expr {2 * $casc_fingers / 2}]
-set casc_step 3.0
-set casc_half [expr {($casc_units - 1) * $casc_step / 2.0 + $pitch_casc}]
+set casc_units [expr {2 * $casc_fingers / $casc_unit_fingers}]
+set casc_unit_half [expr {$casc_unit_fingers * $pitch_casc / 2.0}]
+set casc_step [expr {2.0 * $casc_unit_half + 1.42}]
+set casc_half [expr {($casc_units - 1) * $casc_step / 2.0 + $casc_unit_half}]
 set casc_buses [list \
     T1 [list 2.75 4.75] T2 [list 0.35 2.45] S1 [list -2.45 -0.35] S2 [list -4.75 -2.75]]
 foreach {net band} $casc_buses {
@@ -280,12 +279,10 @@ for {set u 0} {$u < $casc_units} {incr u} {
     set xu [expr {($u - ($casc_units - 1) / 2.0) * $casc_step}]
     place $cell_casc $xu $y_casc
     set side [lindex {1 2 2 1} [expr {$u % 4}]]
-    set source [dict get $casc_buses T$side]
-    set drain [dict get $casc_buses S$side]
-    foreach dx [list [expr {-$pitch_casc}] $pitch_casc] {
-        strip_via [expr {$xu + $dx}] [expr {$y_casc + [lindex $source 0] + 0.2}] [expr {$y_casc + [lindex $source 1] - 0.2}]
+    for {set i 0} {$i <= $casc_unit_fingers} {incr i} {
+        set band [dict get $casc_buses [expr {$i % 2 == 0 ? "T$side" : "S$side"}]]
+        strip_via [strip_x $xu $casc_unit_fingers $pitch_casc $i] [expr {$y_casc + [lindex $band 0] + 0.2}] [expr {$y_casc + [lindex $band 1] - 0.2}]
     }
-    strip_via $xu [expr {$y_casc + [lindex $drain 0] + 0.2}] [expr {$y_casc + [lindex $drain 1] - 0.2}]
 }
 set casc_bar_half [expr {$casc_half + 1.645}]
 rect m1 [expr {-$casc_bar_half}] [expr {$y_casc + 5.205}] $casc_bar_half [expr {$y_casc + 5.75}]
@@ -297,7 +294,6 @@ foreach side {-1 1} {
 }
 
 # TAILS
-# One row of 2 x 24 fingers on a common VDD source; drains A B B A.
 set tail_nf [expr {2 * $tail_fingers}]
 set tail_half [expr {$tail_nf * $pitch_tail / 2.0}]
 place $cell_tail 0 $y_tail
@@ -345,9 +341,6 @@ for {set x [expr {-$tail_half + 1.0}]} {$x < $tail_half - 1.0} {set x [expr {$x 
 }
 
 # DRAIN LOADS
-# Ten units: dummy, then N_out P_out P_gnd N_gnd N_gnd P_gnd P_out N_out,
-# then dummy. Out units run from the output (top) to DN1 or DP1 (bottom),
-# ground units from VSS (top) to DN1 or DP1.
 set rd_pitch 3.33
 set y_rd_pad_top -33.5
 set rd_pad_span [expr {$rd_l / 2.0 + 2.02}]
@@ -361,6 +354,7 @@ place $cell_rd 0 $y_rd
 foreach {net band} [concat $rd_top_buses $rd_bottom_buses] {
     rect m2 [expr {-$rd_half}] [lindex $band 0] $rd_half [lindex $band 1]
 }
+# top and bottom net of each unit, left to right
 set rd_units {
     {VSS VSS}
     {OUTN DN1}
