@@ -93,7 +93,8 @@ proc strip_via {x y0 y1} {
 }
 
 # gate bars and end straps
-proc gate_bars {xc n pitch rows taps} {
+proc gate_bars {xc n pitch rows} {
+    global row_pitch
     set half [expr {$n * $pitch / 2.0}]
     set x0 [expr {$xc - $half - 1.645}]
     set x1 [expr {$xc + $half + 1.645}]
@@ -102,7 +103,7 @@ proc gate_bars {xc n pitch rows taps} {
         rect m1 $x0 [expr {$yr - 5.75}] $x1 [expr {$yr - 5.205}]
     }
     foreach lower [lrange $rows 0 end-1] upper [lrange $rows 1 end] {
-        if {$upper - $lower < 13.0} {
+        if {abs($upper - $lower - $row_pitch) < 0.01} {
             rect m1 $x0 [expr {$lower + 5.205}] $x1 [expr {$upper - 5.205}]
         }
     }
@@ -192,7 +193,7 @@ foreach piece $pieces {
     }
 
     # gates
-    gate_bars $xc $n $pitch_pair $pair_y $pair_taps
+    gate_bars $xc $n $pitch_pair $pair_y
     foreach side {-1 1} {
         set a [expr {$xc + $side * ($half + 0.645)}]
         set b [expr {$xc + $side * ($half + 1.645)}]
@@ -247,7 +248,9 @@ rect m2 [expr {-$edge_a}] [lindex $y_inp_bus 0] $edge_a [lindex $y_inp_bus 1]
 rect m2 [expr {-$edge_b}] [lindex $y_inn_bus 0] $edge_b [lindex $y_inn_bus 1]
 
 # 2R_S AND ROOTS
-# One body, never split: the kit model adds a head to every piece.
+# One body, never split: the kit model adds a head to every piece. Each leg
+# runs from the cascode drain bus through the 2R_S head to its source bar,
+# so the cascode feeds the tree at its root.
 set y_rs [expr {[lindex $y_s1_bar 1] + 6.5}]
 place $cell_rs 0 $y_rs 90
 set y_casc [expr {$y_rs + 15.5}]
