@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who worked concrete cases through it. The table keeps each finding with the fix that the first cut carries and the bench and row that cover it. Figures are from the schematic, with junction areas and estimated wire capacitance, and name their run. "The sign-off run" is ``signoff run signoff/presla.toml`` as ``make test`` runs it, and ``sim`` stands for ``signoff sim signoff/presla.toml``.
+The plan was reviewed before any design work by reviewers who worked concrete cases through it. The table keeps each finding with the fix that the first cut carries and the bench and row that cover it. Figures in the first three tables are from the first cut's schematic, with junction areas and estimated wire capacitance, and name their run; where a finding has since moved, its row says so and points to the section that covers it. The sections from "Reopening the output common-mode window" on record the second cut, whose input stage is drawn and simulated extracted. "The sign-off run" is ``signoff run signoff/presla.toml`` as ``make test`` runs it, and ``sim`` stands for ``signoff sim signoff/presla.toml``.
 
 Findings of the plan's review
 -----------------------------
@@ -28,7 +28,7 @@ Findings of the plan's review
    * - 3
      - A common-mode input moves each pair device's V_SD, and a g_ds/gm mismatch then moves the sources apart. Near triode at fast and 0.4 V this gives far less than 74 dB.
      - major
-     - L of 1 um, R_D of four 94 um² units a side. The sign-off run gives a worst sample of 96.5 dB at tt, 92.4 dB at slow and 92.8 dB at fast and 0.6 V, but 71.9 dB at fast and 0.4 V (sample 17), where the pair has only 0.28 V of V_SD at full scale. This is the one missed row of the first cut. It is listed in signoff/pending and will be closed with the corners (L of 2 um or a lower output common mode at fast).
+     - L of 1 um, R_D of four 94 um² units a side. The sign-off run gives a worst sample of 96.5 dB at tt, 92.4 dB at slow and 92.8 dB at fast and 0.6 V, but 71.9 dB at fast and 0.4 V (sample 17), where the pair has only 0.28 V of V_SD at full scale. This was the one missed row of the first cut. The second cut closes it with a 2 um pair: 78.5 dB at fast and 0.4 V on the extracted stage (see "Reopening the output common-mode window" and "The drawn input stage").
      - cmrr, 30 samples at every corner and both ends of the common-mode range
    * - 4
      - A power-down that pulls gates to the rails leaves one lvt device of the beta multiplier holding the whole supply off, 0.7 to 2 uA at fast.
@@ -48,12 +48,12 @@ Findings of the plan's review
    * - 7
      - The worst headroom is at ss and −40 °C with low resistors, which no locked corner runs.
      - major
-     - The crossings are run once per block before the corners close. Not run yet, and listed in signoff/pending.
-     - crossing runs, to be recorded here
+     - The crossings were run once on the second cut's schematic, every bench at four crossings, before the stage was drawn. Every row and both design targets hold (see "Crossings").
+     - the crossing runs
    * - 8
      - A noise bench driven through the bridge's real resistance counts the bridge's own 0.9 to 1.3 uVrms.
      - minor
-     - The bridge arms are noiseless (noisy=0) and the kit resistors in the macro stay noisy. The noise bench prints the thermal noise of the 2R_S body referred to the input at 1 kHz, 5.88 nV/√Hz at tt against 5.93 nV/√Hz from 4kT·2R_S, which shows that the kit resistors make noise. The total is 2.74 uVrms at tt (the sign-off run).
+     - The bridge arms are noiseless (noisy=0) and the kit resistors in the macro stay noisy. On the first cut the noise bench printed the thermal noise of the 2R_S body referred to the input at 1 kHz, 5.88 nV/√Hz at tt against 5.93 nV/√Hz from 4kT·2R_S, which showed that the kit resistors make noise. That read named the device, which extraction renumbers, so it left the bench (finding L1). The total is 2.74 uVrms at tt (the sign-off run).
      - noise and noise_typical
    * - 9
      - The plan's operating point gave R_D/(R_S + 1/gm) = 1.98.
@@ -63,7 +63,7 @@ Findings of the plan's review
    * - 10
      - The kit's flicker coefficients gave 3.7 uVrms for a 300 um² pair and 1500 um² tails.
      - minor
-     - Pair gate area of 1000 um² a side and R_S of about 1.06 kohm. The noise bench gives 2.74 uVrms at tt, 2.57 at slow and 2.82 at fast (the sign-off run).
+     - Pair gate area of 1000 um² a side and R_S of about 1.06 kohm in the first cut; 4000 um² and about 1.22 kohm in the second. The noise bench gives 2.74 uVrms at tt, 2.57 at slow and 2.82 at fast (the sign-off run).
      - noise_typical
    * - 11
      - VBT swings about 1.35 V from VDD at wake-up, which the wake-up budget had as 0.8 V.
@@ -73,7 +73,7 @@ Findings of the plan's review
    * - 12
      - A lower output common mode raises the modulation of the pair and the INL, about 0.08 % at −40 °C in weak inversion.
      - major
-     - Output common mode kept near 0.31 V at tt. The INL is worst at slow, 0.099 % at 1.71 V and 0.4 V, which meets the limit with little margin. It is watched first when the corners are closed.
+     - Output common mode kept near 0.31 V at tt. In the first cut the INL was worst at slow, 0.099 % at 1.71 V and 0.4 V. The second cut raises the output common mode at slow to 0.268 V and gives 0.083 % there on the extracted stage (see "Reopening the output common-mode window").
      - inl at slow
 
 Cases from a second review of the plan
@@ -91,8 +91,8 @@ Cases from a second review of the plan
    * - 1
      - No configuration judges the extracted input stage. A drawn R_D with two of its units shorted would still pass every row, because the benches read the schematic.
      - major
-     - Holds for the plan. When presla_input is drawn it gets its own configuration of kind analog with DRC, LVS and the transfer, noise, cmrr and offset rows on its extracted netlist, and the macro bench uses that netlist too. Nothing is drawn yet, so the case is listed in signoff/pending.
-     - the input stage's kind analog configuration (not built yet)
+     - Held for the plan. presla_input is now drawn. signoff/presla_input.toml judges its DRC, LVS, extraction and gain, and signoff/presla.toml gives it its layout key, so every bench there, the macro bench included, simulates the extracted stage. The planted fault (one R_D unit left without its via) fails LVS (see "The drawn input stage").
+     - signoff/presla_input.toml and its fault; every row of the sign-off run
 
 What the first cut showed
 -------------------------
@@ -119,11 +119,11 @@ What the first cut showed
      - wakeup, function
    * - The NMOS mirror of the bias core sees 0.8 V more V_DS on the M1 side, so M1 carries 4.97 uA and M2 4.80 uA at tt, which changes the core's effective K by about 3.5 %.
      - minor
-     - None yet. The gain tracks within 1.969 to 2.015 over the corners, and a cascoded NMOS mirror is the fix if the corners need it.
+     - Shown not to matter: lengthening the mirror fourfold moved the gain by 0.2 % at most, so we keep it (see "The bias core's NMOS mirror").
      - gain at every corner
    * - CMRR misses at fast and vcm 0.4 V (finding 3).
      - major
-     - Open, in signoff/pending with its figure.
+     - Closed in the second cut with a 2 um pair (see "Reopening the output common-mode window").
      - cmrr
 
 Reopening the output common-mode window
@@ -261,3 +261,93 @@ The locked corners pair slow process with cold, low supply and high resistors, a
      - 2.00
 
 Every row is met at every crossing, and both design targets hold: the worst INL is 0.082 % and the worst CMRR 78.2 dB (ff with high resistors, vcm 0.4 V, sample 17), where the pair keeps the least V_SD. No block stopped working, so no crossing became a row. The noise limit of 3.5 uVrms is set at typical only, and the 3.15 uVrms at ff with high resistors comes from the longer 2R_S.
+
+The drawn input stage
+---------------------
+
+layout/presla_input.tcl draws presla_input in Magic from the kit's generators, and ``make layout`` writes build/layout/presla_input.gds. The pair is common-centroid, A B B A in three n-wells, each 200-finger device in five rows; the outer A pieces (XMP1, source S1) have their wells joined in metal, and the middle B pieces (XMP2, source S2) share one well. The tails and cascodes are interdigitated, the eight R_D units are interdigitated with a shorted dummy at each end, and 2R_S is one body between the cascodes and the pair. N-tap strips run under, over and between the pair's rows, since Magic's rule LU.3 wants every p-diffusion within 15 um of a tap, and a p-tap ring surrounds the block. Every port and the probed nets S1, S2, T1, T2, DN1 and DP1 are labelled on metal in the top cell. The block is 208 by 204 um (42,390 um²) with 4.6 pF of extracted wiring capacitance. LVS pairs the schematic's res_high_po of w 2.85 with the res_high_po_2p85 that Magic extracts, and the model set that the sign-off loads defines the second as the first, so no schematic change was needed.
+
+In ``signoff run signoff/presla_input.toml`` (the CI run) DRC has zero errors in KLayout's and Magic's rules, LVS matches, and the gain on the extracted stage is 1.971 to 2.012 V/V over the three corners and twelve points. Its fault, tests/faults/rd_missing_via.patch, leaves out the via from one R_D unit to the OUTN bus, and is caught by LVS (five resistors in the layout against three, DN1 unmatched).
+
+The A B B A order means that S1 feeds the two outer pieces and S2 the middle one, so the two source trees cannot be literal mirror images; we matched their resistance instead. Both run from the ends of 2R_S on met3 and met4, at least 2 um wide, and each cascode drain feeds at the head of 2R_S.
+
+Wiring resistance
+~~~~~~~~~~~~~~~~~
+
+Only capacitance is extracted, so we estimated the resistance of the gain path from sheet resistance and squares: met1 and met2 0.125 ohm/sq, met3 and met4 0.047 ohm/sq, 4.5 ohm per via1 cut and 3.41 ohm per via2 or via3 cut.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15
+
+   * - Path
+     - S1 or OUTN side
+     - S2 or OUTP side
+   * - 2R_S head stack (35 via1 and 20 via2 cuts)
+     - 0.30 ohm
+     - 0.30 ohm
+   * - met3 leg, 4.5 um wide
+     - 1.4 sq, 0.07 ohm
+     - 3.7 sq, 0.17 ohm
+   * - via3 into the met4 bar
+     - 190 cuts, 0.02 ohm
+     - 90 cuts, 0.04 ohm
+   * - met4 bar
+     - 0.20 ohm
+     - 0.12 ohm
+   * - met3 straps, 2.4 um wide, eight in parallel
+     - 0.08 ohm
+     - 0.07 ohm
+   * - row vias, met2 buses, strips
+     - 0.01 ohm
+     - 0.01 ohm
+   * - **source total**
+     - **0.68 ohm**
+     - **0.71 ohm**
+   * - R_D top bus, met2, 2.5 um wide
+     - 0.29 ohm
+     - 0.21 ohm
+   * - met1 stubs and via1 groups (42 cuts)
+     - 0.60 ohm
+     - 0.67 ohm
+   * - DN1 or DP1 bus
+     - 0.25 ohm
+     - 0.08 ohm
+   * - **drain total**
+     - **1.09 ohm**
+     - **0.91 ohm**
+
+The VSS return, common to both sides, adds 1.06 ohm, so the worst drain path is 2.15 ohm and every path is under the 5 ohm budget. From the plan's sensitivities this lowers the gain by about 0.035 % through the sources and raises it by about 0.065 % through the drains; the 0.03 ohm source imbalance is about 3 uV of offset. No li1 sits in a signal path.
+
+Findings of the layout plan's review
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 45 50
+
+   * - #
+     - What we did
+     - Run that covers it, and its figure
+   * - L1
+     - The noise bench reads no device by name; the 2R_S read left it. S1, S2, T1, T2, DN1 and DP1 are labelled on metal in the top cell.
+     - The CI sign-off run: noise 2.60 to 2.91 uVrms over the corners and 2.80 uVrms at tt on the extracted stage; the transfer bench's probes of S1, S2, T1 and T2 resolve there. The fault run builds the patched layout, and LVS fails it.
+   * - L2
+     - Source trees on met3 and met4, at least 2 um wide, from the ends of 2R_S; no li1 in a signal path.
+     - The estimate above: 0.68 and 0.71 ohm at the sources and at most 2.15 ohm in a drain path. The CI sign-off run: gain 1.971 to 2.012 and offset 1.09 mV at tt on the extracted stage.
+   * - L3
+     - 2R_S is one body of 20.2 um at the centre.
+     - The CI sign-off run of both configurations: gain 1.971 to 2.012 on the extracted stage, against 1.970 to 2.015 on the schematic.
+   * - L4
+     - The window was reopened before drawing (attempt 3 above).
+     - INL at slow on the extracted stage 0.083 % (``sim transfer --corner slow`` and the CI sign-off run), against 0.082 % on the schematic; 0.082 % at worst over the crossings on the schematic.
+
+Extracted against schematic
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The CI sign-off run simulates the extracted stage in every bench, with the other blocks from their schematics. Against the schematic runs of attempt 3, the gain moved from 1.970 to 1.971 at fast and from 2.015 to 2.012 at slow, INL at slow from 0.082 to 0.083 %, CMRR at fast from 78.3 to 78.5 dB (still sample 17), the offset at tt from 1.07 to 1.09 mV and the wake-up at slow from 1.37 to 1.38 us. Noise at tt stayed at 2.80 uVrms. The worst figures are in the README.
+
+What this round changed
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The pair went from 1000/1 um to 2000/2 um a side, the R_D units from 32.9 to 34.4 um and 2R_S from 17.4 to 20.2 um. The bias core's mirror stays. The input stage is drawn, judged for DRC, LVS, extraction and gain on its own, and simulated extracted in every bench, and the cw_* capacitance estimates left its schematic. CMRR, the one open row, is met, and the drawn stage, its fault and the crossings left the open list. The whole of ``.ci/run`` on a clean clone with an empty HOME took 338 s on this machine (8 cores), both sign-off runs included.

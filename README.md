@@ -19,34 +19,42 @@ PRESLA is a bridge-sensor preamplifier, a hard macro on SKY130 that sits between
 |---|---|---|
 | presla_bias | cells/presla_bias.spice | beta multiplier (K = 4, pfet_01v8_lvt at the pair's L and current density, R_B of res_high_po), replica that gives both core devices the same V_SD, start-up, header and footers for power-down, NMOS sinks |
 | presla_casc | cells/presla_casc.spice | tail reference and wide-swing cascode bias, both gate lines pulled to VDD while down |
-| presla_input | cells/presla_input.spice | lvt pair (1000/1 um a side, bodies at their sources), 2R_S, two cascoded pfet_01v8 tails of 80 uA, R_D of four 3.9 kohm units a side |
+| presla_input | cells/presla_input.spice, layout/presla_input.tcl | lvt pair (2000/2 um a side, bodies at their sources), 2R_S of 2.44 kohm, two cascoded pfet_01v8 tails of 78 uA, R_D of four 4.07 kohm units a side; drawn in Magic |
 | presla_clamp | cells/presla_clamp.spice | transmission gate across the outputs with its own inverter |
 | presla | cells/presla.spice | the four blocks, with kit buffers on the two controls |
 | presla_seq | rtl/presla_seq.sv | enable synchroniser, counter, clamp release at 12 cycles and ready at 20, clock gated by a kit cell while en is low |
 
-## Results at typical
+## Results
 
-Every figure below is from the schematic (SPICE netlists with junction areas and estimated wire capacitance, no layout extracted), from the run `signoff run signoff/presla.toml` made by `make test`, at the corner tt (1.8 V, 27 °C) unless the row says otherwise. The figures at the slow and fast corners are in doc/design_review.rst.
+Every figure below is from the sign-off run `signoff run signoff/presla.toml` that `make test` makes, and is the worst over the corners tt (1.8 V, 27 °C), slow (ss, 1.71 V, −40 °C, resistors and capacitors high) and fast (ff, 1.89 V, 85 °C, low), unless the row is set at typical only. The input stage is simulated extracted from its layout (capacitance only), and the bias, cascode bias, clamp and sequencer cells from their SPICE netlists.
 
-| Row | Limit | Typical | Condition |
-|---|---|---|---|
-| gain | 1.88 to 2.12 V/V | 1.991 to 2.005 V/V | vdd 1.71 and 1.89 V, vcm 0.4 and 0.6 V |
-| inl | ≤ 0.1 % | 0.067 % (worst) | same four points |
-| noise, noise_typical | ≤ 6, stretch ≤ 3.5 uVrms | 2.74 uVrms | 10 Hz to 10 kHz, bridge resistors noiseless |
-| cmrr | ≥ 74 dB | 96.5 dB (worst) | 30 mismatch samples, vcm 0.4 and 0.6 V |
-| offset (stretch) | ≤ 3 mV | 1.48 mV (worst) | 30 mismatch samples |
-| wakeup | ≤ 10 us | 1.36 us | enable to output within 0.1 % of span |
-| powerdown | ≤ 1 uA | 0.083 uA | en low, 10 MHz clock running, sequencer as kit cells |
-| supply | ≤ 260 uA | 200.6 uA | awake, from the macro bench |
-| function_typical | 1.88 to 2.12 V/V | 1.996 V/V | whole macro with the sequencer, from a full-scale step |
-| startup | ≤ 10 us | 2.00 us | from the start of a 2 us supply ramp; 0.51 us from an enable edge |
+| Row | Limit | Worst | Where | Range over corners |
+|---|---|---|---|---|
+| gain | 1.88 to 2.12 V/V | 1.971 V/V | fast, 1.71 V, vcm 0.4 V | 1.971 to 2.012 |
+| inl | ≤ 0.1 % | 0.083 % | slow, 1.71 V, vcm 0.4 V | 0.041 to 0.083 |
+| noise | ≤ 6 uVrms | 2.91 uVrms | fast | 2.60 to 2.91 |
+| noise_typical (stretch) | ≤ 3.5 uVrms at tt | 2.80 uVrms | tt | |
+| cmrr | ≥ 74 dB | 78.5 dB | fast, vcm 0.4 V, sample 17 of 30 | 78.5 to 131 |
+| offset (stretch) | ≤ 3 mV | 1.09 mV | tt, sample 17 of 30 | judged at tt |
+| wakeup | ≤ 10 us | 1.38 us | slow | 1.37 to 1.38 |
+| powerdown | ≤ 1 uA | 0.186 uA | fast | 0.081 to 0.186 |
+| supply | ≤ 260 uA at tt | 200.6 uA | tt | |
+| function_typical | 1.88 to 2.12 V/V at tt | 1.995 V/V | tt | |
+| function | 1.88 to 2.12 V/V | 1.990 V/V | fast | 1.990 to 1.995 |
+| startup | ≤ 10 us | 2.11 us | slow | 2.00 to 2.11 |
+
+Gain and INL are swept over vdd 1.71 and 1.89 V and vcm 0.4 and 0.6 V; noise runs from 10 Hz to 10 kHz with the bridge resistors noiseless; wake-up is from the enable edge to the output within 0.1 % of span, with the sequencer acting; power-down has en low and the 10 MHz clock running; start-up is from the start of a 2 us supply ramp.
+
+The drawn stage is judged on its own by `signoff run signoff/presla_input.toml`: zero DRC errors in KLayout's and Magic's rules, an LVS match, 4.6 pF of extracted wiring capacitance on 42,390 um² (208 by 204 um), and gain 1.971 to 2.012 V/V at the three corners. The schematic figures, the crossings and the layout's wiring estimate are in doc/design_review.rst.
+
+![Input stage layout](doc/presla_input_layout.png)
 
 The kit's res_high_po model has no voltage coefficient in ngspice, so the INL above leaves out that of the resistors. Rows that are not met or not built yet are listed in signoff/pending, which `make test` prints.
 
 ## Commands
 
 ```
-make          # builds the sequencer models and netlists, then runs the macro bench at typical
+make          # builds the sequencer models and netlists and the input stage layout, then runs the macro bench at typical
 make test     # pytest, the sequencer bench in Icarus (RTL and netlist), signoff run on each configuration, the open list
 ```
 
@@ -59,6 +67,8 @@ make test     # pytest, the sequencer bench in Icarus (RTL and netlist), signoff
 | Icarus Verilog 13 | the sequencer bench and the d_cosim model (ngspice's libvvp is release 13) |
 | Yosys with read_slang | synthesis of the sequencer to sky130_fd_sc_hd cells and its SPICE netlist |
 | Python 3 with NumPy and pytest | the INL fit, noise integration and settling times (package presla) |
+| Magic 8.3 | draws the input stage from the kit's generators (layout/presla_input.tcl) |
+| KLayout (Python module) | the layout plot (layout/plot.py) |
 | GNU make | the build |
 
 .ci/run installs the Python packages and make when they are missing, and passes with an empty HOME.
