@@ -265,7 +265,7 @@ Every row is met at every crossing, and both design targets hold: the worst INL 
 The drawn input stage
 ---------------------
 
-layout/presla_input.tcl draws presla_input in Magic from the kit's generators, and ``make layout`` writes build/layout/presla_input.gds. The pair is common-centroid, A B B A in three n-wells, each 200-finger device in five rows; the outer A pieces (XMP1, source S1) have their wells joined in metal, and the middle B pieces (XMP2, source S2) share one well. The tails and cascodes are interdigitated, the eight R_D units are interdigitated with a shorted dummy at each end, and 2R_S is one body between the cascodes and the pair. N-tap strips run under, over and between the pair's rows, since Magic's rule LU.3 wants every p-diffusion within 15 um of a tap, and a p-tap ring surrounds the block. Every port and the probed nets S1, S2, T1, T2, DN1 and DP1 are labelled on metal in the top cell. The block is 208 by 204 um (42,390 um²) with 4.6 pF of extracted wiring capacitance. LVS pairs the schematic's res_high_po of w 2.85 with the res_high_po_2p85 that Magic extracts, and the model set that the sign-off loads defines the second as the first, so no schematic change was needed.
+layout/presla_input.tcl draws presla_input in Magic from the kit's generators, and ``make layout`` writes build/layout/presla_input.gds. The pair is common-centroid, A B B A in three n-wells over five rows; the outer A pieces (XMP1, source S1) have their wells joined in metal, and the middle B pieces (XMP2, source S2) share one well. The tails and cascodes are interdigitated, the eight R_D units are interdigitated with a shorted dummy at each end, and 2R_S is one body between the cascodes and the pair. N-tap strips run under, over and between the pair's rows, since Magic's rule LU.3 wants every p-diffusion within 15 um of a tap, and a p-tap ring surrounds the block. Every port and the probed nets S1, S2, T1, T2, DN1 and DP1 are labelled on metal in the top cell. The block is 208 by 204 um (42,390 um²) with 4.6 pF of extracted wiring capacitance. LVS pairs the schematic's res_high_po of w 2.85 with the res_high_po_2p85 that Magic extracts, and the model set that the sign-off loads defines the second as the first, so no schematic change was needed.
 
 In ``signoff run signoff/presla_input.toml`` (the CI run) DRC has zero errors in KLayout's and Magic's rules, LVS matches, and the gain on the extracted stage is 1.971 to 2.012 V/V over the three corners and twelve points. Its fault, tests/faults/rd_missing_via.patch, leaves out the via from one R_D unit to the OUTN bus, and is caught by LVS (five resistors in the layout against three, DN1 unmatched).
 
