@@ -2,11 +2,11 @@
 
 ## What we saw
 
-The first draw of presla_input had n-taps only around the edges of the pair's wells. `signoff run signoff/presla_input.toml` failed DRC in Magic's rules with 285 errors of LU.3, "P-diff distance to N-tap must be < 15.0um", all in the inner rows of the pair. KLayout's deck passed.
+The first draw of presla_input had n-taps only around the edges of the pair's wells. `signoff run signoff/presla_input.toml` failed DRC in Magic's rules with 285 errors of LU.3, "P-diff distance to N-tap must be < 15.0um", all in the inner rows of the pair. The same run reported no error from KLayout's deck.
 
 ## Cause
 
-The pair is five rows of 2 um fingers, about 55 um tall, so its middle rows were more than 15 um from any tap. KLayout's deck does not check that distance.
+The pair is five rows of 2 um fingers, about 55 um tall, so its middle rows were more than 15 um from any tap.
 
 ## Fix
 
