@@ -2,7 +2,7 @@
 
 ## What we saw
 
-The first draw of presla_input had n-taps only around the edges of the pair's wells. `signoff run signoff/presla_input.toml` failed DRC in Magic's rules with 285 errors of LU.3, "P-diff distance to N-tap must be < 15.0um", all in the inner rows of the pair. The same run reported no error from KLayout's deck.
+The first draw of presla_input had n-taps only around the edges of the pair's wells. `signoff run signoff/presla_input.toml` failed DRC in Magic's rules with 285 errors of LU.3, "P-diff distance to N-tap must be < 15.0um", along the rows of the pair. The same run reported no error from KLayout's deck.
 
 ## Cause
 
