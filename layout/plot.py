@@ -18,8 +18,7 @@ LAYERS = [
     (71, 20, 0x741b47, 9),
 ]
 
-gds = sys.argv[1] if len(sys.argv) > 1 else "build/layout/presla_input.gds"
-png = sys.argv[2] if len(sys.argv) > 2 else "doc/presla_input_layout.png"
+gds, png = sys.argv[1:3]
 
 view = lay.LayoutView()
 view.set_config("background-color", "#ffffff")

@@ -54,6 +54,10 @@ proc place {cell x y {orient 0}} {
     getcell $cell $orient child 0 0 parent [um $x] [um $y]
 }
 
+proc middle {band} {
+    return [expr {([lindex $band 0] + [lindex $band 1]) / 2.0}]
+}
+
 proc tag {name layer x y} {
     box values [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]
     label $name c $layer
@@ -93,9 +97,8 @@ proc strip_via {x y0 y1} {
 }
 
 # gate bars and end straps
-proc gate_bars {xc n pitch rows} {
+proc gate_bars {xc half rows} {
     global row_pitch
-    set half [expr {$n * $pitch / 2.0}]
     set x0 [expr {$xc - $half - 1.645}]
     set x1 [expr {$xc + $half + 1.645}]
     foreach yr $rows {
@@ -193,7 +196,7 @@ foreach piece $pieces {
     }
 
     # gates
-    gate_bars $xc $n $pitch_pair $pair_y
+    gate_bars $xc $half $pair_y
     foreach side {-1 1} {
         set a [expr {$xc + $side * ($half + 0.645)}]
         set b [expr {$xc + $side * ($half + 1.645)}]
@@ -287,14 +290,7 @@ for {set u 0} {$u < $casc_units} {incr u} {
         strip_via [strip_x $xu $casc_unit_fingers $pitch_casc $i] [expr {$y_casc + [lindex $band 0] + 0.2}] [expr {$y_casc + [lindex $band 1] - 0.2}]
     }
 }
-set casc_bar_half [expr {$casc_half + 1.645}]
-rect m1 [expr {-$casc_bar_half}] [expr {$y_casc + 5.205}] $casc_bar_half [expr {$y_casc + 5.75}]
-rect m1 [expr {-$casc_bar_half}] [expr {$y_casc - 5.75}] $casc_bar_half [expr {$y_casc - 5.205}]
-foreach side {-1 1} {
-    set a [expr {$side * ($casc_half + 0.645)}]
-    set b [expr {$side * $casc_bar_half}]
-    rect m1 [expr {min($a, $b)}] [expr {$y_casc - 5.75}] [expr {max($a, $b)}] [expr {$y_casc + 5.75}]
-}
+gate_bars 0 $casc_half [list $y_casc]
 
 # TAILS
 set tail_nf [expr {2 * $tail_fingers}]
@@ -314,14 +310,7 @@ for {set i 0} {$i <= $tail_nf} {incr i} {
     }
     strip_via $x [expr {$y_tail + [lindex $band 0] + 0.2}] [expr {$y_tail + [lindex $band 1] - 0.2}]
 }
-set tail_bar_half [expr {$tail_half + 1.645}]
-rect m1 [expr {-$tail_bar_half}] [expr {$y_tail + 5.205}] $tail_bar_half [expr {$y_tail + 5.75}]
-rect m1 [expr {-$tail_bar_half}] [expr {$y_tail - 5.75}] $tail_bar_half [expr {$y_tail - 5.205}]
-foreach side {-1 1} {
-    set a [expr {$side * ($tail_half + 0.645)}]
-    set b [expr {$side * $tail_bar_half}]
-    rect m1 [expr {min($a, $b)}] [expr {$y_tail - 5.75}] [expr {max($a, $b)}] [expr {$y_tail + 5.75}]
-}
+gate_bars 0 $tail_half [list $y_tail]
 
 # tail to cascode
 foreach {net xs} {T1 -14.0 T1 14.0 T2 -6.0 T2 6.0} {
@@ -419,18 +408,18 @@ vtap $ring_x [expr {$y_ring_bottom - 0.45}] [expr {$y_ring_top + 0.45}]
 # LABELS
 tag VDD m2 0 [expr {$y_vdd_tap + 0.3}]
 tag VSS m1 0 $y_ring_bottom
-tag INP m2 0 [expr {([lindex $y_inp_bus 0] + [lindex $y_inp_bus 1]) / 2.0}]
-tag INN m2 0 [expr {([lindex $y_inn_bus 0] + [lindex $y_inn_bus 1]) / 2.0}]
-tag OUTN m2 0 [expr {([lindex [dict get $rd_top_buses OUTN] 0] + [lindex [dict get $rd_top_buses OUTN] 1]) / 2.0}]
-tag OUTP m2 0 [expr {([lindex [dict get $rd_top_buses OUTP] 0] + [lindex [dict get $rd_top_buses OUTP] 1]) / 2.0}]
+tag INP m2 0 [middle $y_inp_bus]
+tag INN m2 0 [middle $y_inn_bus]
+tag OUTN m2 0 [middle [dict get $rd_top_buses OUTN]]
+tag OUTP m2 0 [middle [dict get $rd_top_buses OUTP]]
 tag VBT m1 [expr {-$tail_half - 1.145}] $y_tail
 tag VBC m1 [expr {-$casc_half - 1.145}] $y_casc
-tag S1 m4 0 [expr {([lindex $y_s1_bar 0] + [lindex $y_s1_bar 1]) / 2.0}]
-tag S2 m4 0 [expr {([lindex $y_s2_bar 0] + [lindex $y_s2_bar 1]) / 2.0}]
+tag S1 m4 0 [middle $y_s1_bar]
+tag S2 m4 0 [middle $y_s2_bar]
 tag T1 m2 0 $y_tail
 tag T2 m2 0 [expr {$y_tail - 3.3}]
-tag DN1 m2 0 [expr {([lindex [dict get $rd_bottom_buses DN1] 0] + [lindex [dict get $rd_bottom_buses DN1] 1]) / 2.0}]
-tag DP1 m2 0 [expr {([lindex [dict get $rd_bottom_buses DP1] 0] + [lindex [dict get $rd_bottom_buses DP1] 1]) / 2.0}]
+tag DN1 m2 0 [middle [dict get $rd_bottom_buses DN1]]
+tag DP1 m2 0 [middle [dict get $rd_bottom_buses DP1]]
 
 # OUTPUT
 file mkdir [file dirname $out_gds]
