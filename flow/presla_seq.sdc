@@ -1,0 +1,38 @@
+# CLOCK
+# The chip's 10 MHz clock, with 0.5 ns of jitter and skew from the chip's tree against setup.
+create_clock -name clk -period 100 [get_ports clk]
+set_clock_uncertainty -setup 0.5 [get_clocks clk]
+set_clock_uncertainty -hold 0.1 [get_clocks clk]
+if {[info exists ::clock_tree_built] && $::clock_tree_built} {
+    set_propagated_clock [get_clocks clk]
+}
+
+# DERATE
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
+
+# DRIVERS AND LOADS
+# A buf_4 of the chip's logic drives every input. bias_en and clamp go to kit buffers in the macro,
+# ready to the chip's logic; 20 fF stands for the pin and a route of a few hundred microns.
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_4 -pin X [all_inputs]
+set_load 0.02 [all_outputs]
+
+# PORT DELAYS
+# Delays count from the mean clock arrival at our registers once the tree is built.
+# en and rst_n come from registers of the chip's power control on clk, 30 ns late at most
+# after its wiring across the die. The outputs leave 30 ns of the period to the receivers.
+source /opt/signoff/sdc.tcl
+set outside [at_mean_arrival clk]
+set_input_delay {*}$outside -max 30 [get_ports {en rst_n}]
+set_input_delay {*}$outside -min 1 [get_ports {en rst_n}]
+set_output_delay {*}$outside -max 30 [get_ports {bias_en clamp ready}]
+set_output_delay {*}$outside -min 0 [get_ports {bias_en clamp ready}]
+
+# ASYNCHRONOUS INPUTS
+# en and rst_n may change at any time, so they keep a bound in place of a period: 40 ns from the
+# port leaves 10 ns inside the macro to the clock gate's GATE and to every register's RESET_B or SET_B.
+# Removal and the gate's hold are not checked: the clock gate's latch and the two-stage synchroniser
+# take a late en, and at the first edge after a clear only sync_first, the synchroniser's first
+# stage, has D unlike its reset value.
+set_max_delay 40 -ignore_clock_latency -from [get_ports {en rst_n}]
+set_false_path -hold -from [get_ports {en rst_n}]

@@ -1,0 +1,45 @@
+# Run by flow/presla_seq.tcl in openroad, once for each corner, with PRESLA_CORNER, PRESLA_LIB,
+# PRESLA_RESULTS and PRESLA_SEQ_SDC set.
+proc figure {name value} {
+    puts [format "%s = %.4f" $name $value]
+}
+
+# DESIGN AND CORNER
+read_db $::env(PRESLA_RESULTS)/6_final.odb
+read_liberty $::env(PRESLA_LIB)
+read_spef $::env(PRESLA_RESULTS)/6_final.spef
+
+# CONSTRAINTS
+# Recovery is timed with setup and removal with hold, so the worst slacks below hold them.
+set sta_recovery_removal_checks_enabled 1
+set ::clock_tree_built 1
+source $::env(PRESLA_SEQ_SDC)
+
+# CHECKS
+# check_setup returns 1 when it finds nothing: no unclocked register, no port without its delay,
+# no unconstrained endpoint, no loop.
+if {![check_setup -verbose]} {
+    error "check_setup found untimed logic"
+}
+report_parasitic_annotation -report_unannotated
+report_checks -path_delay max -group_path_count 3 -format full_clock_expanded -digits 4 -fields {slew capacitance input_pin}
+report_checks -path_delay min -group_path_count 3 -format full_clock_expanded -digits 4 -fields {slew capacitance input_pin}
+report_check_types -max_slew -max_capacitance -max_fanout -min_pulse_width -violators
+
+# FIGURES
+set corner $::env(PRESLA_CORNER)
+figure setup_slack_${corner}_ns [sta::time_sta_ui [sta::worst_slack_cmd max]]
+figure hold_slack_${corner}_ns [sta::time_sta_ui [sta::worst_slack_cmd min]]
+
+set block [ord::get_db_block]
+set cells 0
+foreach instance [$block getInsts] {
+    set master [$instance getMaster]
+    if {[$master isFiller] || [$master getType] eq "CORE_WELLTAP"} continue
+    if {[string match *decap* [$master getName]]} continue
+    incr cells
+}
+set micron [$block getDbUnitsPerMicron]
+set core [$block getCoreArea]
+puts "cell_count = $cells"
+figure core_area_um2 [expr {double([$core dx]) * [$core dy] / $micron / $micron}]
