@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all macro test pytest signoff clean
+.PHONY: all macro flow test pytest signoff clean
 all: seq-cosim seq-netlist layout macro
 
 include rtl.mk
@@ -11,6 +11,10 @@ include layout.mk
 # MAIN JOB
 macro: seq-cosim
 	$(SIGNOFF) sim signoff/presla.toml macro --corner tt
+
+# SEQUENCER LAYOUT
+flow:
+	tclsh flow/presla_seq.tcl
 
 # TESTS
 test: pytest seq-test seq-test-netlist signoff

@@ -37,5 +37,9 @@ export PRE_CTS_TCL            = $(FLOW_DIR)/padding.tcl
 export PRE_GLOBAL_ROUTE_TCL   = $(FLOW_DIR)/padding.tcl
 export PRE_REPAIR_TIMING_POST_PLACE_TCL = $(FLOW_DIR)/padding.tcl
 
+# PORT BUFFERS
+# Left to itself, buffer_ports takes the delay cell clkdlybuf4s15_1; a plain buffer keeps port edges short.
+export BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hd__buf_2
+
 # RUN
 export NUM_CORES = 2

@@ -38,8 +38,9 @@ foreach name {FLOW_HOME PDK_ROOT} {
     }
 }
 set kit_lib $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+set kit_rcx $::env(PDK_ROOT)/sky130A/libs.tech/openlane
 set deck $::env(PDK_ROOT)/sky130A/libs.tech/klayout/drc/sky130A_mr.drc
-foreach path [list $kit_lib $deck] {
+foreach path [list $kit_lib $kit_rcx/rules.openrcx.sky130A.max.calibre $kit_rcx/rules.openrcx.sky130A.min.calibre $deck] {
     if {![file exists $path]} {
         fail "$path is missing"
     }
@@ -77,9 +78,14 @@ set antenna_violations [lindex $counts end]
 # TIMING
 # One openroad session for each corner, so that no clock latency mixes the two.
 set figures {}
-foreach {corner lib} [list slow $kit_lib/sky130_fd_sc_hd__ss_100C_1v60.lib fast $kit_lib/sky130_fd_sc_hd__ff_n40C_1v95.lib] {
+set corners [list \
+    slow $kit_lib/sky130_fd_sc_hd__ss_100C_1v60.lib $kit_rcx/rules.openrcx.sky130A.max.calibre \
+    fast $kit_lib/sky130_fd_sc_hd__ff_n40C_1v95.lib $kit_rcx/rules.openrcx.sky130A.min.calibre]
+foreach {corner lib rcx} $corners {
     set ::env(PRESLA_CORNER) $corner
     set ::env(PRESLA_LIB) $lib
+    set ::env(PRESLA_RCX) $rcx
+    set ::env(PRESLA_SPEF) $work/6_final_$corner.spef
     set ::env(PRESLA_RESULTS) $results
     set ::env(PRESLA_SEQ_SDC) $sdc
     set log $work/timing_$corner.log

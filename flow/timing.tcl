@@ -1,5 +1,5 @@
 # Run by flow/presla_seq.tcl in openroad, once for each corner, with PRESLA_CORNER, PRESLA_LIB,
-# PRESLA_RESULTS and PRESLA_SEQ_SDC set.
+# PRESLA_RCX, PRESLA_RESULTS, PRESLA_SPEF and PRESLA_SEQ_SDC set.
 proc figure {name value} {
     puts [format "%s = %.4f" $name $value]
 }
@@ -7,7 +7,14 @@ proc figure {name value} {
 # DESIGN AND CORNER
 read_db $::env(PRESLA_RESULTS)/6_final.odb
 read_liberty $::env(PRESLA_LIB)
-read_spef $::env(PRESLA_RESULTS)/6_final.spef
+
+# PARASITICS
+# The routed nets are extracted afresh with the kit's rules for the corner (max at slow, min at
+# fast), where the flow's own 6_final.spef holds one nominal set from the platform's rules.
+define_process_corner -ext_model_index 0 X
+extract_parasitics -ext_model_file $::env(PRESLA_RCX)
+write_spef $::env(PRESLA_SPEF)
+read_spef $::env(PRESLA_SPEF)
 
 # CONSTRAINTS
 # Recovery is timed with setup and removal with hold, so the worst slacks below hold them.
