@@ -90,16 +90,19 @@ foreach {corner lib rcx} $corners {
     set ::env(PRESLA_SEQ_SDC) $sdc
     set log $work/timing_$corner.log
     run $log openroad -exit -no_init -no_splash -threads 1 $root/flow/timing.tcl
+    set found {}
     foreach line [split [read_text $log] \n] {
         if {[regexp {^(\w+) = (-?[0-9.]+)$} $line -> name value]} {
-            dict set figures $name $value
+            dict set found $name $value
         }
     }
-    foreach name [list setup_slack_${corner}_ns hold_slack_${corner}_ns cell_count core_area_um2] {
-        if {![dict exists $figures $name]} {
+    foreach name [list setup_slack_${corner}_ns hold_slack_${corner}_ns clock_setup_slack_${corner}_ns \
+                      clock_hold_slack_${corner}_ns cell_count core_area_um2] {
+        if {![dict exists $found $name]} {
             fail "timing_$corner.log holds no $name"
         }
     }
+    set figures [dict merge $figures $found]
 }
 
 # DRC
@@ -124,7 +127,8 @@ set hold [expr {min([dict get $figures hold_slack_slow_ns], [dict get $figures h
 puts [format "setup_slack_ns = %.4f" $setup]
 puts [format "hold_slack_ns = %.4f" $hold]
 puts "violations = [expr {$route_violations + $antenna_violations + $drc_violations}]"
-foreach name {setup_slack_slow_ns setup_slack_fast_ns hold_slack_slow_ns hold_slack_fast_ns} {
+foreach name {setup_slack_slow_ns setup_slack_fast_ns hold_slack_slow_ns hold_slack_fast_ns
+              clock_setup_slack_slow_ns clock_setup_slack_fast_ns clock_hold_slack_slow_ns clock_hold_slack_fast_ns} {
     puts [format "%s = %.4f" $name [dict get $figures $name]]
 }
 puts "route_violations = $route_violations"

@@ -38,6 +38,15 @@ set corner $::env(PRESLA_CORNER)
 figure setup_slack_${corner}_ns [sta::time_sta_ui [sta::worst_slack_cmd max]]
 figure hold_slack_${corner}_ns [sta::time_sta_ui [sta::worst_slack_cmd min]]
 
+# Paths clocked at both ends, without the bound on en and rst_n
+foreach {side name} {max clock_setup min clock_hold} {
+    set ends [find_timing_paths -path_group clk -path_delay $side -group_path_count 1]
+    if {[llength $ends] != 1} {
+        error "no $side path in the group clk"
+    }
+    figure ${name}_slack_${corner}_ns [sta::time_sta_ui [[lindex $ends 0] slack]]
+}
+
 set block [ord::get_db_block]
 set cells 0
 foreach instance [$block getInsts] {
