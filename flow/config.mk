@@ -22,7 +22,7 @@ export HOLD_SLACK_MARGIN  = 0.1
 export SETUP_SLACK_MARGIN = 0.2
 
 # FLOORPLAN
-# A fixed die of 60 um keeps two met4 and two met5 straps of the stock grid over the core.
+# A fixed die of 60 um leaves the stock grid one VDD and two VSS straps on met4 and on met5.
 export DIE_AREA  = 0 0 60 60
 export CORE_AREA = 5.52 5.44 54.28 54.4
 export PLACE_DENSITY = 0.5

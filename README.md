@@ -56,6 +56,7 @@ The kit's res_high_po model has no voltage coefficient in ngspice, so the INL ab
 ```
 make          # builds the sequencer models and netlists and the input stage layout, then runs the macro bench at typical
 make test     # pytest, the sequencer bench in Icarus (RTL and netlist), signoff run on each configuration, the open list
+make flow     # the sequencer through the stock OpenROAD flow to GDS, then its slack at slow and fast and its violations (see the note Sequencer layout)
 ```
 
 ## Tools
@@ -68,7 +69,8 @@ make test     # pytest, the sequencer bench in Icarus (RTL and netlist), signoff
 | Yosys with read_slang | synthesis of the sequencer to sky130_fd_sc_hd cells and its SPICE netlist |
 | Python 3 with NumPy and pytest | the INL fit, noise integration and settling times (package presla) |
 | Magic 8.3 | draws the input stage from the kit's generators (layout/presla_input.tcl) |
-| KLayout (Python module) | the layout plot (layout/plot.py) |
+| OpenROAD 26Q2 with OpenROAD-flow-scripts | the sequencer's layout through the stock sky130hd flow, and its timing (flow/presla_seq.tcl) |
+| KLayout 0.30 | the layout plot (layout/plot.py, Python module), the flow's GDS and the kit's DRC deck on the sequencer's layout |
 | GNU make | the build |
 
 .ci/run installs the Python packages and make when they are missing, and passes with an empty HOME.
