@@ -18,9 +18,10 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__buf_4 -pin X [all_inputs]
 set_load 0.02 [all_outputs]
 
 # PORT DELAYS
-# Delays count from the mean clock arrival at our registers once the tree is built.
-# en and rst_n come from registers of the chip's power control on clk, 30 ns late at most
-# after its wiring across the die. The outputs leave 30 ns of the period to the receivers.
+# Delays count from the mean clock arrival at our registers once the tree is built. en and rst_n
+# come from the chip's power control, which may run on another clock; where it runs on clk, they
+# arrive 30 ns at most after an edge, with the wiring across the die. The outputs leave 30 ns of
+# the period to the kit buffers in the macro and to the chip's logic.
 source /opt/signoff/sdc.tcl
 set outside [at_mean_arrival clk]
 set_input_delay {*}$outside -max 30 [get_ports {en rst_n}]
@@ -29,8 +30,9 @@ set_output_delay {*}$outside -max 30 [get_ports {bias_en clamp ready}]
 set_output_delay {*}$outside -min 0 [get_ports {bias_en clamp ready}]
 
 # ASYNCHRONOUS INPUTS
-# en and rst_n may change at any time, so they keep a bound in place of a period: 40 ns from the
-# port leaves 10 ns inside the macro to the clock gate's GATE and to every register's RESET_B or SET_B.
+# en and rst_n may change at any time, so a bound takes the place of the period: 40 ns after the
+# edge of their input delay leaves 10 ns inside the macro to the clock gate's GATE and to every
+# register's RESET_B or SET_B.
 # Removal and the gate's hold are not checked: the clock gate's latch and the two-stage synchroniser
 # take a late en, and at the first edge after a clear only sync_first, the synchroniser's first
 # stage, has D unlike its reset value.

@@ -1,5 +1,4 @@
-# Run by flow/presla_seq.tcl in openroad, once for each corner, with PRESLA_CORNER, PRESLA_LIB,
-# PRESLA_RCX, PRESLA_RESULTS, PRESLA_SPEF and PRESLA_SEQ_SDC set.
+# Run by flow/presla_seq.tcl, which sets the PRESLA_ variables, once for each corner.
 proc figure {name value} {
     puts [format "%s = %.4f" $name $value]
 }
