@@ -23,7 +23,7 @@ After the flow, one openroad session for each corner reads 6_final.odb and the c
 
 ## Results
 
-From `signoff sim signoff/presla.toml flow --corner tt --out /work/runs/flow/try3`, which took about a minute of CPU time:
+From `signoff sim signoff/presla.toml flow --corner tt --out /work/runs/flow/try4`, which took 52 s of wall time and about a minute of CPU time:
 
 | Figure | Slow | Fast | Worst |
 |---|---|---|---|
