@@ -7,7 +7,7 @@ We take presla_seq through the stock OpenROAD-flow-scripts flow for sky130hd, fr
 | Setting | Value | Reason |
 |---|---|---|
 | Liberty corners | slow ss_100C_1v60, fast ff_n40C_1v95 | the sign-off's sky130hd corners; their 1.60 and 1.95 V lie outside the macro's 1.71 to 1.89 V |
-| Repair margins | setup 0.2 ns, hold 0.1 ns | the flow repairs both corners in one session |
+| Repair margins | setup 0.2 ns, hold 0.1 ns | room for the difference between the flow's estimates and the final extraction |
 | Floorplan | die 60 × 60 um, core 48.8 × 49.0 um, density 0.5 | the stock grid then has one VDD and two VSS straps on met4 and on met5 |
 | Clock | 100 ns on clk, uncertainty 0.5 ns setup and 0.1 ns hold | the chip's 10 MHz clock |
 | Derate | 0.95 early, 1.05 late | as the specification sets |
