@@ -47,7 +47,10 @@ set numdgt=15
 tran 1n 10u
 let vout = v(outp)-v(outn)
 let supply = -i(vdd)
-wrdata macro.dat vout supply
+let bias_en = v(bias_en_a)
+let clamp = v(clamp_a)
+let ready = v(ready)
+wrdata macro.dat vout supply bias_en clamp ready
 meas tran t_bias when v(bias_en_a)={0.5*vdd} rise=1
 meas tran t_release when v(clamp_a)={0.5*vdd} fall=1
 meas tran t_ready when v(ready)={0.5*vdd} rise=1

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from presla.inl import best_fit
+from presla.inl import best_fit, residual_pct
 from presla.wrdata import DataError
 
 # On x = -2..2 the fit has sum(x^2) = 10 and sum(x^4) = 34, and the hat matrix is
@@ -78,3 +78,18 @@ def test_descending_sweep():
 def test_bad_sweep(vin, vout, message):
     with pytest.raises(DataError, match=message):
         best_fit(vin, vout)
+
+
+def test_residual_curve():
+    # Same cubic as test_cubic: residual c (x^3 - 3.4x) over a span of 8.16
+    c = 0.01
+    gain, residual = residual_pct(X, 0.3 + 2.0 * X + c * X**3)
+    assert gain == pytest.approx(2.034, rel=1e-12)
+    expected = c * (X**3 - 3.4 * X) / 8.16 * 100
+    assert residual == pytest.approx(expected, rel=1e-9, abs=1e-12)
+    assert residual[1] > 0 > residual[3]
+
+
+def test_residual_curve_refuses_bad_sweep():
+    with pytest.raises(DataError):
+        residual_pct(X, np.zeros_like(X))
