@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all macro test pytest signoff clean
+.PHONY: all macro test pytest signoff plots clean
 all: seq-cosim seq-netlist layout macro
 
 include rtl.mk
@@ -24,6 +24,14 @@ signoff: seq-cosim seq-netlist layout
 	 for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
 	 echo "OPEN ITEMS (signoff/pending)"; cat signoff/pending; \
 	 exit $$status
+
+# DATASHEET
+# PLOT_RUNS is one sign-off output folder, or several that hold the transfer, noise,
+# cmrr and slow macro runs between them (signoff sim --out DIR).
+PLOT_RUNS ?= build/signoff/presla
+
+plots:
+	$(PYTHON) doc/plots.py $(PLOT_RUNS)
 
 clean:
 	rm -rf build

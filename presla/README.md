@@ -18,7 +18,7 @@ The benches write every table with `set wr_singlescale`, `set wr_vecnames` and `
 | --- | --- | --- | --- |
 | `transfer` | `transfer.dat` | `vin`, `vout` (differential, V) | none |
 | `noise` | `noise.dat` | `frequency` (Hz), `inoise_spectrum` (V/sqrt(Hz)) | none |
-| `macro` | `macro.dat` | `time` (s), `vout` (differential, V), `supply` (A into VDD, positive when drawn) | `macro.par`: `t_enable`, `t_step`, `t_end` (s), `vin_before`, `vin_after`, `span_v` (V) |
+| `macro` | `macro.dat` | `time` (s), `vout` (differential, V), `supply` (A into VDD, positive when drawn), `bias_en`, `clamp`, `ready` (V, for the datasheet plot) | `macro.par`: `t_enable`, `t_step`, `t_end` (s), `vin_before`, `vin_after`, `span_v` (V) |
 | `startup` | `startup.dat` | `time` (s), `ibias` (A) | `startup.par`: `t_ramp`, `t_enable`, `t_end` (s), optional `t_disable` (s) |
 
 A parameter file holds one `key = value` per line. Blank lines and `#` comments are allowed. An unknown or repeated key is an error, so we catch a misspelt key instead of silently using a default.
@@ -40,6 +40,8 @@ All averages are time-weighted by the trapezoid rule, and each window edge is in
 | `startup` | `settle_us` | The larger of the two start-up settling times |
 
 We integrate the noise segment by segment as a power law between the grid points, which is exact for white and 1/f noise on any log grid. The band edges are interpolated the same way when they fall between points. The data must reach both edges, to within a relative 1e-6 for the rounding of a log sweep, and the band must hold at least 5 points.
+
+The datasheet plots the whole residual curve of the same fit, in percent of span, through `presla.inl.residual_pct`, so the curve and the figure cannot disagree.
 
 The power-up window of `startup` ends at `t_enable`. A deck that turns the bias off before the enable edge gives `t_disable`, which then ends that window instead. Otherwise the power-up event would be judged against the off current.
 

@@ -1,0 +1,90 @@
+# PRESLA bridge-sensor preamplifier (draft datasheet)
+
+PRESLA is a hard macro on SKY130 that amplifies the output of a piezoresistive bridge, excited at 1.0 V, by a fixed 2.0 V/V before the chip's ADC. The input pair is a pfet_01v8_lvt pair whose sources are joined by one res_high_po resistor of 2R_S and fed by two cascoded tails, so the resistor and not the square law sets the transfer. The drain loads are res_high_po as well, and a constant-gm bias makes 1/gm of the pair track the same resistor type, so the gain depends on ratios alone. The macro powers down to leakage when EN is low, and a small sequencer clocked at 10 MHz wakes it into a known state: the outputs are shorted by a clamp until the bias has settled, and READY rises once the output is valid.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | one analog supply, 1.71 to 1.89 V |
+| INP, INN | input | bridge outputs, common mode 0.4 to 0.6 V, differential within ±50 mV |
+| OUTP, OUTN | output | to the ADC, 2 pF each, OUTP − OUTN = 2.0 (INP − INN) |
+| EN | input | chip enable, asynchronous, to the sequencer |
+| CLK | input | 10 MHz, to the sequencer |
+| RST_N | input | asynchronous reset of the sequencer, active low |
+| READY | output | high when the output is valid |
+
+While EN is low, or RST_N is asserted, the bias is off, the outputs are clamped together and READY is low. After EN rises, the sequencer synchronises it in two flip-flops and turns the bias on. It releases the clamp 12 clock cycles after that and raises READY 20 cycles after it. Its clock is gated by a kit cell while EN is low, and a low EN clears it without a clock edge.
+
+## Operating conditions
+
+| Quantity | Range |
+|---|---|
+| Supply VDD | 1.71 to 1.89 V |
+| Input common mode | 0.4 to 0.6 V |
+| Differential input | ±50 mV |
+| Temperature | −40 to 85 °C |
+| Load | 2 pF on each output |
+| Clock | 10 MHz |
+
+The sign-off corners are tt (1.8 V, 27 °C), slow (ss, 1.71 V, −40 °C, resistors and capacitors high) and fast (ff, 1.89 V, 85 °C, resistors and capacitors low). The transfer is swept at 1.71 and 1.89 V and at 0.4 and 0.6 V of common mode at every corner.
+
+## Performance
+
+Every row of the specification's limit table is listed below. Worst and where are taken for now from the sign-off run `signoff run signoff/presla.toml` as reported in the Results section of the project overview, and will be refilled from the final sign-off run. The source column says which netlist the figure comes from. "Extracted stage" means that the input stage is simulated as extracted from its layout (capacitance only), while the bias, cascode bias and clamp are simulated from their schematics and the control buffers are kit cells.
+
+| Row | Limit | Worst | Where | Source | Run |
+|---|---|---|---|---|---|
+| gain | 1.88 to 2.12 V/V | 1.971 V/V | fast, 1.71 V, vcm 0.4 V | extracted stage | sign-off run |
+| inl | ≤ 0.1 % of span | 0.083 % | slow, 1.71 V, vcm 0.4 V | extracted stage | sign-off run |
+| noise | ≤ 6 µVrms, 10 Hz to 10 kHz | 2.91 µVrms | fast | extracted stage, .noise | sign-off run |
+| cmrr | ≥ 74 dB at 1 kHz | 78.5 dB | fast, vcm 0.4 V, sample 17 of 30 | extracted stage | sign-off run |
+| wakeup | ≤ 10 µs | 1.38 µs | slow | extracted stage, sequencer RTL by cosimulation | sign-off run |
+| powerdown | ≤ 1 µA | 0.186 µA | fast | extracted stage, sequencer as kit-cell netlist | sign-off run |
+| supply | ≤ 260 µA at tt | 200.6 µA | tt | extracted stage, sequencer RTL by cosimulation | sign-off run |
+| offset (stretch) | ≤ 3 mV | 1.09 mV | tt, sample 17 of 30 | extracted stage | sign-off run |
+| noise_typical (stretch) | ≤ 3.5 µVrms at tt | 2.80 µVrms | tt | extracted stage, .noise | sign-off run |
+| function_typical | 1.88 to 2.12 V/V at tt | 1.995 V/V | tt | extracted stage, sequencer RTL by cosimulation | sign-off run |
+| function | 1.88 to 2.12 V/V | 1.990 V/V | fast | extracted stage, sequencer RTL by cosimulation | sign-off run |
+| startup | ≤ 10 µs | 2.11 µs | slow | extracted stage | sign-off run |
+| model_gain | ≤ 1 % against the transistors | not built yet | | model | pending |
+| sequencer | 0 failed checks | not built yet as a sign-off bench | | sequencer RTL in Icarus | pending |
+| flow_setup | ≥ 0 ns slack | not built yet | | sequencer layout | pending |
+| flow_hold | ≥ 0 ns slack | not built yet | | sequencer layout | pending |
+| flow_violations | 0 | not built yet | | sequencer layout | pending |
+
+Rows marked pending are open in the sign-off and are listed with their reason in the project's open list.
+
+**INL.** The kit's res_high_po model has no voltage coefficient in ngspice, so the INL above and in the plot leaves out that of the resistors. It holds the pair's own nonlinearity only.
+
+**Noise.** ngspice has no periodic noise analysis, and the sequencer is silent in .noise. The noise figures of this clocked macro are therefore an estimate from .noise, with the analog blocks awake and the controls held. The bridge resistors are noiseless in the bench, so the figure is the macro's own.
+
+**Area.** The drawn input stage covers 208 × 204 µm (42,390 µm²). The bias, cascode bias, clamp and sequencer are not drawn yet. Area is reported and not bound.
+
+## Curves
+
+The plots are generated by `make plots` (doc/plots.py) from the data files of sign-off output folders, and each one names its source run folders at its foot. They will be redrawn from the final sign-off run.
+
+![Transfer at three corners](presla_transfer.png)
+
+Transfer at the worst-INL point of each corner, with the supply and common mode of that point in the legend.
+
+![INL at three corners](presla_inl.png)
+
+Residual of the best-fit line in percent of output span at the same points, with the specification's limit.
+
+![Input-referred noise density](presla_noise.png)
+
+Input-referred noise density at the three corners, awake with the controls held, with the 10 Hz to 10 kHz integral in the legend.
+
+![Wake-up at the slow corner](presla_wakeup.png)
+
+Wake-up of the whole macro at the slow corner with the sequencer acting, from the enable edge at 1 µs to the full-scale step at 8 µs.
+
+![CMRR of the mismatch run](presla_cmrr.png)
+
+CMRR at 1 kHz of every sample of the mismatch run, at each corner and both ends of the common-mode range, with the specification's limit.
+
+![Input stage layout](presla_input_layout.png)
+
+The input stage as drawn in Magic, made by `make layout-plot`.
