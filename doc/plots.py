@@ -68,6 +68,9 @@ def read_values(folder):
         if reader.fieldnames is None or not needed <= set(reader.fieldnames):
             raise PlotError(f"{shown(path)}: header lacks {' '.join(sorted(needed))}")
         rows = list(reader)
+    for number, row in enumerate(rows, 2):
+        if not row.get("row") or not row.get("where"):
+            raise PlotError(f"{shown(path)}: line {number} lacks its row or point")
     if not rows:
         raise PlotError(f"{shown(path)}: no rows")
     return path, rows
@@ -77,7 +80,9 @@ class Output:
     def __init__(self, folder):
         self.folder = Path(folder)
         self.values_path, self.values = read_values(self.folder)
-        self.points = {run_name(row["where"]): where_fields(row["where"]) for row in self.values}
+        # Only the points of the runs that are plotted are parsed, so another bench's
+        # unusual point does not stop the plots.
+        self.points = {run_name(row["where"]): row["where"] for row in self.values}
 
     def runs(self, bench):
         bench_folder = self.folder / "spec" / bench
@@ -89,7 +94,7 @@ class Output:
                 continue
             if run.name not in self.points:
                 raise PlotError(f"{shown(run)}: no point of spec/values.csv names this run")
-            found.append((run, self.points[run.name]))
+            found.append((run, where_fields(self.points[run.name])))
         return found
 
 
@@ -356,7 +361,7 @@ def plot_cmrr(plt, data, folder):
     axis.set_title(f"CMRR of the mismatch run, {data['samples']} samples at each corner and vcm",
                    fontsize=10)
     axis.grid(True, axis="y", alpha=0.3)
-    legend = axis.legend(fontsize=8, loc="upper right")
+    legend = axis.legend(fontsize=8, loc="lower left")
     for handle in legend.legend_handles:
         handle.set_edgecolor("0.2")
     save(fig, folder / "presla_cmrr.png", data["sources"], source_note(fig, data["sources"]))

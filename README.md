@@ -56,6 +56,7 @@ The kit's res_high_po model has no voltage coefficient in ngspice, so the INL ab
 ```
 make          # builds the sequencer models and netlists and the input stage layout, then runs the macro bench at typical
 make test     # pytest, the sequencer bench in Icarus (RTL and netlist), signoff run on each configuration, the open list
+make plots    # the datasheet curves in doc/ from build/signoff/presla, or from the folders in PLOT_RUNS
 ```
 
 ## Tools
@@ -67,6 +68,7 @@ make test     # pytest, the sequencer bench in Icarus (RTL and netlist), signoff
 | Icarus Verilog 13 | the sequencer bench and the d_cosim model (ngspice's libvvp is release 13) |
 | Yosys with read_slang | synthesis of the sequencer to sky130_fd_sc_hd cells and its SPICE netlist |
 | Python 3 with NumPy and pytest | the INL fit, noise integration and settling times (package presla) |
+| matplotlib | the datasheet curves (doc/plots.py); CI does not draw them |
 | Magic 8.3 | draws the input stage from the kit's generators (layout/presla_input.tcl) |
 | KLayout (Python module) | the layout plot (layout/plot.py) |
 | GNU make | the build |
