@@ -1,6 +1,7 @@
 import argparse
 import csv
 import sys
+import tempfile
 import tomllib
 from pathlib import Path
 
@@ -152,7 +153,6 @@ def transfer_data(outputs):
             if worst is None or inl > worst["inl"]:
                 worst = {"run": run, "fields": fields, "vin": vin, "vout": vout, "gain": gain, "inl": inl}
         worst["residual"] = residual_pct(worst["vin"], worst["vout"])[1]
-        worst["points"] = len(runs)
         curves[corner] = worst
     return curves
 
@@ -397,11 +397,17 @@ def main(argv=None):
         if not arguments.out.is_dir():
             raise PlotError(f"{shown(arguments.out)}: no such folder")
 
-        plot_transfer(plt, transfer, arguments.out)
-        plot_inl(plt, transfer, limit_pct, arguments.out)
-        plot_noise(plt, noise, arguments.out)
-        plot_wake(plt, wake, arguments.out)
-        plot_cmrr(plt, cmrr, arguments.out)
+        # The PNGs are drawn aside and moved in together, so a failure while drawing
+        # leaves the previous set in place.
+        with tempfile.TemporaryDirectory(dir=arguments.out) as scratch:
+            drawn = Path(scratch)
+            plot_transfer(plt, transfer, drawn)
+            plot_inl(plt, transfer, limit_pct, drawn)
+            plot_noise(plt, noise, drawn)
+            plot_wake(plt, wake, drawn)
+            plot_cmrr(plt, cmrr, drawn)
+            for png in sorted(drawn.glob("*.png")):
+                png.replace(arguments.out / png.name)
     except (PlotError, DataError, OSError, ImportError) as error:
         print(f"plots: error: {error}", file=sys.stderr)
         return 1
