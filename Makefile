@@ -2,11 +2,18 @@ SIGNOFF ?= signoff
 PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all macro test pytest signoff clean
-all: seq-cosim seq-netlist layout macro
+.PHONY: all model sweep macro test pytest signoff clean
+all: seq-cosim seq-netlist layout model macro
 
 include rtl.mk
 include layout.mk
+
+# MODEL
+model: build/model/presla.osdi
+
+build/model/presla.osdi: model/presla.va
+	mkdir -p build/model
+	openvaf model/presla.va -o $@
 
 # MAIN JOB
 macro: seq-cosim
@@ -19,7 +26,7 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration runs to its verdict before make fails, and the open list is printed either way.
-signoff: seq-cosim seq-netlist layout
+signoff: seq-cosim seq-netlist layout model
 	@status=0; \
 	 for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
 	 echo "OPEN ITEMS (signoff/pending)"; cat signoff/pending; \

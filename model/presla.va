@@ -1,0 +1,64 @@
+`include "constants.vams"
+`include "disciplines.vams"
+
+module presla(vdd, vss, inp, inn, outp, outn);
+    inout vdd, vss, inp, inn, outp, outn;
+    electrical vdd, vss, inp, inn, outp, outn;
+    electrical s1, s2, gate;
+
+    // PARAMETERS FITTED PER CORNER
+    parameter real it = 78e-6 from (0:inf);
+    parameter real rs = 1.22e3 from (0:inf);
+    parameter real rd = 4.07e3 from (0:inf);
+    parameter real is = 1e-4 from (0:inf);
+    parameter real vth = 0.4;
+    parameter real n = 1.3 from (0:inf);
+    parameter real lambda = 0.0 from [0:inf);
+    parameter real acm = 0.0;
+    parameter real vcm0 = 0.5;
+    parameter real white = 0.0 from [0:inf);
+    parameter real flicker = 0.0 from [0:inf);
+
+    real ut, itail, id1, id2;
+
+    // EKV interpolation from weak to strong inversion, I = IS ln^2(1 + exp((VSG - VT)/(2 n UT)))
+    analog function real ekv;
+        input vsg, is, vth, slope;
+        real vsg, is, vth, slope, x, softplus;
+        begin
+            x = (vsg - vth) / slope;
+            if (x > 0)
+                softplus = x + ln(1 + exp(-x));
+            else
+                softplus = ln(1 + exp(x));
+            ekv = is * softplus * softplus;
+        end
+    endfunction
+
+    analog begin
+        ut = $vt;
+
+        // TAILS
+        // All tail current reaches R_D at DC, so a tail term of acm/R_D per volt gives the common-mode gain.
+        itail = it + acm * ((V(inp, vss) + V(inn, vss)) / 2 - vcm0) / rd;
+        I(vdd, s1) <+ itail;
+        I(vdd, s2) <+ itail;
+
+        // DEGENERATION
+        I(s1, s2) <+ V(s1, s2) / (2 * rs);
+
+        // PAIR
+        id1 = ekv(V(s1, gate), is, vth, 2 * n * ut) * (1 + lambda * V(s1, outn));
+        id2 = ekv(V(s2, inn), is, vth, 2 * n * ut) * (1 + lambda * V(s2, outp));
+        I(s1, outn) <+ id1;
+        I(s2, outp) <+ id2;
+
+        // DRAIN LOADS
+        I(outn, vss) <+ V(outn, vss) / rd;
+        I(outp, vss) <+ V(outp, vss) / rd;
+
+        // INPUT NOISE
+        // The stage's whole input-referred noise sits in series with INP, so the resistors above are noiseless.
+        V(gate, inp) <+ white_noise(white, "white") + flicker_noise(flicker, 1, "flicker");
+    end
+endmodule
