@@ -15,6 +15,10 @@ build/model/presla.osdi: model/presla.va
 	mkdir -p build/model
 	openvaf model/presla.va -o $@
 
+# The model bench at each corner, then the model's long ramp and noise records; writes doc/sweep.md.
+sweep: model layout
+	$(PYTHON) -m presla.sweep --signoff $(SIGNOFF) --out build/sweep --table doc/sweep.md tt slow fast
+
 # MAIN JOB
 macro: seq-cosim
 	$(SIGNOFF) sim signoff/presla.toml macro --corner tt

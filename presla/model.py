@@ -29,6 +29,12 @@ SLOPE_SPAN = 0.1
 INJECTION = 10e-6
 COMMON_MODE_SPAN = 0.05
 
+FIGURES = (
+    "gain_error_pct", "gain_transistor", "gain_model", "inl_transistor_pct", "inl_model_pct",
+    "it_ua", "rs_ohm", "rd_ohm", "gds_us", "vth_v", "slope_factor", "is_ua", "vsg_fit_rms_mv",
+    "acm", "noise_white_nv", "noise_flicker_1hz_nv", "noise_fit_worst_pct",
+    "noise_transistor_uv", "noise_model_uv",
+)
 PARAMETER_KEYS = ("it", "rs", "rd", "is", "vth", "n", "lambda", "acm", "vcm0", "white", "flicker")
 
 # DECKS
@@ -102,7 +108,7 @@ wrdata pair.dat current injection vs vd vsg vsd vsg_b
 BRIDGE_STAGE = """.param vcm={vcm}
 .param rarm=3.5k
 .include {bridge}
-VID vid 0 0
+{source}
 VDD vdd 0 {{vdd}}
 CLP outp 0 2p
 CLN outn 0 2p
@@ -159,14 +165,14 @@ wrdata model_transfer.dat vin vout
 alter vid acmag=1
 noise v(outp,outn) vid dec 20 1 20k 1
 setplot previous
-wrdata model_noise.dat inoise_spectrum
+wrdata model_noise.dat inoise_spectrum onoise_spectrum
 .endc
 .end
 """
 
 
-def bridge(vcm=VCM):
-    return BRIDGE_STAGE.format(vcm=vcm, bridge=existing_file(BRIDGE, "bridge"))
+def bridge(vcm=VCM, source="VID vid 0 0"):
+    return BRIDGE_STAGE.format(vcm=vcm, bridge=existing_file(BRIDGE, "bridge"), source=source)
 
 
 def single_row(table, names):
@@ -288,7 +294,7 @@ def bench():
     (gain_model, inl_model), noise_model = model_run(folder, files["header"], params)
     gain_transistor, inl_transistor = transistor["transfer"]
 
-    return {
+    figures = {
         "gain_error_pct": abs(gain_model - gain_transistor) / abs(gain_transistor) * 100,
         "gain_transistor": gain_transistor,
         "gain_model": gain_model,
@@ -309,6 +315,8 @@ def bench():
         "noise_transistor_uv": integrated_noise_uv(frequency, density),
         "noise_model_uv": noise_model,
     }
+    assert tuple(figures) == FIGURES
+    return figures
 
 
 def main():

@@ -1,0 +1,274 @@
+import argparse
+import math
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+from presla.inl import best_fit
+from presla.model import FIGURES, PARAMETER_KEYS, bridge, model_run
+from presla.noise import integrated_noise_uv
+from presla.spice import ROOT, existing_file, model_card, osdi_path, run
+from presla.wrdata import DataError, read_params, read_wrdata
+
+CORNERS = ("tt", "slow", "fast")
+BENCH_TIMEOUT = 900
+
+# RAMP
+# 1001 levels of 0.1 mV, each held 2 us, far beyond the 8 ns output pole of R_D and 2 pF
+RAMP_LEVELS = 1001
+RAMP_SPAN = 0.05
+RAMP_HOLD = 2e-6
+RAMP_EDGE = 10e-9
+
+# NOISE RECORD
+# 4 s at 40 kHz, so the band starts 40 bins of 0.25 Hz above DC
+NOISE_RATE = 40e3
+NOISE_SAMPLES = 160_000
+NOISE_SEED = 1
+BAND = (10.0, 10e3)
+
+LONG = """PRESLA model, {title}
+.include {header}
+{bridge}
+N1 vdd 0 inp inn outp outn presla_model
+{card}
+
+.control
+pre_osdi {osdi}
+set wr_singlescale
+set wr_vecnames
+set numdgt=15
+tran {step} {stop}
+let vin = v(vid)
+let vout = v(outp) - v(outn)
+wrdata {name}.dat vin vout
+.endc
+.end
+"""
+
+
+# SOURCES
+def pwl_source(time, value):
+    points = "\n".join(f"+ {t:.12e} {v:.12e}" for t, v in zip(time, value))
+    return f"VID vid 0 PWL(\n{points}\n+ )"
+
+
+def staircase():
+    levels = np.linspace(-RAMP_SPAN, RAMP_SPAN, RAMP_LEVELS)
+    start = np.arange(RAMP_LEVELS) * RAMP_HOLD
+    time = np.column_stack((start, start + RAMP_HOLD - RAMP_EDGE)).ravel()
+    value = np.repeat(levels, 2)
+    return time, value, start + RAMP_HOLD - RAMP_EDGE, levels
+
+
+def noise_record(white, flicker, samples=NOISE_SAMPLES, rate=NOISE_RATE, seed=NOISE_SEED):
+    # Each bin gets the amplitude of the fitted density and a seeded random phase, so the record
+    # holds the spectrum exactly and differs from .noise only through the simulation.
+    if not (white >= 0 and flicker >= 0 and white + flicker > 0):
+        raise DataError(f"noise record: densities {white:g} and {flicker:g} give no noise")
+    frequency = np.fft.rfftfreq(samples, 1 / rate)
+    psd = np.zeros_like(frequency)
+    psd[1:] = white + flicker / frequency[1:]
+    psd[-1] = 0.0
+    phase = np.random.default_rng(seed).uniform(0, 2 * np.pi, frequency.size)
+    spectrum = np.sqrt(psd * rate * samples / 2) * np.exp(1j * phase)
+    return np.arange(samples) / rate, np.fft.irfft(spectrum, n=samples)
+
+
+def band_rms(record, rate, low=BAND[0], high=BAND[1]):
+    record = np.asarray(record, dtype=float)
+    frequency = np.fft.rfftfreq(record.size, 1 / rate)
+    inside = (frequency >= low) & (frequency <= high)
+    if np.count_nonzero(inside) < 5:
+        raise DataError(f"band rms: {np.count_nonzero(inside)} bins in {low:g} .. {high:g} Hz")
+    power = 2 * np.sum(np.abs(np.fft.rfft(record)[inside]) ** 2) / record.size**2
+    return float(np.sqrt(power))
+
+
+def sample(folder, name, times):
+    table = read_wrdata(folder / f"{name}.dat")
+    time, vin, vout = table.column("time"), table.column("vin"), table.column("vout")
+    if time[0] > times[0] or time[-1] < times[-1] * (1 - 1e-9):
+        raise DataError(f"{name}: record {time[0]:g} .. {time[-1]:g} s misses the samples")
+    return np.interp(times, time, vin), np.interp(times, time, vout)
+
+
+# LONG RECORDS
+def long_records(folder, header, params):
+    folder.mkdir(parents=True, exist_ok=True)
+    common = {"header": header, "card": model_card(params), "osdi": osdi_path()}
+    figures = {}
+
+    (gain_dc, _), noise_model = model_run(folder, header, params)
+    figures["gain_dc"] = gain_dc
+    figures["noise_model_uv"] = noise_model
+
+    time, value, samples, levels = staircase()
+    run(folder, "ramp", LONG.format(
+        **common, title="slow bridge ramp", name="ramp", step=RAMP_HOLD / 20, stop=time[-1],
+        bridge=bridge(params["vcm0"], pwl_source(time, value)),
+    ))
+    vin, vout = sample(folder, "ramp", samples)
+    if np.max(np.abs(vin - levels)) > 1e-9:
+        raise DataError("ramp: the source does not hold its levels at the samples")
+    figures["gain_ramp"], figures["inl_ramp_pct"] = best_fit(vin, vout)
+
+    time, value = noise_record(params["white"], params["flicker"])
+    run(folder, "record", LONG.format(
+        **common, title="output-noise record", name="record", step=1 / NOISE_RATE, stop=time[-1],
+        bridge=bridge(params["vcm0"], pwl_source(time, value)),
+    ))
+    vin, vout = sample(folder, "record", time)
+    spectrum = read_wrdata(folder / "model_noise.dat")
+    figures["noise_output_uv"] = integrated_noise_uv(
+        spectrum.column("frequency"), spectrum.column("onoise_spectrum")
+    )
+    figures["noise_input_record_uv"] = band_rms(vin, NOISE_RATE) * 1e6
+    figures["noise_record_uv"] = band_rms(vout, NOISE_RATE) * 1e6
+    figures["noise_difference_pct"] = (figures["noise_record_uv"] / figures["noise_output_uv"] - 1) * 100
+    return figures
+
+
+# CORNERS
+def model_bench(signoff, config, corner, out):
+    command = [signoff, "sim", config, "model", "--corner", corner, "--out", str(out)]
+    try:
+        result = subprocess.run(
+            command, cwd=ROOT, capture_output=True, text=True, timeout=BENCH_TIMEOUT
+        )
+    except (OSError, subprocess.TimeoutExpired) as error:
+        raise DataError(f"{' '.join(command)}: {error}") from None
+    folder = out / "spec" / "model" / corner
+    if result.returncode != 0:
+        raise DataError(f"signoff sim exited with {result.returncode}: {last_line(result)}")
+    try:
+        figures = read_params(folder / "command.log", FIGURES)
+    except DataError as error:
+        raise DataError(f"{error}; signoff said: {last_line(result)}") from None
+    params = read_params(folder / "model.params", PARAMETER_KEYS)
+    return figures, params, existing_file(folder / "header.spice", "corner header")
+
+
+def last_line(result):
+    lines = (result.stdout + result.stderr).strip().splitlines()
+    return lines[0] if lines else "no output"
+
+
+def corner_result(signoff, config, corner, out):
+    start = time.monotonic()
+    result = {"corner": corner}
+    try:
+        result["bench"], params, header = model_bench(signoff, config, corner, out / corner)
+        result["bench_s"] = time.monotonic() - start
+        result["long"] = long_records(out / corner / "long", header, params)
+    except DataError as error:
+        result["error"] = str(error)
+    result["seconds"] = time.monotonic() - start
+    return result
+
+
+# TABLE
+def number(value, digits=4):
+    return f"{value:.{digits}g}"
+
+
+def table(results, command):
+    lines = [
+        "# Model sweep",
+        "",
+        f"This file is generated by `{command}` (`make sweep`); edits are overwritten.",
+        "",
+        "The figures come from the Verilog-A model model/presla.va with its parameters fitted on the "
+        "extracted input stage, at each corner, by the model bench of the sign-off configuration "
+        "(`signoff sim signoff/presla.toml model --corner C`). The transistor gain is that bench's "
+        "sweep of the extracted stage with the bias blocks; every other figure is the model's.",
+        "",
+        "## Model bench",
+        "",
+        "| Corner | Gain error (%) | Transistor gain | Model gain | I_t (uA) | R_S (ohm) | R_D (ohm) "
+        "| g_ds (uS) | V_T (V) | n | I_S (uA) | CM gain | White (nV/rtHz) | 1/f at 1 Hz (nV/rtHz) | Time (s) |",
+        "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|",
+    ]
+    for result in results:
+        if "bench" not in result:
+            lines.append(f"| {result['corner']} | failed |" + " |" * 13)
+            continue
+        f = result["bench"]
+        lines.append(
+            f"| {result['corner']} | {number(f['gain_error_pct'], 3)} | {number(f['gain_transistor'])} "
+            f"| {number(f['gain_model'])} | {number(f['it_ua'])} | {number(f['rs_ohm'])} "
+            f"| {number(f['rd_ohm'])} | {number(f['gds_us'], 3)} | {number(f['vth_v'], 3)} "
+            f"| {number(f['slope_factor'], 3)} | {number(f['is_ua'], 3)} | {number(f['acm'], 2)} "
+            f"| {number(f['noise_white_nv'], 3)} | {number(f['noise_flicker_1hz_nv'], 3)} "
+            f"| {result['bench_s']:.0f} |"
+        )
+    lines += [
+        "",
+        "## Long records",
+        "",
+        f"The ramp steps the bridge from −50 to +50 mV in {RAMP_LEVELS} levels of 0.1 mV, each held "
+        f"{RAMP_HOLD * 1e6:g} us, and samples the output at the end of each level. The noise record is "
+        f"{NOISE_SAMPLES / NOISE_RATE:g} s at {NOISE_RATE / 1e3:g} kHz from a piecewise-linear source "
+        f"with seed {NOISE_SEED}: every bin carries the fitted input density and a random phase, since "
+        "the model's own noise sources are silent in a transient. Its differential output is integrated "
+        "from 10 Hz to 10 kHz and set against the output-noise integral of .noise on the same model, "
+        "whose input-referred integral is also given.",
+        "",
+        "| Corner | Ramp gain | Ramp INL (%) | Gain, 1 mV sweep | Input, .noise (uVrms) "
+        "| Output, .noise (uVrms) | Output, record (uVrms) | Record − .noise (%) | Time (s) |",
+        "|---|---|---|---|---|---|---|---|---|",
+    ]
+    for result in results:
+        if "long" not in result:
+            lines.append(f"| {result['corner']} | failed |" + " |" * 7)
+            continue
+        f = result["long"]
+        lines.append(
+            f"| {result['corner']} | {number(f['gain_ramp'], 5)} | {number(f['inl_ramp_pct'], 3)} "
+            f"| {number(f['gain_dc'], 5)} | {number(f['noise_model_uv'])} "
+            f"| {number(f['noise_output_uv'])} | {number(f['noise_record_uv'])} "
+            f"| {f['noise_difference_pct']:+.2f} "
+            f"| {result['seconds'] - result['bench_s']:.0f} |"
+        )
+    failures = [result for result in results if "error" in result]
+    lines += ["", "## Failures", ""]
+    if failures:
+        lines += [f"- {result['corner']}: {result['error']}" for result in failures]
+    else:
+        lines.append("None of the runs failed.")
+    return "\n".join(lines) + "\n"
+
+
+# COMMAND LINE
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        prog="python3 -m presla.sweep",
+        description="Run the model bench at each corner, then the model's long ramp and noise records.",
+    )
+    parser.add_argument("corners", nargs="*", default=list(CORNERS))
+    parser.add_argument("--signoff", default="signoff")
+    parser.add_argument("--config", default="signoff/presla.toml")
+    parser.add_argument("--out", default="build/sweep")
+    parser.add_argument("--table", default="doc/sweep.md")
+    arguments = parser.parse_args(argv)
+
+    out = (ROOT / arguments.out).resolve()
+    results = []
+    for corner in arguments.corners:
+        result = corner_result(arguments.signoff, arguments.config, corner, out)
+        for name, value in {**result.get("bench", {}), **result.get("long", {})}.items():
+            if not math.isfinite(value):
+                result["error"] = f"{name} is not finite"
+        status = result.get("error", "done")
+        print(f"{corner}: {status} in {result['seconds']:.0f} s", file=sys.stderr)
+        results.append(result)
+
+    (ROOT / arguments.table).write_text(table(results, "python3 -m presla.sweep"))
+    return 1 if any("error" in result for result in results) else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
