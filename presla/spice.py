@@ -70,6 +70,4 @@ def model_card(params):
 
 
 def osdi_path():
-    if shutil.which("openvaf") is None and not OSDI.is_file():
-        raise DataError("openvaf is not on PATH and the model is not built")
     return existing_file(OSDI, "compiled model (make model)")

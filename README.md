@@ -54,7 +54,9 @@ The kit's res_high_po model has no voltage coefficient in ngspice, so the INL ab
 ## Commands
 
 ```
-make          # builds the sequencer models and netlists and the input stage layout, then runs the macro bench at typical
+make          # builds the sequencer models and netlists, the input stage layout and the model, then runs the macro bench at typical
+make model    # compiles the Verilog-A model of the input stage, model/presla.va, to build/model/presla.osdi
+make sweep    # the model bench at tt, slow and fast, then the model's slow bridge ramp and long noise record, into doc/sweep.md
 make test     # pytest, the sequencer bench in Icarus (RTL and netlist), signoff run on each configuration, the open list
 ```
 
@@ -64,9 +66,10 @@ make test     # pytest, the sequencer bench in Icarus (RTL and netlist), signoff
 |---|---|
 | signoff | the project's sign-off. `signoff run` judges every row of the specification at every corner; only its last line SIGNOFF PASS is signed off, and SIGNOFF OPEN means that every failure is on the pending list |
 | ngspice 45 with d_cosim | all benches, with the SKY130 models under $PDK_ROOT |
+| OpenVAF | compiles the Verilog-A model to OSDI, which ngspice loads with pre_osdi; continuous-time only, so the model uses no cross, timer, transition, idtmod or absdelay |
 | Icarus Verilog 13 | the sequencer bench and the d_cosim model (ngspice's libvvp is release 13) |
 | Yosys with read_slang | synthesis of the sequencer to sky130_fd_sc_hd cells and its SPICE netlist |
-| Python 3 with NumPy and pytest | the INL fit, noise integration and settling times (package presla) |
+| Python 3 with NumPy and pytest | the INL fit, noise integration and settling times, the model's parameter fit and sweep (package presla) |
 | Magic 8.3 | draws the input stage from the kit's generators (layout/presla_input.tcl) |
 | KLayout (Python module) | the layout plot (layout/plot.py) |
 | GNU make | the build |

@@ -46,3 +46,33 @@ The power-up window of `startup` ends at `t_enable`. A deck that turns the bias 
 ## Tests
 
 We run `python3 -m pytest -q tests` from the project root. The cases build their data in temporary folders, in the layout that ngspice writes, and check each figure against a value worked out by hand.
+
+## Model bench
+
+The model bench of `signoff/presla.toml` runs `python3 -m presla.model` once per corner. It fits the parameters of the Verilog-A model, model/presla.va, from simulations of the blocks, runs the model on the transfer sweep, and prints the gain difference as `gain_error_pct` with the parameters and both gains as further figures. Its decks and data stay in `$SIGNOFF_DIR`, and the fitted parameters go to `model.params` there, one `key = value` a line in the model's parameter names. Nothing is read back from an earlier run.
+
+| Deck | Circuit | What we take from it |
+| --- | --- | --- |
+| `resistors` | extracted stage, tails and pair off, test currents of 20 uA into S1 (S2 held at 0.9 V) and 80 uA into each output | R_S and R_D at the corner's temperature |
+| `pair` | extracted stage, kit tails off, two equal ideal currents into S1 and S2 swept from 20 to 160 uA, gates at 0.5 V, equal currents of −10 to +10 uA into both drains | V_SG(I), dV_S/dI along the sweep and dV_S/dV_D at a fixed current |
+| `stage` | bias, cascode bias and extracted stage with the bridge of the transfer bench, enables tied to the supply, 2 pF loads | I_t from the output level and R_D, the transistor gain on `dc vid -0.05 0.05 0.001`, the common-mode gain from a ±50 mV sweep of vcm, input-referred noise from .noise |
+| `model` | the model on the same bridge and sweep | model gain and the .noise integral of the model |
+
+With the tail current fixed, V_S follows V_D by g_ds/(g_m + g_ds), and along the tail sweep at a fixed gate it rises by (1 + g_ds·R_D)/(g_m + g_ds) per ampere, so the two slopes give g_ds at the operating current without reading a device. The model carries g_ds as I = F(V_SG)(1 + λ·V_SD), so we divide each point of the tail sweep by 1 + λ·V_SD and fit F with the EKV interpolation I = I_S·ln²(1 + exp((V_SG − V_T)/(2nU_T))) over I_t ± 40%. For a fixed I_S the inverse is linear in V_T and 2nU_T, so those come from least squares and I_S from a search on a log grid refined by golden section. The noise is fitted as S(f) = white + flicker/f from 10 Hz to 10 kHz, by least squares relative to S.
+
+The common-mode gain is the slope of the output common mode against vcm. All tail current reaches R_D at DC, so the model adds acm/R_D per volt of input common mode to each tail.
+
+A missing variable or file, a failed or aborted simulation, an ngspice error line, a fit outside its range (slope factor 0.5 to 5, positive g_ds and noise terms) or a figure that is not finite prints one error line on standard error and exits with status 1, with nothing on standard output.
+
+## Model sweep
+
+`make sweep` runs `python3 -m presla.sweep`, which runs the model bench through `signoff sim` at tt, slow and fast into build/sweep/CORNER, reads its figures and `model.params`, and then runs the model alone at each corner's parameters through two long records in build/sweep/CORNER/long.
+
+| Record | Source | Figures |
+| --- | --- | --- |
+| ramp | bridge stepped from −50 to +50 mV in 1001 levels of 0.1 mV, 2 us each, sampled at the end of each level | gain and INL by `best_fit` |
+| noise record | 4 s at 40 kHz, piecewise linear, each bin at the fitted input density with a random phase from seed 1 | output rms from 10 Hz to 10 kHz against the .noise output integral of the model |
+
+Verilog-A noise is silent in an ngspice transient and trnoise cannot be seeded, which is why the record is a source of its own. It writes doc/sweep.md, failures included, and exits with status 1 if any corner failed.
+
+The fit and record code is tested in tests/test_fit.py on curves with known answers and on broken input, without ngspice.
