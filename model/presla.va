@@ -35,6 +35,8 @@ module presla(vdd, vss, inp, inn, outp, outn);
         end
     endfunction
 
+    // With equal tails and no DC current in 2R_S, these branches solve the pair's equation
+    // v_id = 2 R_S i + V_SG(I_t + i) - V_SG(I_t - i), with g_ds of each device loading its R_D.
     analog begin
         ut = $vt;
 

@@ -171,10 +171,6 @@ def corner_result(signoff, config, corner, out):
 
 
 # TABLE
-def number(value, digits=4):
-    return f"{value:.{digits}g}"
-
-
 def table(results, command):
     lines = [
         "# Model sweep",
@@ -184,7 +180,8 @@ def table(results, command):
         "The figures come from the Verilog-A model model/presla.va with its parameters fitted on the "
         "extracted input stage, at each corner, by the model bench of the sign-off configuration "
         "(`signoff sim signoff/presla.toml model --corner C`). The transistor gain is that bench's "
-        "sweep of the extracted stage with the bias blocks; every other figure is the model's.",
+        "sweep of the extracted stage with the bias blocks; every other figure is the model's. The "
+        "specification's limit on the gain error is 1 %.",
         "",
         "## Model bench",
         "",
@@ -198,11 +195,10 @@ def table(results, command):
             continue
         f = result["bench"]
         lines.append(
-            f"| {result['corner']} | {number(f['gain_error_pct'], 3)} | {number(f['gain_transistor'])} "
-            f"| {number(f['gain_model'])} | {number(f['it_ua'])} | {number(f['rs_ohm'])} "
-            f"| {number(f['rd_ohm'])} | {number(f['gds_us'], 3)} | {number(f['vth_v'], 3)} "
-            f"| {number(f['slope_factor'], 3)} | {number(f['is_ua'], 3)} | {number(f['acm'], 2)} "
-            f"| {number(f['noise_white_nv'], 3)} | {number(f['noise_flicker_1hz_nv'], 3)} "
+            f"| {result['corner']} | {f['gain_error_pct']:.3f} | {f['gain_transistor']:.4f} "
+            f"| {f['gain_model']:.4f} | {f['it_ua']:.2f} | {f['rs_ohm']:.0f} | {f['rd_ohm']:.0f} "
+            f"| {f['gds_us']:.2f} | {f['vth_v']:.3f} | {f['slope_factor']:.3f} | {f['is_ua']:.0f} "
+            f"| {f['acm']:.2e} | {f['noise_white_nv']:.2f} | {f['noise_flicker_1hz_nv']:.0f} "
             f"| {result['bench_s']:.0f} |"
         )
     lines += [
@@ -227,11 +223,9 @@ def table(results, command):
             continue
         f = result["long"]
         lines.append(
-            f"| {result['corner']} | {number(f['gain_ramp'], 5)} | {number(f['inl_ramp_pct'], 3)} "
-            f"| {number(f['gain_dc'], 5)} | {number(f['noise_model_uv'])} "
-            f"| {number(f['noise_output_uv'])} | {number(f['noise_record_uv'])} "
-            f"| {f['noise_difference_pct']:+.2f} "
-            f"| {result['seconds'] - result['bench_s']:.0f} |"
+            f"| {result['corner']} | {f['gain_ramp']:.4f} | {f['inl_ramp_pct']:.4f} | {f['gain_dc']:.4f} "
+            f"| {f['noise_model_uv']:.3f} | {f['noise_output_uv']:.3f} | {f['noise_record_uv']:.3f} "
+            f"| {f['noise_difference_pct']:+.2f} | {result['seconds'] - result['bench_s']:.0f} |"
         )
     failures = [result for result in results if "error" in result]
     lines += ["", "## Failures", ""]
