@@ -2,11 +2,22 @@ SIGNOFF ?= signoff
 PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all macro flow test pytest signoff plots clean
-all: seq-cosim seq-netlist layout macro
+.PHONY: all model sweep macro flow test pytest signoff plots clean
+all: seq-cosim seq-netlist layout model macro
 
 include rtl.mk
 include layout.mk
+
+# MODEL
+model: build/model/presla.osdi
+
+build/model/presla.osdi: model/presla.va
+	mkdir -p build/model
+	openvaf model/presla.va -o $@
+
+# The model bench at each corner, then the model's long ramp and noise records; writes doc/sweep.md.
+sweep: model layout
+	$(PYTHON) -m presla.sweep --signoff $(SIGNOFF) --out build/sweep --table doc/sweep.md tt slow fast
 
 # MAIN JOB
 macro: seq-cosim
@@ -23,7 +34,7 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration runs to its verdict before make fails, and the open list is printed either way.
-signoff: seq-cosim seq-netlist layout
+signoff: seq-cosim seq-netlist layout model
 	@status=0; \
 	 for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
 	 echo "OPEN ITEMS (signoff/pending)"; cat signoff/pending; \
