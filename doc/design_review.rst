@@ -24,7 +24,7 @@ Findings of the plan's review
      - The gain formula left out the pair's output conductance, which at L 0.5 um takes the typical gain to about 1.81.
      - blocker
      - Pair L of 1 um, R_S set from the simulated gain, equal V_SD in the bias core. An operating point of the typical transfer bench, run once with ``signoff sim --schematic`` from a scratch deck that is not kept, gave gm 1.27 mS and g_ds 23.4 uS for each pair device, so ε = g_ds(R_S + R_D)/(1 + gm·R_S) is 4.9 %. With 2R_S at 2.12 kohm the typical gain is 1.991 to 2.005 over supply and common mode (the sign-off run). The two core devices see 0.455 and 0.462 V of V_SD.
-     - gain at tt; model_gain once the model is built (pending)
+     - gain at tt; model_gain, whose model carries g_ds fitted at each corner and agrees with the extracted stage within 0.054 % (the CI sign-off run, see "Model, sequencer and flow")
    * - 3
      - A common-mode input moves each pair device's V_SD, and a g_ds/gm mismatch then moves the sources apart. Near triode at fast and 0.4 V this gives far less than 74 dB.
      - major
@@ -39,7 +39,7 @@ Findings of the plan's review
      - With power-down waiting for a clock edge, a chip that drops EN and stops CLK together leaves the macro on with READY high.
      - major
      - A low en clears every register of the sequencer asynchronously, and only the release is synchronous. The sequencer bench checks en falling with the clock stopped high and low, and the outputs reach bias_en = 0, clamp = 1 and ready = 0 with no clock edge (``make seq-test`` and ``make seq-test-netlist``, failures = 0).
-     - sequencer bench in Icarus; the sequencer row once its sign-off bench is built (pending)
+     - sequencer row: the bench on the RTL and on the synthesised netlist, 0 failures in the CI sign-off run; its fault count_no_clear gives 304
    * - 6
      - A sequencer clocked at 10 MHz while down draws 2 to 3 uA, and a d_cosim model draws nothing, so a bench could not see it.
      - blocker
@@ -351,3 +351,41 @@ What this round changed
 ~~~~~~~~~~~~~~~~~~~~~~~
 
 The pair went from 1000/1 um to 2000/2 um a side, the R_D units from 32.9 to 34.4 um and 2R_S from 17.4 to 20.2 um. The bias core's mirror stays. The input stage is drawn, judged for DRC, LVS, extraction and gain on its own, and simulated extracted in every bench, and the cw_* capacitance estimates left its schematic. CMRR, the one open row, is met, and the drawn stage, its fault and the crossings left the open list. The whole of ``.ci/run`` on a clean clone with an empty HOME took 338 s on this machine (8 cores), both sign-off runs included.
+
+Model, sequencer and flow
+-------------------------
+
+The Verilog-A model (model/presla.va) states the pair's equation with ideal tails, 2R_S, an EKV branch for each pair device with g_ds, and R_D to VSS, so that the 2 pF loads form the output pole. The model bench (``python3 -m presla.model``) fits it at each corner from block simulations of the extracted stage with the bias and cascode bias, and compares the best-fit gains on the transfer bench's sweep. The sequencer bench runs the self-checking Icarus bench on the RTL and on the Yosys netlist under sign-off, and flow/presla_seq.tcl takes the sequencer through the stock OpenROAD flow for sky130hd and times the routed layout at slow and fast.
+
+In the CI sign-off run (``.ci/run`` on a clean clone, 2026-12-25) the model agrees with the extracted stage within 0.0009 % at tt, 0.018 % at slow and 0.054 % at fast, against 1 %. The sequencer bench has 0 failures on the RTL and on the netlist. The flow's worst setup slack is 8.61 ns and its worst hold slack 0.106 ns, with 0 violations from the router, the antenna check and the kit's KLayout deck.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 38 24
+
+   * - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run that covers it
+   * - The first CI run with the model did not catch the pair-body fault, because at slow the model's EKV branches underflowed at the zero start and the model deck stopped on a singular matrix (doc/notes/model-singular-start.md).
+     - major
+     - 1 nS of leakage across each pair branch of the model. The fault then gives gain errors of 18.9 % at tt and 20.3 % at slow (``sim model`` on scratch copies with the patch).
+     - faults: pair_body_vdd against model_gain
+   * - The model is symmetric, so its CMRR is infinite; it carries only the output common-mode gain.
+     - minor
+     - None needed. The model is compared on the differential gain, and CMRR is judged on transistors with mismatch.
+     - cmrr on the extracted stage
+   * - The flow's Liberty corners, ss at 1.60 V and 100 °C and ff at 1.95 V and −40 °C, lie outside the macro's 1.71 to 1.89 V.
+     - minor
+     - Kept, since they bound the macro's range from outside. Hold at fast, the tighter of the two, has 0.106 ns.
+     - flow_setup and flow_hold
+   * - Removal of the asynchronous clears is not timed, and en and rst_n are bounded by a 40 ns maximum delay instead of a period.
+     - minor
+     - At the first edge after a clear, only sync_first has D unlike its reset value, and the second synchroniser stage takes a late release. The exception and its reason are in flow/presla_seq.sdc.
+     - flow_setup (the bound's recovery checks); the sequencer bench's cases with en falling and rising at all phases
+   * - No top level carries the pins EN, CLK, RST_N and READY. The benches join the sequencer to the subcircuit presla, by cosimulation in the macro bench and as kit cells in the powerdown bench.
+     - minor
+     - None yet. The datasheet says so.
+     - wakeup, function and powerdown, which run the joined macro
+
+Each fault of this round is a slip in a file that a bench reads, and the CI sign-off run catches each one: clamp_gate_swapped (the clamp's nfet gate on the inverter's output) by gain, pair_body_vdd (the pair drawn in the supply well) by model_gain, and count_no_clear (the counter without its asynchronous clear) by sequencer.

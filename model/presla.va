@@ -18,6 +18,7 @@ module presla(vdd, vss, inp, inn, outp, outn);
     parameter real vcm0 = 0.5;
     parameter real white = 0.0 from [0:inf);
     parameter real flicker = 0.0 from [0:inf);
+    parameter real gleak = 1e-9 from [0:inf);
 
     real ut, itail, id1, id2;
 
@@ -54,6 +55,11 @@ module presla(vdd, vss, inp, inn, outp, outn);
         id2 = ekv(V(s2, inn), is, vth, 2 * n * ut) * (1 + lambda * V(s2, outp));
         I(s1, outn) <+ id1;
         I(s2, outp) <+ id2;
+
+        // The EKV current underflows at a zero start when V_T is many 2nU_T high (cold, slow), which leaves
+        // S1 and S2 with no DC path, so each branch carries 1 nS of leakage, a millionth of its g_m.
+        I(s1, outn) <+ gleak * V(s1, outn);
+        I(s2, outp) <+ gleak * V(s2, outp);
 
         // DRAIN LOADS
         I(outn, vss) <+ V(outn, vss) / rd;

@@ -26,7 +26,7 @@ PRESLA is a bridge-sensor preamplifier, a hard macro on SKY130 that sits between
 
 ## Results
 
-Every figure below is from the sign-off run `signoff run signoff/presla.toml` that `make test` makes, and is the worst over the corners tt (1.8 V, 27 °C), slow (ss, 1.71 V, −40 °C, resistors and capacitors high) and fast (ff, 1.89 V, 85 °C, low), unless the row is set at typical only. The input stage is simulated extracted from its layout (capacitance only), and the bias, cascode bias, clamp and sequencer cells from their SPICE netlists.
+Every figure below is from the sign-off run `signoff run signoff/presla.toml` that `make test` makes, and is the worst over the corners tt (1.8 V, 27 °C), slow (ss, 1.71 V, −40 °C, resistors and capacitors high) and fast (ff, 1.89 V, 85 °C, low), unless the row is set at typical only. The input stage is simulated extracted from its layout (capacitance only), and the bias, cascode bias, clamp and sequencer cells from their SPICE netlists. model_gain compares the Verilog-A model with that extracted stage, and the last four rows come from the sequencer's RTL and netlist in Icarus and from its layout through the stock OpenROAD flow.
 
 | Row | Limit | Worst | Where | Range over corners |
 |---|---|---|---|---|
@@ -42,6 +42,11 @@ Every figure below is from the sign-off run `signoff run signoff/presla.toml` th
 | function_typical | 1.88 to 2.12 V/V at tt | 1.995 V/V | tt | |
 | function | 1.88 to 2.12 V/V | 1.990 V/V | fast | 1.990 to 1.995 |
 | startup | ≤ 10 us | 2.11 us | slow | 2.00 to 2.11 |
+| model_gain | ≤ 1 % | 0.054 % | fast | 0.0009 to 0.054 |
+| sequencer | 0 failed checks | 0 | RTL and gate netlist in Icarus | |
+| flow_setup | ≥ 0 ns | 8.61 ns | ss Liberty, en to the clamp register | slow 8.61, fast 9.49 |
+| flow_hold | ≥ 0 ns | 0.106 ns | ff Liberty, sync_first to bias_en | slow 0.578, fast 0.106 |
+| flow_violations | 0 | 0 | router, antenna check and KLayout DRC | |
 
 Gain and INL are swept over vdd 1.71 and 1.89 V and vcm 0.4 and 0.6 V; noise runs from 10 Hz to 10 kHz with the bridge resistors noiseless; wake-up is from the enable edge to the output within 0.1 % of span, with the sequencer acting; power-down has en low and the 10 MHz clock running; start-up is from the start of a 2 us supply ramp.
 
@@ -51,6 +56,17 @@ The drawn stage is judged on its own by `signoff run signoff/presla_input.toml`:
 
 The kit's res_high_po model has no voltage coefficient in ngspice, so the INL above leaves out that of the resistors. Rows that are not met or not built yet are listed in signoff/pending, which `make test` prints.
 
+## Model, sequencer layout and datasheet
+
+| Part | Files | Content |
+|---|---|---|
+| Verilog-A model | model/presla.va, presla/model.py, presla/fit.py | the pair's equation with EKV branches, g_ds, R_D driving the loads, common-mode gain and input noise; the model bench fits it at each corner from the extracted stage and compares the gain |
+| Long bridge sweep | presla/sweep.py, doc/sweep.md | the model at each corner's fitted parameters through a 0.1 mV bridge ramp and a 4 s seeded noise record |
+| Sequencer layout | flow/presla_seq.tcl, flow/config.mk, flow/presla_seq.sdc, flow/README.md | the stock OpenROAD flow for sky130hd with slow and fast corners and a 5 % derate, then timing, routing and DRC counts of the final layout |
+| Datasheet | doc/datasheet.md, doc/plots.py | pinout, operating conditions, every row with its worst figure and its source, and the main curves drawn from the sign-off run's own output |
+
+The planted faults of signoff/presla.toml are patches in tests/faults: the clamp's nfet gate on the wrong net (caught by gain), the pair drawn in the supply well so its bodies sit at VDD (caught by model_gain), and the counter without its asynchronous clear (caught by sequencer). signoff/presla_input.toml plants one R_D unit without its via, which LVS catches.
+
 ## Commands
 
 ```
@@ -58,7 +74,7 @@ make          # builds the sequencer models and netlists, the input stage layout
 make model    # compiles the Verilog-A model of the input stage, model/presla.va, to build/model/presla.osdi
 make sweep    # the model bench at tt, slow and fast, then the model's slow bridge ramp and long noise record, into doc/sweep.md
 make test     # pytest, the sequencer bench in Icarus (RTL and netlist), signoff run on each configuration, the open list
-make flow     # the sequencer through the stock OpenROAD flow to GDS, then its slack at slow and fast and its violations (see the note Sequencer layout)
+make flow     # the sequencer through the stock OpenROAD flow to GDS, then its slack at slow and fast and its violations (flow/README.md)
 make plots    # the datasheet curves in doc/ from build/signoff/presla, or from the folders in PLOT_RUNS
 ```
 

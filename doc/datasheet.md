@@ -1,4 +1,4 @@
-# PRESLA bridge-sensor preamplifier (draft datasheet)
+# PRESLA bridge-sensor preamplifier
 
 PRESLA is a hard macro on SKY130 that amplifies the output of a piezoresistive bridge, excited at 1.0 V, by a fixed 2.0 V/V before the chip's ADC. The input pair is a pfet_01v8_lvt pair whose sources are joined by one res_high_po resistor of 2R_S and fed by two cascoded tails, so the resistor and not the square law sets the transfer. The drain loads are res_high_po as well, and a constant-gm bias makes 1/gm of the pair track the same resistor type, so the gain depends on ratios alone. The macro powers down to leakage when EN is low, and a small sequencer clocked at 10 MHz wakes it into a known state. The outputs stay shorted by a clamp for a fixed count of clock cycles while the bias settles, and READY rises once the output is valid.
 
@@ -33,29 +33,29 @@ The sign-off corners are tt (1.8 V, 27 °C), slow (ss, 1.71 V, −40 °C, resist
 
 ## Performance
 
-Every row of the specification's limit table is listed below. For now we take worst and where from the sign-off run `signoff run signoff/presla.toml` as reported in the Results section of the project overview, and we will refill them from the final sign-off run. The source column says which netlist the figure comes from. "Extracted stage" means that the input stage is simulated as extracted from its layout (capacitance only), while the bias, cascode bias and clamp are simulated from their schematics and the control buffers are kit cells.
+Every row of the specification's limit table is listed below with its worst figure over the corners and where it occurs. All figures are from one sign-off run, `signoff run signoff/presla.toml` as `make test` runs it under `.ci/run` on a clean clone (2026-12-25, build/signoff/presla). "Extracted stage" means that the input stage is simulated as extracted from its layout (capacitance only), while the bias, cascode bias and clamp are simulated from their schematics and the control buffers are kit cells. Gain and INL are swept at 1.71 and 1.89 V and at vcm 0.4 and 0.6 V at every corner.
 
-| Row | Limit | Worst | Where | Source | Run |
-|---|---|---|---|---|---|
-| gain | 1.88 to 2.12 V/V | 1.971 V/V | fast, 1.71 V, vcm 0.4 V | extracted stage | sign-off run |
-| inl | ≤ 0.1 % of span | 0.083 % | slow, 1.71 V, vcm 0.4 V | extracted stage | sign-off run |
-| noise | ≤ 6 µVrms, 10 Hz to 10 kHz | 2.91 µVrms | fast | extracted stage, .noise | sign-off run |
-| cmrr | ≥ 74 dB at 1 kHz | 78.5 dB | fast, vcm 0.4 V, sample 17 of 30 | extracted stage | sign-off run |
-| wakeup | ≤ 10 µs | 1.38 µs | slow | extracted stage, sequencer RTL by cosimulation | sign-off run |
-| powerdown | ≤ 1 µA | 0.186 µA | fast | extracted stage, sequencer as kit-cell netlist | sign-off run |
-| supply | ≤ 260 µA at tt | 200.6 µA | tt | extracted stage, sequencer RTL by cosimulation | sign-off run |
-| offset (stretch) | ≤ 3 mV | 1.09 mV | tt, sample 17 of 30 | extracted stage | sign-off run |
-| noise_typical (stretch) | ≤ 3.5 µVrms at tt | 2.80 µVrms | tt | extracted stage, .noise | sign-off run |
-| function_typical | 1.88 to 2.12 V/V at tt | 1.995 V/V | tt | extracted stage, sequencer RTL by cosimulation | sign-off run |
-| function | 1.88 to 2.12 V/V | 1.990 V/V | fast | extracted stage, sequencer RTL by cosimulation | sign-off run |
-| startup | ≤ 10 µs | 2.11 µs | slow | extracted stage | sign-off run |
-| model_gain | ≤ 1 % against the transistors | not built yet | | model | pending |
-| sequencer | 0 failed checks | not built yet as a sign-off bench | | sequencer RTL in Icarus | pending |
-| flow_setup | ≥ 0 ns slack | not built yet | | sequencer layout | pending |
-| flow_hold | ≥ 0 ns slack | not built yet | | sequencer layout | pending |
-| flow_violations | 0 | not built yet | | sequencer layout | pending |
+| Row | Limit | Worst | Where | Source |
+|---|---|---|---|---|
+| gain | 1.88 to 2.12 V/V | 1.971 V/V | fast, 1.71 V, vcm 0.4 V | extracted stage |
+| inl | ≤ 0.1 % of span | 0.083 % | slow, 1.71 V, vcm 0.4 V | extracted stage |
+| noise | ≤ 6 µVrms, 10 Hz to 10 kHz | 2.91 µVrms | fast | extracted stage, .noise |
+| cmrr | ≥ 74 dB at 1 kHz | 78.5 dB | fast, vcm 0.4 V, sample 17 of 30 | extracted stage |
+| wakeup | ≤ 10 µs | 1.38 µs | slow | extracted stage, sequencer RTL by cosimulation |
+| powerdown | ≤ 1 µA | 0.186 µA | fast | extracted stage, sequencer as kit cells at transistor level |
+| supply | ≤ 260 µA at tt | 200.6 µA | tt | extracted stage, sequencer RTL by cosimulation |
+| offset (stretch) | ≤ 3 mV | 1.09 mV | tt, sample 17 of 30 | extracted stage |
+| noise_typical (stretch) | ≤ 3.5 µVrms at tt | 2.80 µVrms | tt | extracted stage, .noise |
+| function_typical | 1.88 to 2.12 V/V at tt | 1.995 V/V | tt | extracted stage, sequencer RTL by cosimulation |
+| function | 1.88 to 2.12 V/V | 1.990 V/V | fast | extracted stage, sequencer RTL by cosimulation |
+| startup | ≤ 10 µs | 2.11 µs | slow | bias core and cascode bias from their schematics, the extracted stage as their load |
+| model_gain | ≤ 1 % | 0.054 % | fast | model against the extracted stage |
+| sequencer | 0 failed checks | 0 | RTL and gate netlist | sequencer in Icarus |
+| flow_setup | ≥ 0 ns | 8.61 ns | ss Liberty at 1.60 V | sequencer layout from the stock OpenROAD flow |
+| flow_hold | ≥ 0 ns | 0.106 ns | ff Liberty at 1.95 V | sequencer layout from the stock OpenROAD flow |
+| flow_violations | 0 | 0 | router, antenna check, KLayout DRC | sequencer layout from the stock OpenROAD flow |
 
-Rows marked pending are open in the sign-off and are listed with their reason in the project's open list.
+Every row is met. The long records of the model, a 0.1 mV bridge ramp and a 4 s noise record at each corner, are in doc/sweep.md with the run that made them.
 
 **INL.** The kit's res_high_po model has no voltage coefficient in ngspice, so the INL above and in the plot leaves out that of the resistors. It holds the pair's own nonlinearity only.
 
@@ -65,7 +65,7 @@ Rows marked pending are open in the sign-off and are listed with their reason in
 
 ## Curves
 
-The plots are generated by `make plots` (doc/plots.py) from the data files of sign-off output folders, and each one names its source run folders at its foot. The present plots were drawn from one run of `signoff sim signoff/presla.toml transfer noise macro cmrr -j 2`, which fills its folder in the same layout as the sign-off run (spec/values.csv and one folder for each bench, corner, sample and swept point). Its worst figures equal those of the table above. We will redraw them from the final sign-off run with `make plots`.
+The plots are drawn by `make plots` (doc/plots.py) from the data files of the sign-off run named above (spec/values.csv and the run folders under build/signoff/presla/spec), and each one names its source folders at its foot.
 
 ![Transfer at three corners](presla_transfer.png)
 
