@@ -357,7 +357,7 @@ Model, sequencer and flow
 
 The Verilog-A model (model/presla.va) states the pair's equation with ideal tails, 2R_S, an EKV branch for each pair device with g_ds, and R_D to VSS, so that the 2 pF loads form the output pole. The model bench (``python3 -m presla.model``) fits it at each corner from block simulations of the extracted stage with the bias and cascode bias, and compares the best-fit gains on the transfer bench's sweep. The sequencer bench runs the self-checking Icarus bench on the RTL and on the Yosys netlist under sign-off, and flow/presla_seq.tcl takes the sequencer through the stock OpenROAD flow for sky130hd and times the routed layout at slow and fast.
 
-In the CI sign-off run (``.ci/run`` on a clean clone, 2026-12-25) the model agrees with the extracted stage within 0.0009 % at tt, 0.018 % at slow and 0.054 % at fast, against 1 %. The sequencer bench has 0 failures on the RTL and on the netlist. The flow's worst setup slack is 8.61 ns and its worst hold slack 0.106 ns, with 0 violations from the router, the antenna check and the kit's KLayout deck.
+In the CI sign-off run (``.ci/run`` on a clean clone, 2026-12-25) the model agrees with the extracted stage within 0.0004 % at tt, 0.019 % at slow and 0.054 % at fast, against 1 %. The sequencer bench has 0 failures on the RTL and on the netlist. The flow's worst setup slack is 8.61 ns and its worst hold slack 0.106 ns, with 0 violations from the router, the antenna check and the kit's KLayout deck.
 
 .. list-table::
    :header-rows: 1
@@ -388,4 +388,4 @@ In the CI sign-off run (``.ci/run`` on a clean clone, 2026-12-25) the model agre
      - None yet. The datasheet says so.
      - wakeup, function and powerdown, which run the joined macro
 
-Each fault of this round is a slip in a file that a bench reads, and the CI sign-off run catches each one: clamp_gate_swapped (the clamp's nfet gate on the inverter's output) by gain, pair_body_vdd (the pair drawn in the supply well) by model_gain, and count_no_clear (the counter without its asynchronous clear) by sequencer.
+Each fault of this round is a slip in a file that a bench reads, and the CI sign-off run catches each one. clamp_gate_swapped puts the clamp's nfet gate on the inverter's output, and the gain falls to 0.045 to 0.079 V/V at all twelve points. pair_body_vdd draws the pair in the supply well, and the model's gain error rises to 18.0 to 20.3 % at the three corners. count_no_clear leaves the counter without its asynchronous clear, and the sequencer bench counts 304 failed checks. The whole of ``.ci/run`` on a clean clone with an empty HOME took 557 s on this machine (8 cores), with both sign-off runs, the flow and the faults.

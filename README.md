@@ -42,7 +42,7 @@ Every figure below is from the sign-off run `signoff run signoff/presla.toml` th
 | function_typical | 1.88 to 2.12 V/V at tt | 1.995 V/V | tt | |
 | function | 1.88 to 2.12 V/V | 1.990 V/V | fast | 1.990 to 1.995 |
 | startup | ≤ 10 us | 2.11 us | slow | 2.00 to 2.11 |
-| model_gain | ≤ 1 % | 0.054 % | fast | 0.0009 to 0.054 |
+| model_gain | ≤ 1 % | 0.054 % | fast | 0.0004 to 0.054 |
 | sequencer | 0 failed checks | 0 | RTL and gate netlist in Icarus | |
 | flow_setup | ≥ 0 ns | 8.61 ns | ss Liberty, en to the clamp register | slow 8.61, fast 9.49 |
 | flow_hold | ≥ 0 ns | 0.106 ns | ff Liberty, sync_first to bias_en | slow 0.578, fast 0.106 |
