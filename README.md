@@ -54,7 +54,7 @@ The drawn stage is judged on its own by `signoff run signoff/presla_input.toml`:
 
 ![Input stage layout](doc/presla_input_layout.png)
 
-The kit's res_high_po model has no voltage coefficient in ngspice, so the INL above leaves out that of the resistors. Rows that are not met or not built yet are listed in signoff/pending, which `make test` prints.
+The kit's res_high_po model has no voltage coefficient in ngspice, so the INL above leaves out that of the resistors. Rows that are not met or not built yet would be listed in signoff/pending, which `make test` prints. Every row is built and met, so the list is empty, and both configurations end in SIGNOFF PASS.
 
 ## Model, sequencer layout and datasheet
 
