@@ -22,6 +22,11 @@ SEQ_COSIM   := $(SEQ_BUILD)/presla_seq_cosim.vvp
 SEQ_NETLIST := $(SEQ_BUILD)/presla_seq.v
 SEQ_SPICE   := $(SEQ_BUILD)/presla_seq_cells.spice
 SEQ_BENCH   := $(SEQ_BUILD)/presla_seq_tb.vvp
+SEQ_BENCH_NETLIST := $(SEQ_BUILD)/presla_seq_tb_netlist.vvp
+
+# The sequencer bench of the sign-off sets these to its run folder.
+SEQ_TEST_LOG         := $(SEQ_BUILD)/presla_seq_tb.log
+SEQ_TEST_NETLIST_LOG := $(SEQ_BUILD)/presla_seq_tb_netlist.log
 
 # The functional kit models need both defines. Each build names its root with
 # -s, because every unused cell of the kit library would otherwise be a root
@@ -68,9 +73,9 @@ $(SEQ_NETLIST) $(SEQ_SPICE) &: $(SEQ_RTL) synth/presla_seq.ys synth/presla_seq_c
 # LOGIC BENCH
 seq-test: $(SEQ_BENCH)
 	@$(call seq_need,$(VVP))
-	@$(VVP) -n $(SEQ_BENCH) > $(SEQ_BUILD)/presla_seq_tb.log 2>&1; status=$$?; \
-	 cat $(SEQ_BUILD)/presla_seq_tb.log; \
-	 test $$status -eq 0 && grep -qx 'failures = 0' $(SEQ_BUILD)/presla_seq_tb.log
+	@$(VVP) -n $(SEQ_BENCH) > $(SEQ_TEST_LOG) 2>&1; status=$$?; \
+	 cat $(SEQ_TEST_LOG); \
+	 test $$status -eq 0 && grep -qx 'failures = 0' $(SEQ_TEST_LOG)
 
 $(SEQ_BENCH): tb/presla_seq_tb.sv $(SEQ_RTL) $(SEQ_KIT_VERILOG)
 	@$(call seq_need,$(IVERILOG))
@@ -82,7 +87,7 @@ seq-test-netlist: $(SEQ_NETLIST) tb/presla_seq_tb.sv $(SEQ_KIT_VERILOG)
 	@$(call seq_need,$(IVERILOG))
 	@$(call seq_need,$(VVP))
 	$(IVERILOG) $(SEQ_IVERILOG_FLAGS) -Wno-timescale -DPRESLA_SEQ_NETLIST -s presla_seq_tb \
-	  -o $(SEQ_BUILD)/presla_seq_tb_netlist.vvp tb/presla_seq_tb.sv $(SEQ_NETLIST) $(SEQ_KIT_VERILOG)
-	@$(VVP) -n $(SEQ_BUILD)/presla_seq_tb_netlist.vvp > $(SEQ_BUILD)/presla_seq_tb_netlist.log 2>&1; status=$$?; \
-	 cat $(SEQ_BUILD)/presla_seq_tb_netlist.log; \
-	 test $$status -eq 0 && grep -qx 'failures = 0' $(SEQ_BUILD)/presla_seq_tb_netlist.log
+	  -o $(SEQ_BENCH_NETLIST) tb/presla_seq_tb.sv $(SEQ_NETLIST) $(SEQ_KIT_VERILOG)
+	@$(VVP) -n $(SEQ_BENCH_NETLIST) > $(SEQ_TEST_NETLIST_LOG) 2>&1; status=$$?; \
+	 cat $(SEQ_TEST_NETLIST_LOG); \
+	 test $$status -eq 0 && grep -qx 'failures = 0' $(SEQ_TEST_NETLIST_LOG)

@@ -5,47 +5,23 @@ proc fail {message} {
     exit 1
 }
 
-proc need {path} {
-    if {![file exists $path]} {
-        fail "$path is missing"
-    }
-}
-
-# SETTINGS
 if {![info exists env(SIGNOFF_DIR)] || ![file isdirectory $env(SIGNOFF_DIR)]} {
     fail "SIGNOFF_DIR is not set or is not a folder"
 }
-set run_dir $env(SIGNOFF_DIR)
-set pdk_root [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
-set kit_verilog [list \
-    $pdk_root/sky130A/libs.ref/sky130_fd_sc_hd/verilog/primitives.v \
-    $pdk_root/sky130A/libs.ref/sky130_fd_sc_hd/verilog/sky130_fd_sc_hd.v]
-set flags {-g2012 -Wall -DFUNCTIONAL -DUNIT_DELAY=#1 -s presla_seq_tb}
-set rtl rtl/presla_seq.sv
-set netlist build/seq/presla_seq.v
-set bench tb/presla_seq_tb.sv
-
-foreach path [concat $kit_verilog [list $rtl $bench $netlist]] {
-    need $path
-}
-
-# A netlist older than its RTL would judge the last build, not this one.
-if {[file mtime $netlist] < [file mtime $rtl]} {
-    fail "$netlist is older than $rtl; run make seq-netlist"
-}
+set run_dir [file normalize $env(SIGNOFF_DIR)]
 
 # RUNS
-proc run_bench {name sources extra_flags} {
-    global run_dir flags
+# rtl.mk's own bench targets, with their images and logs in the run folder. make also rebuilds a
+# netlist older than its RTL. A target exits non-zero when the bench counts failures, so the count
+# in the fresh log decides; a log without exactly one count is a broken run.
+proc run_bench {name target image_variable log_variable} {
+    global run_dir
     set image [file join $run_dir $name.vvp]
     set log [file join $run_dir $name.log]
-    if {[catch {exec iverilog {*}$flags {*}$extra_flags -o $image {*}$sources >& [file join $run_dir $name.compile.log]}]} {
-        fail "iverilog failed on the $name bench; see $run_dir/$name.compile.log"
+    catch {exec make -s $target $image_variable=$image $log_variable=$log >& [file join $run_dir $name.make.log]}
+    if {![file exists $log]} {
+        fail "the $name bench did not run; see $run_dir/$name.make.log"
     }
-
-    # vvp exits non-zero when the bench counts failures, so the count, not
-    # the exit status, decides; a run without a count is a broken run.
-    catch {exec vvp -n $image >& $log}
     set handle [open $log]
     set text [read $handle]
     close $handle
@@ -56,8 +32,8 @@ proc run_bench {name sources extra_flags} {
     return [lindex $counts 1]
 }
 
-set rtl_failures [run_bench rtl [concat $bench $rtl $kit_verilog] {}]
-set netlist_failures [run_bench netlist [concat $bench $netlist $kit_verilog] {-Wno-timescale -DPRESLA_SEQ_NETLIST}]
+set rtl_failures [run_bench rtl seq-test SEQ_BENCH SEQ_TEST_LOG]
+set netlist_failures [run_bench netlist seq-test-netlist SEQ_BENCH_NETLIST SEQ_TEST_NETLIST_LOG]
 
 # FIGURES
 puts "failures_rtl = $rtl_failures"

@@ -14,6 +14,7 @@ from presla.fit import (
 )
 from presla.inl import best_fit
 from presla.noise import integrated_noise_uv
+from presla.post import print_figures
 from presla.spice import BRIDGE, environment, existing_file, model_card, osdi_path, run
 from presla.wrdata import DataError, parse_number, read_wrdata
 
@@ -148,7 +149,7 @@ wrdata noise.dat inoise_spectrum
 .end
 """
 
-MODEL = """PRESLA model bench, Verilog-A model on the transfer sweep
+MODEL = """PRESLA model, {title}
 .include {header}
 {bridge}
 N1 vdd 0 inp inn outp outn presla_model
@@ -158,17 +159,19 @@ N1 vdd 0 inp inn outp outn presla_model
 pre_osdi {osdi}
 set wr_singlescale
 set wr_vecnames
-dc vid -0.05 0.05 0.001
+{analysis}
+.endc
+.end
+"""
+
+MODEL_SWEEP = """dc vid -0.05 0.05 0.001
 let vin = v(vid)
 let vout = v(outp) - v(outn)
 wrdata model_transfer.dat vin vout
 alter vid acmag=1
 noise v(outp,outn) vid dec 20 1 20k 1
 setplot previous
-wrdata model_noise.dat inoise_spectrum onoise_spectrum
-.endc
-.end
-"""
+wrdata model_noise.dat inoise_spectrum onoise_spectrum"""
 
 
 def bridge(vcm=VCM, source="VID vid 0 0"):
@@ -248,10 +251,15 @@ def pair_fit(folder, files, it, rd, vsd_operating, ut):
     return gds, lam, ekv
 
 
+def model_deck(header, params, title, analysis, source="VID vid 0 0"):
+    return MODEL.format(
+        title=title, header=header, bridge=bridge(params["vcm0"], source), card=model_card(params),
+        osdi=osdi_path(), analysis=analysis,
+    )
+
+
 def model_run(folder, header, params, name="model"):
-    run(folder, name, MODEL.format(
-        header=header, bridge=bridge(params["vcm0"]), card=model_card(params), osdi=osdi_path()
-    ))
+    run(folder, name, model_deck(header, params, "transfer sweep and .noise", MODEL_SWEEP))
     transfer = read_wrdata(folder / "model_transfer.dat")
     noise = read_wrdata(folder / "model_noise.dat")
     return (
@@ -320,17 +328,7 @@ def bench():
 
 
 def main():
-    try:
-        figures = bench()
-        for name, value in figures.items():
-            if not math.isfinite(value):
-                raise DataError(f"{name} is not finite")
-    except DataError as error:
-        print(f"presla.model: error: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return print_figures("presla.model", bench)
 
 
 if __name__ == "__main__":

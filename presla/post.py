@@ -111,6 +111,20 @@ KINDS = {"transfer": transfer, "noise": noise, "macro": macro, "startup": startu
 
 
 # COMMAND LINE
+def print_figures(program, compute):
+    try:
+        figures = compute()
+        for name, value in figures.items():
+            if not math.isfinite(value):
+                raise DataError(f"{name} is not finite")
+    except DataError as error:
+        print(f"{program}: error: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python3 -m presla.post",
@@ -118,17 +132,7 @@ def main(argv=None):
     )
     parser.add_argument("kind", choices=list(KINDS))
     arguments = parser.parse_args(argv)
-    try:
-        figures = KINDS[arguments.kind](run_folder())
-        for name, value in figures.items():
-            if not math.isfinite(value):
-                raise DataError(f"{name} is not finite")
-    except DataError as error:
-        print(f"presla.post {arguments.kind}: error: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return print_figures(f"presla.post {arguments.kind}", lambda: KINDS[arguments.kind](run_folder()))
 
 
 if __name__ == "__main__":

@@ -3,14 +3,13 @@ import math
 import subprocess
 import sys
 import time
-from pathlib import Path
 
 import numpy as np
 
 from presla.inl import best_fit
-from presla.model import FIGURES, PARAMETER_KEYS, bridge, model_run
+from presla.model import FIGURES, PARAMETER_KEYS, model_deck, model_run
 from presla.noise import integrated_noise_uv
-from presla.spice import ROOT, existing_file, model_card, osdi_path, run
+from presla.spice import ROOT, existing_file, run
 from presla.wrdata import DataError, read_params, read_wrdata
 
 CORNERS = ("tt", "slow", "fast")
@@ -30,24 +29,11 @@ NOISE_SAMPLES = 160_000
 NOISE_SEED = 1
 BAND = (10.0, 10e3)
 
-LONG = """PRESLA model, {title}
-.include {header}
-{bridge}
-N1 vdd 0 inp inn outp outn presla_model
-{card}
-
-.control
-pre_osdi {osdi}
-set wr_singlescale
-set wr_vecnames
-set numdgt=15
+LONG = """set numdgt=15
 tran {step} {stop}
 let vin = v(vid)
 let vout = v(outp) - v(outn)
-wrdata {name}.dat vin vout
-.endc
-.end
-"""
+wrdata {name}.dat vin vout"""
 
 
 # SOURCES
@@ -99,7 +85,6 @@ def sample(folder, name, times):
 # LONG RECORDS
 def long_records(folder, header, params):
     folder.mkdir(parents=True, exist_ok=True)
-    common = {"header": header, "card": model_card(params), "osdi": osdi_path()}
     figures = {}
 
     (gain_dc, _), noise_model = model_run(folder, header, params)
@@ -107,9 +92,9 @@ def long_records(folder, header, params):
     figures["noise_model_uv"] = noise_model
 
     time, value, samples, levels = staircase()
-    run(folder, "ramp", LONG.format(
-        **common, title="slow bridge ramp", name="ramp", step=RAMP_HOLD / 20, stop=time[-1],
-        bridge=bridge(params["vcm0"], pwl_source(time, value)),
+    run(folder, "ramp", model_deck(
+        header, params, "slow bridge ramp",
+        LONG.format(name="ramp", step=RAMP_HOLD / 20, stop=time[-1]), pwl_source(time, value),
     ))
     vin, vout = sample(folder, "ramp", samples)
     if np.max(np.abs(vin - levels)) > 1e-9:
@@ -117,9 +102,9 @@ def long_records(folder, header, params):
     figures["gain_ramp"], figures["inl_ramp_pct"] = best_fit(vin, vout)
 
     time, value = noise_record(params["white"], params["flicker"])
-    run(folder, "record", LONG.format(
-        **common, title="output-noise record", name="record", step=1 / NOISE_RATE, stop=time[-1],
-        bridge=bridge(params["vcm0"], pwl_source(time, value)),
+    run(folder, "record", model_deck(
+        header, params, "output-noise record",
+        LONG.format(name="record", step=1 / NOISE_RATE, stop=time[-1]), pwl_source(time, value),
     ))
     vin, vout = sample(folder, "record", time)
     spectrum = read_wrdata(folder / "model_noise.dat")
