@@ -12,7 +12,14 @@ module presla_seq_tb;
     localparam int  HOLD_CYCLES  = 2 * N_RDY;
     localparam int  MIDDLE       = (N_REL + N_RDY) / 2;
     localparam real SETTLE       = 5.0;
-    localparam real WATCHDOG     = 40.0 * (N_RDY + 20) * PERIOD;
+    localparam real WATCHDOG     = 80.0 * (N_RDY + 20) * PERIOD;
+
+    // en is raised at PHASES points across the period and EDGE_MARGIN either side of
+    // both clock edges. Within APERTURE before a rising edge the clock gate's latch may
+    // or may not pass that edge, so bias_en may take one edge more there.
+    localparam int  PHASES       = 16;
+    localparam real EDGE_MARGIN  = 0.05;
+    localparam real APERTURE     = 1.0;
 
     logic clk;
     logic rst_n;
@@ -120,6 +127,33 @@ module presla_seq_tb;
         end
         check(edges == SYNC_EDGES,
               $sformatf("%s: bias_en rose %0d edges after enable, expected %0d", where, edges, SYNC_EDGES));
+    endtask
+
+    // The enable rises OFFSET after a rising edge. Edges are counted from the enable
+    // to the rising edge that sets bias_en.
+    task automatic wake_at_phase(input real offset, input string where);
+        int  edges_before;
+        int  edges;
+        bit  near_edge;
+
+        check_off({where, ", before enable"});
+        @(posedge clk);
+        #(offset);
+        edges_before = clock_edges;
+        en = 1'b1;
+        fork
+            wait (bias_en === 1'b1);
+            #((SYNC_EDGES + 3) * PERIOD);
+        join_any
+        disable fork;
+        edges = clock_edges - edges_before;
+        near_edge = offset > PERIOD - APERTURE;
+        $display("%s: bias_en after %0d edges", where, edges);
+        check(bias_en === 1'b1, {where, ": bias_en never rose"});
+        check(edges == SYNC_EDGES || (near_edge && edges == SYNC_EDGES + 1),
+              $sformatf("%s: bias_en rose %0d edges after enable, expected %0d%s", where, edges,
+                        SYNC_EDGES, near_edge ? " or one more" : ""));
+        check_outputs(1'b1, 1'b1, 1'b0, {where, ", bias_en risen"});
     endtask
 
     task automatic wake_from_reset(input string where);
@@ -289,6 +323,27 @@ module presla_seq_tb;
         restart_clock();
         wake_from_reset("rst_n released after a stopped clock");
         count_to_ready("rst_n released after a stopped clock");
+
+        // enable at every phase of the clock
+        drop_enable_async(PERIOD / 4.0, "en low before the phase sweep");
+        wait_cycles(2);
+        for (int phase = 0; phase < PHASES + 4; phase++) begin
+            real offset;
+            string where;
+
+            if (phase < PHASES)
+                offset = phase * PERIOD / PHASES;
+            else
+                offset = (phase - PHASES < 2 ? HALF : PERIOD)
+                         + ((phase - PHASES) % 2 == 0 ? -EDGE_MARGIN : EDGE_MARGIN);
+            if (offset >= PERIOD)
+                offset = offset - PERIOD;
+            where = $sformatf("enable %.2f ns after a rising edge", offset);
+            wake_at_phase(offset, where);
+            count_to_ready(where);
+            drop_enable_async(PERIOD / 3.0, {where, ", en low"});
+            wait_cycles(2);
+        end
 
         // power-down last
         clear_with_clock_stopped(1'b0, 1'b0, "final power-down");
