@@ -19,6 +19,8 @@ module presla(vdd, vss, inp, inn, outp, outn);
     parameter real white = 0.0 from [0:inf);
     parameter real flicker = 0.0 from [0:inf);
     parameter real gleak = 1e-9 from [0:inf);
+    parameter real cout = 0.0 from [0:inf);
+    parameter real cin = 0.0 from [0:inf);
 
     real ut, itail, id1, id2;
 
@@ -62,8 +64,15 @@ module presla(vdd, vss, inp, inn, outp, outn);
         I(s2, outp) <+ gleak * V(s2, outp);
 
         // DRAIN LOADS
-        I(outn, vss) <+ V(outn, vss) / rd;
-        I(outp, vss) <+ V(outp, vss) / rd;
+        // cout is the stage's own capacitance at each output: junctions, R_D bodies and wiring.
+        I(outn, vss) <+ V(outn, vss) / rd + cout * ddt(V(outn, vss));
+        I(outp, vss) <+ V(outp, vss) / rd + cout * ddt(V(outp, vss));
+
+        // INPUT CAPACITANCE
+        // cin is each input's capacitance as the bridge sees it, with the pair's gate capacitance
+        // partly bootstrapped by its source and its drain overlap multiplied by the gain.
+        I(inp, vss) <+ cin * ddt(V(inp, vss));
+        I(inn, vss) <+ cin * ddt(V(inn, vss));
 
         // INPUT NOISE
         // The stage's whole input-referred noise sits in series with INP, so the resistors above are noiseless.

@@ -119,6 +119,23 @@ def lambda_for(gds, current, vsd):
     return gds / intrinsic
 
 
+# POLE
+def corner_frequency(frequency, magnitude_db, drop_db=3.0103):
+    frequency, magnitude_db = pair("frequency", frequency, "magnitude_db", magnitude_db, 3)
+    if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
+        raise DataError("pole: frequencies must be positive and rising")
+    target = magnitude_db[0] - drop_db
+    below = np.flatnonzero(magnitude_db <= target)
+    if below.size == 0:
+        raise DataError(f"pole: the response does not fall {drop_db:g} dB by {frequency[-1]:g} Hz")
+    k = int(below[0])
+    if k == 0:
+        raise DataError("pole: the response starts below its own reference")
+    # Interpolate in log frequency between the two points that bracket the target.
+    share = (magnitude_db[k - 1] - target) / (magnitude_db[k - 1] - magnitude_db[k])
+    return float(np.exp(np.log(frequency[k - 1]) + share * np.log(frequency[k] / frequency[k - 1])))
+
+
 # NOISE
 def fit_noise(frequency, density, low=10.0, high=10e3):
     frequency, density = pair("frequency", frequency, "inoise_spectrum", density, MINIMUM_POINTS)

@@ -5,6 +5,7 @@ from pathlib import Path
 import numpy as np
 
 from presla.fit import (
+    corner_frequency,
     fit_ekv,
     fit_noise,
     lambda_for,
@@ -29,14 +30,19 @@ FIT_SPAN = 0.4
 SLOPE_SPAN = 0.1
 INJECTION = 10e-6
 COMMON_MODE_SPAN = 0.05
+LOAD = 2e-12
+ADMITTANCE_FREQUENCY = 5e6
 
 FIGURES = (
     "gain_error_pct", "gain_transistor", "gain_model", "inl_transistor_pct", "inl_model_pct",
     "it_ua", "rs_ohm", "rd_ohm", "gds_us", "vth_v", "slope_factor", "is_ua", "vsg_fit_rms_mv",
     "acm", "noise_white_nv", "noise_flicker_1hz_nv", "noise_fit_worst_pct",
-    "noise_transistor_uv", "noise_model_uv",
+    "noise_transistor_uv", "noise_model_uv", "cout_ff", "cin_ff", "pole_transistor_mhz", "pole_model_mhz",
+    "pole_error_pct",
 )
-PARAMETER_KEYS = ("it", "rs", "rd", "is", "vth", "n", "lambda", "acm", "vcm0", "white", "flicker")
+PARAMETER_KEYS = (
+    "it", "rs", "rd", "is", "vth", "n", "lambda", "acm", "vcm0", "white", "flicker", "cout", "cin",
+)
 
 # DECKS
 RESISTORS = """PRESLA model bench, R_S and R_D with the tails off
@@ -111,8 +117,8 @@ BRIDGE_STAGE = """.param vcm={vcm}
 .include {bridge}
 {source}
 VDD vdd 0 {{vdd}}
-CLP outp 0 2p
-CLN outn 0 2p
+CLP outp 0 {load}
+CLN outn 0 {load}
 """
 
 STAGE = """PRESLA model bench, transistor stage on the transfer sweep
@@ -124,6 +130,12 @@ STAGE = """PRESLA model bench, transistor stage on the transfer sweep
 XBIAS vdd 0 vdd vbt vbc presla_bias
 XCASC vdd 0 vdd vbt vbc presla_casc
 XIN vdd 0 inp inn outp outn vbt vbc presla_input
+
+* TEST CURRENTS
+IOP 0 outp dc 0 ac 0
+ION 0 outn dc 0 ac 0
+IIP 0 inp dc 0 ac 0
+IIN inn 0 dc 0 ac 0
 
 .control
 set wr_singlescale
@@ -145,6 +157,29 @@ alter vid acmag=1
 noise v(outp,outn) vid dec 20 1 20k 1
 setplot previous
 wrdata noise.dat inoise_spectrum
+ac dec 40 1k 1g
+let gain_db = db(v(outp) - v(outn))
+wrdata stage_ac.dat gain_db
+
+* The imaginary part of each output's admittance, less the bench load, is the stage's own capacitance.
+alter vid acmag=0
+alter iop acmag=1
+ac lin 1 {admittance_frequency} {admittance_frequency}
+let cap = imag(1 / v(outp)) / (2 * pi * real(frequency))
+wrdata output_p.dat cap
+alter iop acmag=0
+alter ion acmag=1
+ac lin 1 {admittance_frequency} {admittance_frequency}
+let cap = imag(1 / v(outn)) / (2 * pi * real(frequency))
+wrdata output_n.dat cap
+
+* A differential test current at the inputs sees the bridge's 2 x 1.75 kohm and half of each input's capacitance.
+alter ion acmag=0
+alter iip acmag=1
+alter iin acmag=1
+ac lin 1 {admittance_frequency} {admittance_frequency}
+let cap = 2 * imag(1 / (v(inp) - v(inn))) / (2 * pi * real(frequency))
+wrdata input.dat cap
 .endc
 .end
 """
@@ -171,11 +206,14 @@ wrdata model_transfer.dat vin vout
 alter vid acmag=1
 noise v(outp,outn) vid dec 20 1 20k 1
 setplot previous
-wrdata model_noise.dat inoise_spectrum onoise_spectrum"""
+wrdata model_noise.dat inoise_spectrum onoise_spectrum
+ac dec 40 1k 1g
+let gain_db = db(v(outp) - v(outn))
+wrdata model_ac.dat gain_db"""
 
 
 def bridge(vcm=VCM, source="VID vid 0 0"):
-    return BRIDGE_STAGE.format(vcm=vcm, bridge=existing_file(BRIDGE, "bridge"), source=source)
+    return BRIDGE_STAGE.format(vcm=vcm, bridge=existing_file(BRIDGE, "bridge"), source=source, load=LOAD)
 
 
 def single_row(table, names):
@@ -199,18 +237,30 @@ def resistors(folder, files):
 def stage(folder, files):
     run(folder, "stage", STAGE.format(
         **files, bridge=bridge(), cm_start=VCM - COMMON_MODE_SPAN, cm_stop=VCM + COMMON_MODE_SPAN,
-        cm_step=COMMON_MODE_SPAN / 5,
+        cm_step=COMMON_MODE_SPAN / 5, admittance_frequency=ADMITTANCE_FREQUENCY,
     ))
     voutp, voutn, vsd = single_row(read_wrdata(folder / "operating.dat"), ("voutp", "voutn", "vsd"))
     transfer = read_wrdata(folder / "transfer.dat")
     common = read_wrdata(folder / "common.dat")
     noise = read_wrdata(folder / "noise.dat")
+    response = read_wrdata(folder / "stage_ac.dat")
+    capacitance = [
+        single_row(read_wrdata(folder / f"output_{side}.dat"), ("cap",))[0] - LOAD for side in "pn"
+    ]
+    if not min(capacitance) > 0:
+        raise DataError(f"stage: output capacitance {capacitance} less the load is not positive")
+    (input_capacitance,) = single_row(read_wrdata(folder / "input.dat"), ("cap",))
+    if not input_capacitance > 0:
+        raise DataError(f"stage: input capacitance {input_capacitance:g} F is not positive")
     return {
         "vout": (voutp + voutn) / 2,
         "vsd": vsd,
         "transfer": best_fit(transfer.column("vin"), transfer.column("vout")),
         "acm": slope_at(common.column("vicm"), common.column("vocm"), VCM, COMMON_MODE_SPAN),
         "noise": (noise.column("frequency"), noise.column("inoise_spectrum")),
+        "pole": corner_frequency(response.column("frequency"), response.column("gain_db")),
+        "cout": sum(capacitance) / 2,
+        "cin": input_capacitance,
     }
 
 
@@ -262,9 +312,11 @@ def model_run(folder, header, params, name="model"):
     run(folder, name, model_deck(header, params, "transfer sweep and .noise", MODEL_SWEEP))
     transfer = read_wrdata(folder / "model_transfer.dat")
     noise = read_wrdata(folder / "model_noise.dat")
+    response = read_wrdata(folder / "model_ac.dat")
     return (
         best_fit(transfer.column("vin"), transfer.column("vout")),
         integrated_noise_uv(noise.column("frequency"), noise.column("inoise_spectrum")),
+        corner_frequency(response.column("frequency"), response.column("gain_db")),
     )
 
 
@@ -296,10 +348,11 @@ def bench():
     params = {
         "it": it, "rs": rs, "rd": rd, "is": ekv["is"], "vth": ekv["vth"], "n": ekv["n"],
         "lambda": lam, "acm": transistor["acm"], "vcm0": VCM,
-        "white": noise["white"], "flicker": noise["flicker"],
+        "white": noise["white"], "flicker": noise["flicker"], "cout": transistor["cout"],
+        "cin": transistor["cin"],
     }
     write_params(folder / "model.params", corner, params)
-    (gain_model, inl_model), noise_model = model_run(folder, files["header"], params)
+    (gain_model, inl_model), noise_model, pole_model = model_run(folder, files["header"], params)
     gain_transistor, inl_transistor = transistor["transfer"]
 
     figures = {
@@ -322,6 +375,11 @@ def bench():
         "noise_fit_worst_pct": noise["worst"] * 100,
         "noise_transistor_uv": integrated_noise_uv(frequency, density),
         "noise_model_uv": noise_model,
+        "cout_ff": transistor["cout"] * 1e15,
+        "cin_ff": transistor["cin"] * 1e15,
+        "pole_transistor_mhz": transistor["pole"] * 1e-6,
+        "pole_model_mhz": pole_model * 1e-6,
+        "pole_error_pct": abs(pole_model - transistor["pole"]) / transistor["pole"] * 100,
     }
     assert tuple(figures) == FIGURES
     return figures

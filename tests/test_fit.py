@@ -3,6 +3,7 @@ import pytest
 
 from presla import model
 from presla.fit import (
+    corner_frequency,
     ekv_current,
     ekv_vsg,
     fit_ekv,
@@ -19,6 +20,10 @@ SPECIFIC = 2e-4
 THRESHOLD = 0.45
 SLOPE_FACTOR = 1.4
 CURRENT = np.linspace(47e-6, 110e-6, 33)
+
+
+def single_pole_db(frequency, pole, gain=2.0):
+    return 20 * np.log10(gain / np.sqrt(1 + (frequency / pole) ** 2))
 
 
 # EKV
@@ -174,3 +179,41 @@ def test_bench_with_missing_netlist_fails(monkeypatch, capsys, tmp_path):
     output = capsys.readouterr()
     assert output.out == ""
     assert "cells.spice: file not found" in output.err
+
+
+# POLE
+def test_corner_frequency_single_pole():
+    frequency = np.logspace(3, 9, 241)
+    assert corner_frequency(frequency, single_pole_db(frequency, 14.5e6)) == pytest.approx(14.5e6, rel=2e-3)
+
+
+def test_corner_frequency_tells_two_poles_apart():
+    # a pole twice as high must read twice as high, not the same or half
+    frequency = np.logspace(3, 9, 241)
+    low = corner_frequency(frequency, single_pole_db(frequency, 10e6))
+    high = corner_frequency(frequency, single_pole_db(frequency, 20e6))
+    assert high / low == pytest.approx(2.0, rel=5e-3)
+
+
+def test_corner_frequency_ignores_gain():
+    frequency = np.logspace(3, 9, 241)
+    assert corner_frequency(frequency, single_pole_db(frequency, 5e6, gain=4.0)) == pytest.approx(5e6, rel=2e-3)
+
+
+def test_corner_frequency_no_roll_off_fails():
+    frequency = np.logspace(3, 6, 31)
+    with pytest.raises(DataError, match="does not fall"):
+        corner_frequency(frequency, single_pole_db(frequency, 1e9))
+
+
+def test_corner_frequency_falling_frequency_fails():
+    frequency = np.logspace(9, 3, 61)
+    with pytest.raises(DataError, match="rising"):
+        corner_frequency(frequency, single_pole_db(frequency, 1e6))
+
+
+def test_corner_frequency_garbled_input_fails():
+    with pytest.raises(DataError):
+        corner_frequency([1e3, 1e4, float("nan")], [0.0, -1.0, -5.0])
+    with pytest.raises(DataError):
+        corner_frequency([1e3, 1e4], [0.0, -5.0, -6.0])
