@@ -183,6 +183,11 @@ proc small_mos {cell xc yc w l kind gate_x source_x drain_x} {
     rect m1 [expr {$xc - $gate_half}] [expr {$pad_top - 0.1}] [expr {$xc + $gate_half}] [expr {$pad_top + 0.6}]
     via via1 [expr {$xc - 0.13}] [expr {$pad_top + 0.25}] [expr {$xc + 0.13}] [expr {$pad_top + 0.51}]
     set yg [expr {$pad_top + 0.38}]
+    # the lower contact of a short gate is under the met1 minimum area
+    if {$l < 0.3} {
+        set pad_bottom [expr {2 * $yc - $pad_top}]
+        rect m1 [expr {$xc - 0.145}] [expr {$pad_bottom - 0.2}] [expr {$xc + 0.145}] [expr {$pad_bottom + 0.23}]
+    }
     rect m2 [expr {min($xc, $gate_x) - 0.19}] [expr {$yg - 0.2}] [expr {max($xc, $gate_x) + 0.19}] [expr {$yg + 0.2}]
     drop $gate_x $yg
     # source and drain
