@@ -1,8 +1,8 @@
 .subckt presla_bias VDD VSS EN ITAIL ICAS
 
 * CORE
-* lvt at the pair's current density, 5 uA in 62.5 um against 80 uA in 1000 um, so 1/gm tracks R_B
-* fingers of 10.42 um, the nearest grid width to 62.5/6
+* lvt at the pair's current per square, 5 uA at W/L 62.5 against 80 uA at W/L 1000, so 1/gm tracks R_B
+* fingers of 10.42 um, 62.5/6 rounded to 0.01 um
 * bodies at their own sources, as in the pair
 XM1 VG VG VDDC VDDC sky130_fd_pr__pfet_01v8_lvt w=62.52 l=1 nf=6 ad=9.1 as=10.3 pd=70.7 ps=80.5
 XM2 D2 VG SB SB sky130_fd_pr__pfet_01v8_lvt w=250.08 l=1 nf=24 ad=36.3 as=39.2 pd=277.4 ps=301.9
