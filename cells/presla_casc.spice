@@ -15,7 +15,4 @@ XMB VBC VBC VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=
 XMOFFT VBT EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMOFFC VBC EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* WIRING ESTIMATE
-cw_vbt VBT VSS 40f
-cw_vbc VBC VSS 30f
 .ends presla_casc
