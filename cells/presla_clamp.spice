@@ -9,6 +9,4 @@ XMP OUTP CLAMPB OUTN VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8
 XIP CLAMPB CLAMP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XIN CLAMPB CLAMP VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
-* WIRING ESTIMATE
-cw_clampb CLAMPB VSS 5f
 .ends presla_clamp
