@@ -10,7 +10,10 @@ LAYOUT_GDS    := $(LAYOUT_BLOCKS:%=$(LAYOUT_BUILD)/%.gds)
 
 .PHONY: layout layout-plot
 
-layout: $(LAYOUT_GDS)
+layout: $(LAYOUT_GDS) $(LAYOUT_BUILD)/presla.gds
+
+# The analog macro reads the drawn blocks' GDS.
+$(LAYOUT_BUILD)/presla.gds: $(LAYOUT_GDS)
 
 # After a script error Magic exits 0, or waits for commands if it has a
 # terminal. It reads /dev/null, the GDS is removed first, and its presence

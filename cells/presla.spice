@@ -16,9 +16,4 @@ XCASC VDD VSS BIAS_EN VBT VBC presla_casc
 XINPUT VDD VSS INP INN OUTP OUTN VBT VBC presla_input
 XCLAMP VDD VSS OUTP OUTN CLAMP presla_clamp
 
-* WIRING ESTIMATE
-cw_bias_en BIAS_EN VSS 30f
-cw_clamp CLAMP VSS 30f
-cw_vbt VBT VSS 60f
-cw_vbc VBC VSS 60f
 .ends presla
