@@ -14,6 +14,11 @@ XDUT vdd 0 inp inn outp outn en_d clamp_d presla
 CLP outp 0 2p
 CLN outn 0 2p
 
+* SOLVER
+* The INL is judged to 0.1 % of span, so each point is solved to 1e-5; at the
+* default 1e-3 single points of the whole macro landed 0.2 mV off.
+.option reltol=1e-5 itl1=500 itl2=500
+
 .control
 set wr_singlescale
 set wr_vecnames
@@ -26,12 +31,12 @@ wrdata transfer.dat vin vout
 * output common mode at zero input, and the least V_SD of the pair, cascode and tail over the sweep
 let vocm = (v(outp)+v(outn))/2
 let vocm_v = vocm[50]
-let pair_a = vecmin(v(xdut.xinput.s1)-v(outn))
-let pair_b = vecmin(v(xdut.xinput.s2)-v(outp))
-let cascode_a = vecmin(v(xdut.xinput.t1)-v(xdut.xinput.s1))
-let cascode_b = vecmin(v(xdut.xinput.t2)-v(xdut.xinput.s2))
-let tail_a = vecmin(v(vdd)-v(xdut.xinput.t1))
-let tail_b = vecmin(v(vdd)-v(xdut.xinput.t2))
+let pair_a = vecmin(v(xdut.xinput_s1)-v(outn))
+let pair_b = vecmin(v(xdut.xinput_s2)-v(outp))
+let cascode_a = vecmin(v(xdut.xinput_t1)-v(xdut.xinput_s1))
+let cascode_b = vecmin(v(xdut.xinput_t2)-v(xdut.xinput_s2))
+let tail_a = vecmin(v(vdd)-v(xdut.xinput_t1))
+let tail_b = vecmin(v(vdd)-v(xdut.xinput_t2))
 let pair_vsd = (pair_a+pair_b-abs(pair_a-pair_b))/2
 let cascode_vsd = (cascode_a+cascode_b-abs(cascode_a-cascode_b))/2
 let tail_vsd = (tail_a+tail_b-abs(tail_a-tail_b))/2
