@@ -8,7 +8,7 @@ LAYOUT_BUILD  := build/layout
 LAYOUT_BLOCKS := $(filter-out presla,$(basename $(notdir $(wildcard layout/presla*.tcl))))
 LAYOUT_GDS    := $(LAYOUT_BLOCKS:%=$(LAYOUT_BUILD)/%.gds)
 
-.PHONY: layout layout-plot
+.PHONY: layout layout-plot layout-wiring
 
 layout: $(LAYOUT_GDS)
 
@@ -24,3 +24,15 @@ $(LAYOUT_BUILD)/%.gds: layout/%.tcl
 # PLOT
 layout-plot: $(LAYOUT_BUILD)/presla_input.gds
 	$(PYTHON_EXE) layout/plot.py $< doc/presla_input_layout.png
+
+# WIRING RESISTANCE
+# Only capacitance is extracted in sign-off, so the drain paths' resistance
+# comes from Magic's extresist on the flattened stage, in a folder of its own.
+WIRING_BUILD := build/wiring
+
+layout-wiring: $(LAYOUT_BUILD)/presla_input.gds
+	rm -rf $(WIRING_BUILD)
+	mkdir -p $(WIRING_BUILD)
+	cd $(WIRING_BUILD) && LAYOUT_GDS=$(abspath $<) $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $(abspath layout/extresist.tcl) < /dev/null > extresist.log 2>&1
+	@test -s $(WIRING_BUILD)/presla_input_flat.spice || { echo "layout.mk: Magic wrote no resistance netlist; see $(WIRING_BUILD)/extresist.log" >&2; exit 1; }
+	$(PYTHON_EXE) layout/wiring.py resistance $(WIRING_BUILD)

@@ -319,6 +319,8 @@ Only capacitance is extracted, so we estimated the resistance of the gain path f
 
 The VSS return, common to both sides, adds 1.06 ohm, so the worst drain path is 2.15 ohm and every path is under the 5 ohm budget. From the plan's sensitivities this lowers the gain by about 0.035 % through the sources and raises it by about 0.065 % through the drains; the 0.03 ohm source imbalance is about 3 uV of offset. No li1 sits in a signal path.
 
+The VSS return above was a hand count. Magic's resistance extraction of that drawing gives 2.80 and 2.72 ohm of return through the met1 of the tap ring, and 6.45 ohm for a side when both sides drive it. For the redrawn stage, with four equal pair pieces and a met2 and met3 return bus for each side, the same extraction gives 3.27 ohm on the OUTN side and 3.15 ohm on the OUTP side, from the output port through R_D's wiring to the VSS port. Driving both sides raises these to 3.31 and 3.20 ohm. The return from R_D to VSS is 1.00 and 0.96 ohm of those totals (``make layout-wiring``, extracted layout; the note "Input stage: mirrored capacitance and drain-path resistance" gives the method).
+
 Findings of the layout plan's review
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

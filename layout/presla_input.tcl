@@ -380,8 +380,10 @@ foreach net {VSS_L VSS_R} {
         via via2 [expr {$x0 + 0.2}] [expr {$y - 0.8}] [expr {$x1 - 0.2}] $y
     }
 }
-for {set x -27.0} {$x < 27.0} {set x [expr {$x + 2.0}]} {
-    via via2 $x [expr {[lindex $y_vss_bar 1] - 1.9}] [expr {$x + 1.2}] [expr {[lindex $y_vss_bar 1] - 0.4}]
+# Cuts centred on odd um, mirrored and clear of x = 0: Magic writes a label
+# that sits on a via on the upper metal, and VSS is an m2 port.
+for {set x -27.0} {$x <= 27.0} {set x [expr {$x + 2.0}]} {
+    via via2 [expr {$x - 0.6}] [expr {[lindex $y_vss_bar 1] - 1.9}] [expr {$x + 0.6}] [expr {[lindex $y_vss_bar 1] - 0.4}]
 }
 
 # OUTPUTS DOWN TO THE LOADS
@@ -501,8 +503,8 @@ tap p [expr {-$ring_x - 0.45}] [expr {$ring_x + 0.45}] $y_ring_bottom
 tap p [expr {-$ring_x - 0.45}] [expr {$ring_x + 0.45}] $y_ring_top
 vtap [expr {-$ring_x}] [expr {$y_ring_bottom - 0.45}] [expr {$y_ring_top + 0.45}]
 vtap $ring_x [expr {$y_ring_bottom - 0.45}] [expr {$y_ring_top + 0.45}]
-for {set x -27.0} {$x < 27.0} {set x [expr {$x + 2.0}]} {
-    via via1 $x [expr {$y_ring_bottom - 0.13}] [expr {$x + 1.2}] [expr {$y_ring_bottom + 0.13}]
+for {set x -27.0} {$x <= 27.0} {set x [expr {$x + 2.0}]} {
+    via via1 [expr {$x - 0.6}] [expr {$y_ring_bottom - 0.13}] [expr {$x + 0.6}] [expr {$y_ring_bottom + 0.13}]
 }
 
 # LABELS
