@@ -25,8 +25,9 @@ $(LAYOUT_BUILD)/%.gds: layout/%.tcl
 	@test -s $@ || { echo "layout.mk: Magic wrote no $@; see $(LAYOUT_BUILD)/$*.log" >&2; exit 1; }
 
 # PLOT
-layout-plot: $(LAYOUT_BUILD)/presla_input.gds
-	$(PYTHON_EXE) layout/plot.py $< doc/presla_input_layout.png
+layout-plot: $(LAYOUT_BUILD)/presla_input.gds $(LAYOUT_BUILD)/presla.gds
+	$(PYTHON_EXE) layout/plot.py $(LAYOUT_BUILD)/presla_input.gds doc/presla_input_layout.png
+	$(PYTHON_EXE) layout/plot.py $(LAYOUT_BUILD)/presla.gds doc/presla_layout.png
 
 # WIRING RESISTANCE
 # Only capacitance is extracted in sign-off, so the drain paths' resistance

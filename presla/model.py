@@ -32,13 +32,14 @@ INJECTION = 10e-6
 COMMON_MODE_SPAN = 0.05
 LOAD = 2e-12
 ADMITTANCE_FREQUENCY = 5e6
+POLE_STEPS = 2
 
 FIGURES = (
     "gain_error_pct", "gain_transistor", "gain_model", "inl_transistor_pct", "inl_model_pct",
     "it_ua", "rs_ohm", "rd_ohm", "gds_us", "vth_v", "slope_factor", "is_ua", "vsg_fit_rms_mv",
     "acm", "noise_white_nv", "noise_flicker_1hz_nv", "noise_fit_worst_pct",
-    "noise_transistor_uv", "noise_model_uv", "cout_ff", "cin_ff", "pole_transistor_mhz", "pole_model_mhz",
-    "pole_error_pct",
+    "noise_transistor_uv", "noise_model_uv", "cout_admittance_ff", "cout_ff", "cin_ff",
+    "pole_transistor_mhz", "pole_first_mhz", "pole_model_mhz", "pole_error_pct",
 )
 PARAMETER_KEYS = (
     "it", "rs", "rd", "is", "vth", "n", "lambda", "acm", "vcm0", "white", "flicker", "cout", "cin",
@@ -351,8 +352,17 @@ def bench():
         "white": noise["white"], "flicker": noise["flicker"], "cout": transistor["cout"],
         "cin": transistor["cin"],
     }
+    # OUTPUT POLE
+    # The admittance gives the first output capacitance; each step then scales
+    # the total at the output by the ratio of the two poles.
+    (gain_model, inl_model), noise_model, pole_first = model_run(folder, files["header"], params)
+    pole_model = pole_first
+    for _ in range(POLE_STEPS):
+        params["cout"] = (LOAD + params["cout"]) * pole_model / transistor["pole"] - LOAD
+        if not params["cout"] > 0:
+            raise DataError(f"model: fitted output capacitance {params['cout']:g} F is not positive")
+        (gain_model, inl_model), noise_model, pole_model = model_run(folder, files["header"], params)
     write_params(folder / "model.params", corner, params)
-    (gain_model, inl_model), noise_model, pole_model = model_run(folder, files["header"], params)
     gain_transistor, inl_transistor = transistor["transfer"]
 
     figures = {
@@ -375,9 +385,11 @@ def bench():
         "noise_fit_worst_pct": noise["worst"] * 100,
         "noise_transistor_uv": integrated_noise_uv(frequency, density),
         "noise_model_uv": noise_model,
-        "cout_ff": transistor["cout"] * 1e15,
+        "cout_admittance_ff": transistor["cout"] * 1e15,
+        "cout_ff": params["cout"] * 1e15,
         "cin_ff": transistor["cin"] * 1e15,
         "pole_transistor_mhz": transistor["pole"] * 1e-6,
+        "pole_first_mhz": pole_first * 1e-6,
         "pole_model_mhz": pole_model * 1e-6,
         "pole_error_pct": abs(pole_model - transistor["pole"]) / transistor["pole"] * 100,
     }
