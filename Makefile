@@ -34,9 +34,20 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration runs to its verdict before make fails, and the open list is printed either way.
+# The configurations run side by side, each into its own log, which is printed whole in turn.
 signoff: seq-cosim seq-netlist layout model
-	@status=0; \
-	 for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
+	@mkdir -p build/logs; \
+	 for config in $(CONFIGS); do \
+	   name=$$(basename $$config .toml); \
+	   { $(SIGNOFF) run $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status; } & \
+	 done; \
+	 wait; \
+	 status=0; \
+	 for config in $(CONFIGS); do \
+	   name=$$(basename $$config .toml); \
+	   cat build/logs/$$name.log; \
+	   test "$$(cat build/logs/$$name.status)" = 0 || status=1; \
+	 done; \
 	 echo "OPEN ITEMS (signoff/pending)"; cat signoff/pending; \
 	 exit $$status
 

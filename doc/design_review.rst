@@ -265,7 +265,7 @@ Every row is met at every crossing, and both design targets hold: the worst INL 
 The drawn input stage
 ---------------------
 
-layout/presla_input.tcl draws presla_input in Magic from the kit's generators, and ``make layout`` writes build/layout/presla_input.gds. The pair is common-centroid, A B B A in three n-wells over five rows; the outer A pieces (XMP1, source S1) have their wells joined in metal, and the middle B pieces (XMP2, source S2) share one well. The tails and cascodes are interdigitated, the eight R_D units are interdigitated with a shorted dummy at each end, and 2R_S is one body between the cascodes and the pair. N-tap strips run under, over and between the pair's rows, since Magic's rule LU.3 wants every p-diffusion within 15 um of a tap, and a p-tap ring surrounds the block. Every port and the probed nets S1, S2, T1, T2, DN1 and DP1 are labelled on metal in the top cell. The block is 208 by 204 um (42,390 um²) with 4.6 pF of extracted wiring capacitance. LVS pairs the schematic's res_high_po of w 2.85 with the res_high_po_2p85 that Magic extracts, and the model set that the sign-off loads defines the second as the first, so no schematic change was needed.
+This section records the stage's first drawing; the redraw that answers findings L5 to L8 is in "The drawn blocks and the analog macro". layout/presla_input.tcl draws presla_input in Magic from the kit's generators, and ``make layout`` writes build/layout/presla_input.gds. The pair is common-centroid, A B B A in three n-wells over five rows; the outer A pieces (XMP1, source S1) have their wells joined in metal, and the middle B pieces (XMP2, source S2) share one well. The tails and cascodes are interdigitated, the eight R_D units are interdigitated with a shorted dummy at each end, and 2R_S is one body between the cascodes and the pair. N-tap strips run under, over and between the pair's rows, since Magic's rule LU.3 wants every p-diffusion within 15 um of a tap, and a p-tap ring surrounds the block. Every port and the probed nets S1, S2, T1, T2, DN1 and DP1 are labelled on metal in the top cell. That first drawing was 208 by 204 um (42,390 um²) with 4.6 pF of extracted wiring capacitance; the redrawn stage of "The drawn blocks and the analog macro" is 236.1 by 184.9 um. LVS pairs the schematic's res_high_po of w 2.85 with the res_high_po_2p85 that Magic extracts, and the model set that the sign-off loads defines the second as the first, so no schematic change was needed.
 
 In ``signoff run signoff/presla_input.toml`` (the CI run) DRC has zero errors in KLayout's and Magic's rules, LVS matches, and the gain on the extracted stage is 1.971 to 2.012 V/V over the three corners and twelve points. Its fault, tests/faults/rd_missing_via.patch, leaves out the via from one R_D unit to the OUTN bus, and is caught by LVS (five resistors in the layout against three, DN1 unmatched).
 
@@ -354,6 +354,100 @@ What this round changed
 
 The pair went from 1000/1 um to 2000/2 um a side, the R_D units from 32.9 to 34.4 um and 2R_S from 17.4 to 20.2 um. The bias core's mirror stays. The input stage is drawn, judged for DRC, LVS, extraction and gain on its own, and simulated extracted in every bench, and the cw_* capacitance estimates left its schematic. CMRR, the one open row, is met, and the drawn stage, its fault and the crossings left the open list. The whole of ``.ci/run`` on a clean clone with an empty HOME took 338 s on this machine (8 cores), both sign-off runs included.
 
+The drawn blocks and the analog macro
+-------------------------------------
+
+Every block is now drawn in Magic by one script in layout/, and layout/presla.tcl assembles the four blocks and two kit buffers into the analog macro presla. Each block and the macro has its own configuration (signoff/presla_bias.toml, presla_casc.toml, presla_input.toml, presla_clamp.toml and presla_analog.toml), which judges DRC in KLayout's and Magic's rules, LVS, extraction and one locked row on the drawn cell alone; the cw_* estimates have left every schematic, the macro's included.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 14 58
+
+   * - Cell
+     - Size (um)
+     - Area (um²)
+     - Matching drawn
+   * - presla_bias
+     - 105.2 × 162.7
+     - 17,103
+     - each row A A B A A about one centre, M2 as four units of M1's size around M1, the replicas and MC2 from the same unit; R_B beside its replica between dummies; the NMOS mirror row of equal units with a dummy at each end
+   * - presla_casc
+     - 27.0 × 34.7
+     - 936
+     - the tail reference in fingers of the tails' 10/2 um, the cascode reference beside it
+   * - presla_input
+     - 236.1 × 184.9
+     - 43,643
+     - findings L5 to L8 below
+   * - presla_clamp
+     - 6.0 × 24.2
+     - 145
+     - symmetric about the axis between OUTP and OUTN
+   * - presla
+     - 377.2 × 238.0
+     - 89,769
+     - mirrored INP and INN, mirrored OUTP and OUTN, controls away from the inputs
+
+The sizes are the cells' bounding boxes and the areas the area_um2 figures of their configurations.
+
+The macro's floorplan
+~~~~~~~~~~~~~~~~~~~~~
+
+The input stage sits at the origin, and its axis is the macro's. Each input leaves its gate bus at the bus's outer end and runs down the stage's edge on met3 to the bottom edge, INP on the left and INN on the right; the outputs leave the feet of their R_D buses and run down on met4 either side of the axis, and the clamp, turned so that its OUTP side faces OUTP, joins them on met3 just under the stage. The bias core and the cascode bias stand to the left, with VBT and VBC carried on met4 over the top of the stage to the tails' and cascodes' gate lines. The bias-enable buffer sits at the top left, by the bias core and cascode bias it drives, and the clamp buffer beside the clamp at the bottom; each has its own p-tap ring, and both are 95 um or more from the nearest input. VDD and VSS are met5 rails at the top and bottom, crossed by the four signal pins alike. The macro passes DRC in both rule sets and LVS in the CI run of signoff/presla_analog.toml.
+
+Which netlist each bench simulates
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+signoff/presla.toml lists presla with its layout as well as the four blocks. We took that decision from the deck of ``sim transfer --corner tt``: its cells.spice holds the subcircuit presla as one flat extraction, with the blocks' nets under names such as xinput_s1, so the transfer bench now probes v(xdut.xinput_s1) and its kin.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Bench
+     - Netlist
+   * - transfer, noise, cmrr, offset, macro, powerdown
+     - the analog macro extracted from its layout as one flat cell: four blocks, two kit buffers and their wiring (capacitance only); the sequencer by cosimulation in macro and as kit cells from the kit's SPICE netlist in powerdown
+   * - startup
+     - presla_bias, presla_casc and presla_input, each extracted from its own layout, with a kit buffer from the kit's SPICE netlist on the enable
+   * - model
+     - presla_bias, presla_casc and presla_input, each extracted from its own layout, against the Verilog-A model
+   * - sequencer, flow
+     - the RTL and gate netlist in Icarus, and the routed sequencer; no transistor netlist
+
+With the whole macro in the transfer bench, single points of the DC sweep at the default reltol of 1e-3 landed up to 0.2 mV off, which gave an INL of 0.23 % at tt (``sim transfer --corner tt``). The extracted bias core made each point start over from gmin stepping. The bench now solves each point to a reltol of 1e-5 with 500 iterations, and gives 0.054 % at the same point, as the hierarchical netlist does.
+
+Findings L5 to L8, A1 and A2
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 45 50
+
+   * - #
+     - What we did
+     - Run that covers it, and its figure
+   * - L5
+     - The pair is four equal active areas a row, A B B A, and every active area of the pair and the tails ends in a dummy gate tied to its outer strip. The tail row goes T1 T2 T2 T1 over its left half and T2 T1 T1 T2 over its right, so each tail owns one end.
+     - A scratch netlist of the drawing, not kept, with every finger of the pair and the tails a device of its own carrying the sa and sb of its place (0.29 um end diffusion, 2.29 um pitch), and the input that zeroes the output of the offset bench's circuit. Before the repair: −3.56 mV at tt (1.33 mV from the pair, 2.23 mV from the tails), −3.73 mV at slow and −3.43 mV at fast. After: 0.00 mV at all three. The same netlist without sa and sb gives 0.00 mV. The CI sign-off run's offset, which sees no sa or sb, is 1.44 mV at tt (sample 20).
+   * - L6
+     - Every bar and bus of the stage is drawn at full width for both sides, and the INP and INN buses run the same length.
+     - The pex check of ``signoff run signoff/presla_input.toml`` and ``python3 layout/wiring.py capacitance`` on its netlist, extracted layout: INP 768.1 and INN 773.1 fF (0.65 %), S1 1828.8 and S2 1819.3 fF (0.53 %), OUTP 800.9 and OUTN 792.0 fF (1.13 %), against 5.84, 5.44 and 2.19 % before the repair.
+   * - L7
+     - 2R_S lies across the block on top of the R_D array, between two dummies of its own length, with its heads contacted beyond the body; no metal crosses it.
+     - A KLayout region query of build/layout/presla_input.gds over the body between x = ±10 um finds poly alone. Gain 1.971 to 2.013 V/V in the CI sign-off run.
+   * - L8
+     - Each side returns its R_D current on its own met2 and met3 bus to the VSS bar, which joins both only at the port.
+     - ``make layout-wiring`` (Magic's resistance extraction of the drawn stage, nominal sheet and via resistance): 3.31 ohm on the OUTN side and 3.20 ohm on the OUTP side from the output port through R_D's wiring to VSS with both sides driven, of which 1.00 and 0.96 ohm is the return, against 6.45 and 6.23 ohm before; the budget is 5 ohm.
+   * - A1
+     - The model carries an output capacitance on each output and an input capacitance on each input. The model bench measures the stage's output admittance at 5 MHz and its differential input capacitance, measures the extracted stage's own pole with the bench's 2 pF, and then fits the model's output capacitance so that the model's pole matches: one step by the ratio of the poles, then two secant steps. It prints both poles.
+     - ``sim model --corner tt``, extracted blocks: transistor pole 9.371 MHz; model pole 10.159 MHz (8.4 % high) with the admittance's 842 fF, and 9.371 MHz (0.004 %) with the fitted 1242 fF; input capacitance 4993 fF. The CI sign-off run prints the same figures at each corner. The admittance misses about 400 fF, since the stage's output pole also carries the inputs' capacitance through the pair, which the model's separate input capacitance does not feed back.
+   * - A2
+     - The sequencer bench raises en at 16 evenly spaced phases of the 100 ns clock period and at 0.05 ns before and after each edge (49.95, 50.05, 99.95 and 0.05 ns after a rising edge), and counts the clock edges from en to bias_en, allowing one more only within the 1 ns aperture before a rising edge. It then waits for ready and drops en each time.
+     - ``make seq-test`` and ``make seq-test-netlist``, and the sequencer row of the CI sign-off run: 0 failures on the RTL and on the netlist, with 2 edges from en to bias_en at all 20 phases.
+
+The faults of signoff/presla.toml now act on the drawings where a drawing exists. clamp_gate_swapped puts the clamp's nfet gate on the inverter's output in the schematic and in layout/presla_clamp.tcl alike, so that LVS matches and the names the transfer bench probes survive; the gain then falls to 0.056 to 0.066 V/V at tt (``sim transfer --corner tt`` on a patched copy). pair_body_vdd and rd_missing_via plant their slips in the redrawn layout/presla_input.tcl.
+
 Model, sequencer and flow
 -------------------------
 
@@ -384,10 +478,10 @@ In the CI sign-off run (``.ci/run`` on a clean clone, 2026-12-25) the model agre
    * - Removal of the asynchronous clears is not timed, and en and rst_n are bounded by a 40 ns maximum delay instead of a period.
      - minor
      - At the first edge after a clear, only sync_first has D unlike its reset value, and the second synchroniser stage takes a late release. The exception and its reason are in flow/presla_seq.sdc.
-     - flow_setup (the bound's recovery checks); the sequencer bench's cases with en falling and rising at all phases
-   * - No top level carries the pins EN, CLK, RST_N and READY. The benches join the sequencer to the subcircuit presla, by cosimulation in the macro bench and as kit cells in the powerdown bench.
+     - flow_setup (the bound's recovery checks); the sequencer bench's cases with en falling with the clock stopped and rising at 20 phases (finding A2)
+   * - No top level carries the pins EN, CLK, RST_N and READY. The benches join the sequencer to the analog macro presla, by cosimulation in the macro bench and as kit cells in the powerdown bench.
      - minor
-     - None yet. The datasheet says so.
+     - None yet: the hard macro presla_top stands in signoff/pending, and the datasheet says so.
      - wakeup, function and powerdown, which run the joined macro
 
 Each fault of this round is a slip in a file that a bench reads, and the CI sign-off run catches each one. clamp_gate_swapped puts the clamp's nfet gate on the inverter's output, and the gain falls to 0.045 to 0.079 V/V at all twelve points. pair_body_vdd draws the pair in the supply well, and the model's gain error rises to 18.0 to 20.3 % at the three corners. count_no_clear leaves the counter without its asynchronous clear, and the sequencer bench counts 304 failed checks. The whole of ``.ci/run`` on a clean clone with an empty HOME took 557 s on this machine (8 cores), with both sign-off runs, the flow and the faults.

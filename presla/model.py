@@ -32,7 +32,7 @@ INJECTION = 10e-6
 COMMON_MODE_SPAN = 0.05
 LOAD = 2e-12
 ADMITTANCE_FREQUENCY = 5e6
-POLE_STEPS = 2
+POLE_STEPS = 3
 
 FIGURES = (
     "gain_error_pct", "gain_transistor", "gain_model", "inl_transistor_pct", "inl_model_pct",
@@ -353,15 +353,23 @@ def bench():
         "cin": transistor["cin"],
     }
     # OUTPUT POLE
-    # The admittance gives the first output capacitance; each step then scales
-    # the total at the output by the ratio of the two poles.
+    # The admittance gives the first output capacitance; the first step scales
+    # the total at the output by the ratio of the poles, the later ones are
+    # secant steps, since the inputs' capacitance also sets part of the pole.
     (gain_model, inl_model), noise_model, pole_first = model_run(folder, files["header"], params)
-    pole_model = pole_first
-    for _ in range(POLE_STEPS):
-        params["cout"] = (LOAD + params["cout"]) * pole_model / transistor["pole"] - LOAD
-        if not params["cout"] > 0:
-            raise DataError(f"model: fitted output capacitance {params['cout']:g} F is not positive")
+    tried = [(params["cout"], pole_first)]
+    for step in range(POLE_STEPS):
+        cout, pole = tried[-1]
+        if step == 0:
+            cout = (LOAD + cout) * pole / transistor["pole"] - LOAD
+        else:
+            (cout_before, pole_before) = tried[-2]
+            cout = cout + (transistor["pole"] - pole) * (cout - cout_before) / (pole - pole_before)
+        if not cout > 0:
+            raise DataError(f"model: fitted output capacitance {cout:g} F is not positive")
+        params["cout"] = cout
         (gain_model, inl_model), noise_model, pole_model = model_run(folder, files["header"], params)
+        tried.append((cout, pole_model))
     write_params(folder / "model.params", corner, params)
     gain_transistor, inl_transistor = transistor["transfer"]
 

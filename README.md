@@ -15,46 +15,58 @@ PRESLA is a bridge-sensor preamplifier, a hard macro on SKY130 that sits between
                                                             └─────────────────┘
 ```
 
-| Block | File | Content |
+| Block | Files | Content |
 |---|---|---|
-| presla_bias | cells/presla_bias.spice | beta multiplier (K = 4, pfet_01v8_lvt at the pair's L and current density, R_B of res_high_po), replica that gives both core devices the same V_SD, start-up, header and footers for power-down, NMOS sinks |
-| presla_casc | cells/presla_casc.spice | tail reference and wide-swing cascode bias, both gate lines pulled to VDD while down |
-| presla_input | cells/presla_input.spice, layout/presla_input.tcl | lvt pair (2000/2 um a side, bodies at their sources), 2R_S of 2.44 kohm, two cascoded pfet_01v8 tails of 78 uA, R_D of four 4.07 kohm units a side; drawn in Magic |
-| presla_clamp | cells/presla_clamp.spice | transmission gate across the outputs with its own inverter |
-| presla | cells/presla.spice | the four blocks, with kit buffers on the two controls |
+| presla_bias | cells/presla_bias.spice, layout/presla_bias.tcl | beta multiplier (K = 4, pfet_01v8_lvt at the pair's L and current density, R_B of res_high_po), replica that gives both core devices the same V_SD, start-up, header and footers for power-down, NMOS sinks |
+| presla_casc | cells/presla_casc.spice, layout/presla_casc.tcl | tail reference and wide-swing cascode bias, both gate lines pulled to VDD while down |
+| presla_input | cells/presla_input.spice, layout/presla_input.tcl | lvt pair (2000/2 um a side, bodies at their sources), 2R_S of 2.44 kohm, two cascoded pfet_01v8 tails of 78 uA, R_D of four 4.07 kohm units a side |
+| presla_clamp | cells/presla_clamp.spice, layout/presla_clamp.tcl | transmission gate across the outputs with its own inverter |
+| presla | cells/presla.spice, layout/presla.tcl | the analog macro: the four blocks, with kit buffers on the two controls, each buffer in its own substrate ring |
 | presla_seq | rtl/presla_seq.sv | enable synchroniser, counter, clamp release at 12 cycles and ready at 20, clock gated by a kit cell while en is low |
+
+Every block and the analog macro are drawn in Magic, one script each, and `make layout` writes their GDS to build/layout. The hard macro, one cell that holds the analog macro and the sequencer's routed block with EN, CLK, RST_N and READY at its edge, is not built yet; it stands in signoff/pending.
 
 ## Results
 
-Every figure below is from the sign-off run `signoff run signoff/presla.toml` that `make test` makes, and is the worst over the corners tt (1.8 V, 27 °C), slow (ss, 1.71 V, −40 °C, resistors and capacitors high) and fast (ff, 1.89 V, 85 °C, low), unless the row is set at typical only. The input stage is simulated extracted from its layout (capacitance only), and the bias, cascode bias, clamp and sequencer cells from their SPICE netlists. model_gain compares the Verilog-A model with that extracted stage, and the last four rows come from the sequencer's RTL and netlist in Icarus and from its layout through the stock OpenROAD flow.
+Every figure below is from the sign-off run `signoff run signoff/presla.toml` that `make test` makes, and is the worst over the corners tt (1.8 V, 27 °C), slow (ss, 1.71 V, −40 °C, resistors and capacitors high) and fast (ff, 1.89 V, 85 °C, low), unless the row is set at typical only. Every bench that instantiates the macro simulates the analog macro presla extracted from its layout as one flat cell (capacitance only): all four blocks, the two control buffers and the wiring between them. The start-up bench instantiates the bias core, the cascode bias and the input stage directly and simulates each extracted from its own layout, and so does the model bench. The sequencer's kit cells and the start-up bench's enable buffer come from the kit's SPICE netlists, which is why sign-off marks those rows "met on the schematic".
 
-| Row | Limit | Worst | Where | Range over corners |
-|---|---|---|---|---|
-| gain | 1.88 to 2.12 V/V | 1.971 V/V | fast, 1.71 V, vcm 0.4 V | 1.971 to 2.012 |
-| inl | ≤ 0.1 % | 0.083 % | slow, 1.71 V, vcm 0.4 V | 0.041 to 0.083 |
-| noise | ≤ 6 uVrms | 2.91 uVrms | fast | 2.60 to 2.91 |
-| noise_typical (stretch) | ≤ 3.5 uVrms at tt | 2.80 uVrms | tt | |
-| cmrr | ≥ 74 dB | 78.5 dB | fast, vcm 0.4 V, sample 17 of 30 | 78.5 to 131 |
-| offset (stretch) | ≤ 3 mV | 1.09 mV | tt, sample 17 of 30 | judged at tt |
-| wakeup | ≤ 10 us | 1.38 us | slow | 1.37 to 1.38 |
-| powerdown | ≤ 1 uA | 0.186 uA | fast | 0.081 to 0.186 |
-| supply | ≤ 260 uA at tt | 200.6 uA | tt | |
-| function_typical | 1.88 to 2.12 V/V at tt | 1.995 V/V | tt | |
-| function | 1.88 to 2.12 V/V | 1.990 V/V | fast | 1.990 to 1.995 |
-| startup | ≤ 10 us | 2.11 us | slow | 2.00 to 2.11 |
-| model_gain | ≤ 1 % | 0.054 % | fast | 0.0004 to 0.054 |
-| sequencer | 0 failed checks | 0 | RTL and gate netlist in Icarus | |
-| flow_setup | ≥ 0 ns | 8.61 ns | ss Liberty, en to the clamp register | slow 8.61, fast 9.49 |
-| flow_hold | ≥ 0 ns | 0.106 ns | ff Liberty, sync_first to bias_en | slow 0.578, fast 0.106 |
-| flow_violations | 0 | 0 | router, antenna check and KLayout DRC | |
+| Row | Limit | Worst | Where | Range over corners | Simulated extracted |
+|---|---|---|---|---|---|
+| gain | 1.88 to 2.12 V/V | 1.971 V/V | fast, 1.71 V, vcm 0.4 V | 1.971 to 2.013 | the macro |
+| inl | ≤ 0.1 % | 0.082 % | slow, 1.71 V, vcm 0.4 V | 0.041 to 0.082 | the macro |
+| noise | ≤ 6 uVrms | 2.91 uVrms | fast | 2.60 to 2.91 | the macro |
+| noise_typical (stretch) | ≤ 3.5 uVrms at tt | 2.80 uVrms | tt | | the macro |
+| cmrr | ≥ 74 dB | 79.8 dB | fast, vcm 0.4 V, sample 21 of 30 | 79.8 to 135 | the macro |
+| offset (stretch) | ≤ 3 mV | 1.44 mV | tt, sample 20 of 30 | judged at tt | the macro |
+| wakeup | ≤ 10 us | 1.39 us | slow | 1.37 to 1.39 | the macro; sequencer in cosimulation |
+| powerdown | ≤ 1 uA | 0.187 uA | fast | 0.081 to 0.187 | the macro; sequencer as kit cells |
+| supply | ≤ 260 uA at tt | 200.6 uA | tt | | the macro; sequencer in cosimulation |
+| function_typical | 1.88 to 2.12 V/V at tt | 1.995 V/V | tt | | the macro; sequencer in cosimulation |
+| function | 1.88 to 2.12 V/V | 1.989 V/V | fast | 1.989 to 1.995 | the macro; sequencer in cosimulation |
+| startup | ≤ 10 us | 2.17 us | slow | 2.00 to 2.17 | bias core, cascode bias and input stage, each alone |
+| model_gain | ≤ 1 % | 0.062 % | fast | 0.0008 to 0.062 | bias core, cascode bias and input stage, each alone |
+| sequencer | 0 failed checks | 0 | RTL and gate netlist in Icarus | | none (logic) |
+| flow_setup | ≥ 0 ns | 8.61 ns | ss Liberty, en to the clamp register | slow 8.61, fast 9.49 | none (routed sequencer) |
+| flow_hold | ≥ 0 ns | 0.106 ns | ff Liberty, sync_first to bias_en | slow 0.578, fast 0.106 | none (routed sequencer) |
+| flow_violations | 0 | 0 | router, antenna check and KLayout DRC | | none (routed sequencer) |
 
 Gain and INL are swept over vdd 1.71 and 1.89 V and vcm 0.4 and 0.6 V; noise runs from 10 Hz to 10 kHz with the bridge resistors noiseless; wake-up is from the enable edge to the output within 0.1 % of span, with the sequencer acting; power-down has en low and the 10 MHz clock running; start-up is from the start of a 2 us supply ramp.
 
-The drawn stage is judged on its own by `signoff run signoff/presla_input.toml`: zero DRC errors in KLayout's and Magic's rules, an LVS match, 4.6 pF of extracted wiring capacitance on 42,390 um² (208 by 204 um), and gain 1.971 to 2.012 V/V at the three corners. The schematic figures, the crossings and the layout's wiring estimate are in doc/design_review.rst.
+Each drawn block and the macro has its own configuration, which judges DRC in KLayout's and Magic's rules, LVS, extraction and one locked row on the drawn cell alone. All five end in SIGNOFF PASS in the same CI run.
 
-![Input stage layout](doc/presla_input_layout.png)
+| Cell | Configuration | Size | Area | Locked row on the drawn cell |
+|---|---|---|---|---|
+| presla_bias | signoff/presla_bias.toml | 105.2 by 162.7 um | 17,103 um² | startup |
+| presla_casc | signoff/presla_casc.toml | 27.0 by 34.7 um | 936 um² | inl, through the transfer bench |
+| presla_input | signoff/presla_input.toml | 236.1 by 184.9 um | 43,643 um² | gain |
+| presla_clamp | signoff/presla_clamp.toml | 6.0 by 24.2 um | 145 um² | wakeup, through the macro bench |
+| presla (analog macro) | signoff/presla_analog.toml | 377.2 by 238.0 um | 89,769 um² | function, through the macro bench |
 
-The kit's res_high_po model has no voltage coefficient in ngspice, so the INL above leaves out that of the resistors. Rows that are not met or not built yet would be listed in signoff/pending, which `make test` prints. Every row is built and met, so the list is empty, and both configurations end in SIGNOFF PASS.
+The schematic figures, the crossings, the input stage's matching and wiring estimates and the macro's floorplan are in doc/design_review.rst.
+
+![Analog macro layout](doc/presla_layout.png)
+
+The kit's res_high_po model has no voltage coefficient in ngspice, so the INL above leaves out that of the resistors. Rows that are not met and parts that are not built yet are listed in signoff/pending, which `make test` prints. Every row of the specification is met; the list holds one part, the hard macro presla_top, so both the signed-off configurations and the open list are printed by CI.
 
 ## Model, sequencer layout and datasheet
 
@@ -65,12 +77,12 @@ The kit's res_high_po model has no voltage coefficient in ngspice, so the INL ab
 | Sequencer layout | flow/presla_seq.tcl, flow/config.mk, flow/presla_seq.sdc, flow/README.md | the stock OpenROAD flow for sky130hd with slow and fast corners and a 5 % derate, then timing, routing and DRC counts of the final layout |
 | Datasheet | doc/datasheet.md, doc/plots.py | pinout, operating conditions, every row with its worst figure and its source, and the main curves drawn from the sign-off run's own output |
 
-The planted faults of signoff/presla.toml are patches in tests/faults: the clamp's nfet gate on the wrong net (caught by gain), the pair drawn in the supply well so its bodies sit at VDD (caught by model_gain), and the counter without its asynchronous clear (caught by sequencer). signoff/presla_input.toml plants one R_D unit without its via, which LVS catches.
+The planted faults of signoff/presla.toml are patches in tests/faults: the clamp's nfet gate on the inverter's output in its schematic and its drawing alike, so that LVS matches (caught by gain), the pair drawn in the supply well so its bodies sit at VDD (caught by model_gain), and the counter without its asynchronous clear (caught by sequencer). signoff/presla_input.toml plants one R_D unit without its via, which LVS catches.
 
 ## Commands
 
 ```
-make          # builds the sequencer models and netlists, the input stage layout and the model, then runs the macro bench at typical
+make          # builds the sequencer models and netlists, every layout and the analog macro, and the model, then runs the macro bench at typical
 make model    # compiles the Verilog-A model of the input stage, model/presla.va, to build/model/presla.osdi
 make sweep    # the model bench at tt, slow and fast, then the model's slow bridge ramp and long noise record, into doc/sweep.md
 make test     # pytest, the sequencer bench in Icarus (RTL and netlist), signoff run on each configuration, the open list
@@ -89,7 +101,7 @@ make plots    # the datasheet curves in doc/ from build/signoff/presla, or from 
 | Yosys with read_slang | synthesis of the sequencer to sky130_fd_sc_hd cells and its SPICE netlist |
 | Python 3 with NumPy and pytest | the INL fit, noise integration and settling times, the model's parameter fit and sweep (package presla) |
 | matplotlib | the datasheet curves (doc/plots.py); CI does not draw them |
-| Magic 8.3 | draws the input stage from the kit's generators (layout/presla_input.tcl) |
+| Magic 8.3 | draws each block from the kit's generators and assembles the analog macro with two kit cells (layout/*.tcl); its resistance extraction gives the input stage's wiring estimate (`make layout-wiring`) |
 | OpenROAD 26Q2 with OpenROAD-flow-scripts | the sequencer's layout through the stock sky130hd flow, and its timing (flow/presla_seq.tcl) |
 | KLayout 0.30 | the layout plot (layout/plot.py, Python module), the flow's GDS and the kit's DRC deck on the sequencer's layout |
 | GNU make | the build |

@@ -16,7 +16,16 @@ PRESLA is a hard macro on SKY130 that amplifies the output of a piezoresistive b
 
 While EN is low, or RST_N is asserted, the bias is off, the outputs are clamped together and READY is low. After EN rises, the sequencer synchronises it in two flip-flops and turns the bias on. It releases the clamp 12 clock cycles after the bias turns on and raises READY 8 cycles later. In the macro bench at the slow corner, with EN rising at 1 µs, the bias turned on at 1.11 µs, the clamp was released at 2.31 µs and READY rose at 3.11 µs (`signoff sim signoff/presla.toml macro --corner slow`). Its clock is gated by a kit cell while EN is low, and a low EN clears it without a clock edge.
 
-The analog blocks form the subcircuit presla, whose controls are BIAS_EN_D and CLAMP_D, and the sequencer is joined to it in the benches. A top level that carries exactly the pins above is not assembled yet.
+The analog blocks form the drawn analog macro presla, whose controls are BIAS_EN_D and CLAMP_D, and the sequencer is joined to it in the benches. A top level that carries exactly the pins above, with the sequencer's routed block beside the analog macro, is not assembled yet.
+
+| Analog macro pin | Layer | Edge | Function |
+|---|---|---|---|
+| VDD | met5 | top rail, and a rail along the bottom joined to it on the right | supply |
+| VSS | met5 | bottom rail | ground |
+| INP, INN | met3 | bottom, at the outer corners, mirrored | inputs |
+| OUTN, OUTP | met4 | bottom, 21.25 um either side of the axis, mirrored | outputs |
+| CLAMP_D | met3 | bottom, between the outputs | clamp control from the sequencer, through a kit buffer |
+| BIAS_EN_D | met2 | top left, far from the inputs | bias enable from the sequencer, through a kit buffer |
 
 ## Operating conditions
 
@@ -33,23 +42,23 @@ The sign-off corners are tt (1.8 V, 27 °C), slow (ss, 1.71 V, −40 °C, resist
 
 ## Performance
 
-Every row of the specification's limit table is listed below with its worst figure over the corners and where it occurs. All figures are from one sign-off run, `signoff run signoff/presla.toml` as `make test` runs it under `.ci/run` on a clean clone (2026-12-25, build/signoff/presla). "Extracted stage" means that the input stage is simulated as extracted from its layout (capacitance only), while the bias, cascode bias and clamp are simulated from their schematics and the control buffers are kit cells. Gain and INL are swept at 1.71 and 1.89 V and at vcm 0.4 and 0.6 V at every corner.
+Every row of the specification's limit table is listed below with its worst figure over the corners and where it occurs. All figures are from one sign-off run, `signoff run signoff/presla.toml` as `make test` runs it under `.ci/run` on a clean clone (2026-12-25, build/signoff/presla). "Extracted macro" means that the analog macro is simulated as extracted from its layout as one flat cell (capacitance only): the four blocks, the two control buffers and the wiring. "Extracted blocks" means that the bench instantiates the bias core, the cascode bias and the input stage directly, each extracted from its own layout. Gain and INL are swept at 1.71 and 1.89 V and at vcm 0.4 and 0.6 V at every corner.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| gain | 1.88 to 2.12 V/V | 1.971 V/V | fast, 1.71 V, vcm 0.4 V | extracted stage |
-| inl | ≤ 0.1 % of span | 0.083 % | slow, 1.71 V, vcm 0.4 V | extracted stage |
-| noise | ≤ 6 µVrms, 10 Hz to 10 kHz | 2.91 µVrms | fast | extracted stage, .noise |
-| cmrr | ≥ 74 dB at 1 kHz | 78.5 dB | fast, vcm 0.4 V, sample 17 of 30 | extracted stage |
-| wakeup | ≤ 10 µs | 1.38 µs | slow | extracted stage, sequencer RTL by cosimulation |
-| powerdown | ≤ 1 µA | 0.186 µA | fast | extracted stage, sequencer as kit cells at transistor level |
-| supply | ≤ 260 µA at tt | 200.6 µA | tt | extracted stage, sequencer RTL by cosimulation |
-| offset (stretch) | ≤ 3 mV | 1.09 mV | tt, sample 17 of 30 | extracted stage |
-| noise_typical (stretch) | ≤ 3.5 µVrms at tt | 2.80 µVrms | tt | extracted stage, .noise |
-| function_typical | 1.88 to 2.12 V/V at tt | 1.995 V/V | tt | extracted stage, sequencer RTL by cosimulation |
-| function | 1.88 to 2.12 V/V | 1.990 V/V | fast | extracted stage, sequencer RTL by cosimulation |
-| startup | ≤ 10 µs | 2.11 µs | slow | bias core and cascode bias from their schematics, the extracted stage as their load |
-| model_gain | ≤ 1 % | 0.054 % | fast | model against the extracted stage |
+| gain | 1.88 to 2.12 V/V | 1.971 V/V | fast, 1.71 V, vcm 0.4 V | extracted macro |
+| inl | ≤ 0.1 % of span | 0.082 % | slow, 1.71 V, vcm 0.4 V | extracted macro |
+| noise | ≤ 6 µVrms, 10 Hz to 10 kHz | 2.91 µVrms | fast | extracted macro, .noise |
+| cmrr | ≥ 74 dB at 1 kHz | 79.8 dB | fast, vcm 0.4 V, sample 21 of 30 | extracted macro |
+| wakeup | ≤ 10 µs | 1.39 µs | slow | extracted macro, sequencer RTL by cosimulation |
+| powerdown | ≤ 1 µA | 0.187 µA | fast | extracted macro, sequencer as kit cells at transistor level |
+| supply | ≤ 260 µA at tt | 200.6 µA | tt | extracted macro, sequencer RTL by cosimulation |
+| offset (stretch) | ≤ 3 mV | 1.44 mV | tt, sample 20 of 30 | extracted macro |
+| noise_typical (stretch) | ≤ 3.5 µVrms at tt | 2.80 µVrms | tt | extracted macro, .noise |
+| function_typical | 1.88 to 2.12 V/V at tt | 1.995 V/V | tt | extracted macro, sequencer RTL by cosimulation |
+| function | 1.88 to 2.12 V/V | 1.989 V/V | fast | extracted macro, sequencer RTL by cosimulation |
+| startup | ≤ 10 µs | 2.17 µs | slow | extracted blocks, with a kit buffer on the enable |
+| model_gain | ≤ 1 % | 0.062 % | fast | model against the extracted blocks |
 | sequencer | 0 failed checks | 0 | RTL and gate netlist | sequencer in Icarus |
 | flow_setup | ≥ 0 ns | 8.61 ns | ss Liberty at 1.60 V | sequencer layout from the stock OpenROAD flow |
 | flow_hold | ≥ 0 ns | 0.106 ns | ff Liberty at 1.95 V | sequencer layout from the stock OpenROAD flow |
@@ -61,7 +70,7 @@ Every row is met. The long records of the model, a 0.1 mV bridge ramp and a 4 s 
 
 **Noise.** ngspice has no periodic noise analysis, and the sequencer is silent in .noise. The noise figures of this clocked macro are therefore an estimate from .noise, with the analog blocks awake and the controls held. The bridge resistors are noiseless in the bench, so the figure is the macro's own.
 
-**Area.** The drawn input stage covers 208 × 204 µm (42,390 µm²). The bias, cascode bias, clamp and sequencer are not drawn yet. Area is reported and not bound.
+**Area.** The analog macro covers 377.2 × 238.0 µm (89,769 µm²). Of that, the input stage is 236.1 × 184.9 µm (43,643 µm²), the bias core 105.2 × 162.7 µm (17,103 µm²), the cascode bias 27.0 × 34.7 µm (936 µm²) and the clamp 6.0 × 24.2 µm (145 µm²); the rest is the two buffers in their rings, the supply rails and the wiring. The figures are the area_um2 of each cell's sign-off configuration. The sequencer's routed block is not yet placed beside it. Area is reported and not bound.
 
 ## Curves
 
@@ -86,6 +95,10 @@ Wake-up of the whole macro at the slow corner with the sequencer acting, from th
 ![CMRR of the mismatch run](presla_cmrr.png)
 
 CMRR at 1 kHz of every sample of the mismatch run, at each corner and both ends of the common-mode range, with the specification's limit.
+
+![Analog macro layout](presla_layout.png)
+
+The analog macro as drawn in Magic, made by `make layout-plot`: the bias core and the cascode bias on the left, the input stage in the middle with the clamp below it, the bias-enable buffer at the top left and the clamp buffer beside the clamp, each in its own substrate ring. The inputs leave at the outer corners of the bottom edge and the outputs near the axis, as mirrored pairs.
 
 ![Input stage layout](presla_input_layout.png)
 
