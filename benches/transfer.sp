@@ -27,22 +27,5 @@ let vin = v(vid)
 let vout = v(outp) - v(outn)
 wrdata transfer.dat vin vout
 
-* HEADROOM
-* output common mode at zero input, and the least V_SD of the pair, cascode and tail over the sweep
-let vocm = (v(outp)+v(outn))/2
-let vocm_v = vocm[50]
-let pair_a = vecmin(v(xdut.xinput_s1)-v(outn))
-let pair_b = vecmin(v(xdut.xinput_s2)-v(outp))
-let cascode_a = vecmin(v(xdut.xinput_t1)-v(xdut.xinput_s1))
-let cascode_b = vecmin(v(xdut.xinput_t2)-v(xdut.xinput_s2))
-let tail_a = vecmin(v(vdd)-v(xdut.xinput_t1))
-let tail_b = vecmin(v(vdd)-v(xdut.xinput_t2))
-let pair_vsd = (pair_a+pair_b-abs(pair_a-pair_b))/2
-let cascode_vsd = (cascode_a+cascode_b-abs(cascode_a-cascode_b))/2
-let tail_vsd = (tail_a+tail_b-abs(tail_a-tail_b))/2
-echo "vocm_v = $&vocm_v"
-echo "pair_vsd_v = $&pair_vsd"
-echo "cascode_vsd_v = $&cascode_vsd"
-echo "tail_vsd_v = $&tail_vsd"
 .endc
 .end

@@ -441,7 +441,7 @@ Findings L5 to L8, A1 and A2
      - ``make layout-wiring`` (Magic's resistance extraction of the drawn stage, nominal sheet and via resistance): 3.31 ohm on the OUTN side and 3.20 ohm on the OUTP side from the output port through R_D's wiring to VSS with both sides driven, of which 1.00 and 0.96 ohm is the return, against 6.45 and 6.23 ohm before; the budget is 5 ohm.
    * - A1
      - The model carries an output capacitance on each output and an input capacitance on each input. The model bench measures the stage's output admittance at 5 MHz and its differential input capacitance, measures the extracted stage's own pole with the bench's 2 pF, and then fits the model's output capacitance so that the model's pole matches: one step by the ratio of the poles, then two secant steps. It prints both poles.
-     - ``sim model --corner tt``, extracted blocks: transistor pole 9.371 MHz; model pole 10.159 MHz (8.4 % high) with the admittance's 842 fF, and 9.371 MHz (0.004 %) with the fitted 1242 fF; input capacitance 4993 fF. The CI sign-off run prints the same figures at each corner. The admittance misses about 400 fF, since the stage's output pole also carries the inputs' capacitance through the pair, which the model's separate input capacitance does not feed back.
+     - ``sim model --corner tt``, extracted blocks: transistor pole 9.371 MHz; model pole 10.159 MHz (8.4 % high) with the admittance's 842 fF, and 9.371 MHz (0.004 %) with the fitted 1242 fF; input capacitance 4993 fF. The CI sign-off run prints the same figures at each corner. The admittance alone leaves about 400 fF out; we have not traced where that part of the pole comes from, and the fit carries it.
    * - A2
      - The sequencer bench raises en at 16 evenly spaced phases of the 100 ns clock period and at 0.05 ns before and after each edge (49.95, 50.05, 99.95 and 0.05 ns after a rising edge), and counts the clock edges from en to bias_en, allowing one more only within the 1 ns aperture before a rising edge. It then waits for ready and drops en each time.
      - ``make seq-test`` and ``make seq-test-netlist``, and the sequencer row of the CI sign-off run: 0 failures on the RTL and on the netlist, with 2 edges from en to bias_en at all 20 phases.
