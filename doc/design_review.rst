@@ -333,7 +333,7 @@ Findings of the layout plan's review
      - Run that covers it, and its figure
    * - L1
      - The noise bench reads no device by name; the 2R_S read left it. S1, S2, T1, T2, DN1 and DP1 are labelled on metal in the top cell.
-     - The CI sign-off run: noise 2.60 to 2.91 uVrms over the corners and 2.80 uVrms at tt on the extracted stage; the transfer bench's probes of S1, S2, T1 and T2 resolve there. The fault run builds the patched layout, and LVS fails it.
+     - The CI sign-off run: noise 2.60 to 2.91 uVrms over the corners and 2.80 uVrms at tt on the extracted stage; the probes of S1, S2, T1 and T2, now in the headroom bench, resolve there. The fault run builds the patched layout, and LVS fails it.
    * - L2
      - Source trees on met3 and met4, at least 2 um wide, from the ends of 2R_S; no li1 in a signal path.
      - The estimate above: 0.68 and 0.71 ohm at the sources and at most 2.15 ohm in a drain path. The CI sign-off run: gain 1.971 to 2.012 and offset 1.09 mV at tt on the extracted stage.
@@ -398,7 +398,7 @@ The input stage sits at the origin, and its axis is the macro's. Each input leav
 Which netlist each bench simulates
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-signoff/presla.toml lists presla with its layout as well as the four blocks. We took that decision from the deck of ``sim transfer --corner tt``: its cells.spice holds the subcircuit presla as one flat extraction, with the blocks' nets under names such as xinput_s1, so the transfer bench now probes v(xdut.xinput_s1) and its kin.
+signoff/presla.toml lists presla with its layout as well as the four blocks. We took that decision from the deck of ``sim transfer --corner tt``: its cells.spice holds the subcircuit presla as one flat extraction, with the blocks' nets under names such as xinput_s1. The probes of S1, S2, T1 and T2 therefore moved from the transfer bench to benches/headroom.sp, which reads v(xdut.xinput_s1) and its kin and runs in signoff/presla.toml only; the block configurations simulate presla as a schematic around their one extracted block, where the transfer bench now reads the ports alone.
 
 .. list-table::
    :header-rows: 1
@@ -406,7 +406,7 @@ signoff/presla.toml lists presla with its layout as well as the four blocks. We 
 
    * - Bench
      - Netlist
-   * - transfer, noise, cmrr, offset, macro, powerdown
+   * - transfer, headroom, noise, cmrr, offset, macro, powerdown
      - the analog macro extracted from its layout as one flat cell: four blocks, two kit buffers and their wiring (capacitance only); the sequencer by cosimulation in macro and as kit cells from the kit's SPICE netlist in powerdown
    * - startup
      - presla_bias, presla_casc and presla_input, each extracted from its own layout, with a kit buffer from the kit's SPICE netlist on the enable
