@@ -398,7 +398,7 @@ The input stage sits at the origin, and its axis is the macro's. Each input leav
 Which netlist each bench simulates
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-signoff/presla.toml lists presla with its layout as well as the four blocks. We took that decision from the deck of ``sim transfer --corner tt``: its cells.spice holds the subcircuit presla as one flat extraction, with the blocks' nets under names such as xinput_s1. The probes of S1, S2, T1 and T2 therefore moved from the transfer bench to benches/headroom.sp, which reads v(xdut.xinput_s1) and its kin and runs in signoff/presla.toml only; the block configurations simulate presla as a schematic around their one extracted block, where the transfer bench now reads the ports alone.
+signoff/presla.toml lists presla with its layout as well as the four blocks. We took that decision from the deck of ``sim transfer --corner tt``: its cells.spice holds the subcircuit presla as one flat extraction, with the blocks' nets under names such as xinput_s1. The probes of S1, S2, T1 and T2 therefore moved from the transfer bench to benches/headroom.sp, which reads v(xdut.xinput_s1) and its kin on the flat macro; the block configurations simulate presla as a schematic around their one extracted block, where the transfer bench now reads the ports alone. No row reads the headroom bench, so a sign-off run does not run it; ``sim headroom --corner tt`` gives the least V_SD over the sweep at 1.8 V as 0.484 V for the pair (vcm 0.4 V), 0.493 V for the cascodes (vcm 0.6 V) and 0.227 V for the tails.
 
 .. list-table::
    :header-rows: 1
@@ -406,7 +406,7 @@ signoff/presla.toml lists presla with its layout as well as the four blocks. We 
 
    * - Bench
      - Netlist
-   * - transfer, headroom, noise, cmrr, offset, macro, powerdown
+   * - transfer, noise, cmrr, offset, macro, powerdown, and headroom when run by hand
      - the analog macro extracted from its layout as one flat cell: four blocks, two kit buffers and their wiring (capacitance only); the sequencer by cosimulation in macro and as kit cells from the kit's SPICE netlist in powerdown
    * - startup
      - presla_bias, presla_casc and presla_input, each extracted from its own layout, with a kit buffer from the kit's SPICE netlist on the enable
@@ -441,12 +441,14 @@ Findings L5 to L8, A1 and A2
      - ``make layout-wiring`` (Magic's resistance extraction of the drawn stage, nominal sheet and via resistance): 3.31 ohm on the OUTN side and 3.20 ohm on the OUTP side from the output port through R_D's wiring to VSS with both sides driven, of which 1.00 and 0.96 ohm is the return, against 6.45 and 6.23 ohm before; the budget is 5 ohm.
    * - A1
      - The model carries an output capacitance on each output and an input capacitance on each input. The model bench measures the stage's output admittance at 5 MHz and its differential input capacitance, measures the extracted stage's own pole with the bench's 2 pF, and then fits the model's output capacitance so that the model's pole matches: one step by the ratio of the poles, then two secant steps. It prints both poles.
-     - ``sim model --corner tt``, extracted blocks: transistor pole 9.371 MHz; model pole 10.159 MHz (8.4 % high) with the admittance's 842 fF, and 9.371 MHz (0.004 %) with the fitted 1242 fF; input capacitance 4993 fF. The CI sign-off run prints the same figures at each corner. The admittance alone leaves about 400 fF out; we have not traced where that part of the pole comes from, and the fit carries it.
+     - The CI sign-off run, extracted blocks: at tt the transistor pole is 9.371 MHz, the model's 10.159 MHz (8.4 % high) with the admittance's 842 fF and 9.371 MHz (0.004 %) with the fitted 1242 fF, and the input capacitance 4993 fF. At slow the fit is 1198 fF for 9.159 MHz (0.007 %), at fast 1308 fF for 9.603 MHz (0.008 %). The admittance alone leaves about 400 fF out; we have not traced where that part of the pole comes from, and the fit carries it.
    * - A2
      - The sequencer bench raises en at 16 evenly spaced phases of the 100 ns clock period and at 0.05 ns before and after each edge (49.95, 50.05, 99.95 and 0.05 ns after a rising edge), and counts the clock edges from en to bias_en, allowing one more only within the 1 ns aperture before a rising edge. It then waits for ready and drops en each time.
      - ``make seq-test`` and ``make seq-test-netlist``, and the sequencer row of the CI sign-off run: 0 failures on the RTL and on the netlist, with 2 edges from en to bias_en at all 20 phases.
 
-The faults of signoff/presla.toml now act on the drawings where a drawing exists. clamp_gate_swapped puts the clamp's nfet gate on the inverter's output in the schematic and in layout/presla_clamp.tcl alike, so that LVS matches and the names the transfer bench probes survive; the gain then falls to 0.056 to 0.066 V/V at tt (``sim transfer --corner tt`` on a patched copy). pair_body_vdd and rd_missing_via plant their slips in the redrawn layout/presla_input.tcl.
+The faults of signoff/presla.toml now act on the drawings where a drawing exists. clamp_gate_swapped puts the clamp's nfet gate on the inverter's output in the schematic and in layout/presla_clamp.tcl alike, so that LVS matches and the names the transfer bench probes survive; the gain then falls to 0.056 to 0.066 V/V at tt (``sim transfer --corner tt`` on a patched copy). pair_body_vdd and rd_missing_via plant their slips in the redrawn layout/presla_input.tcl. The CI sign-off runs catch all four faults.
+
+The whole of ``.ci/run`` on a clean clone with an empty HOME took 1943 s on this machine (8 cores), against the 30 minutes we aim at. ``make test`` now runs the six configurations side by side. The five small ones ended within 13 minutes of the start of sign-off; signoff/presla.toml took 31 minutes, 18 of them for its rows and 12 for its three faults. Most of that is the transfer bench on the flat macro, whose every point needs gmin stepping and a reltol of 1e-5 (twelve points a corner, about 1.5 minutes each, and again for the clamp fault), and the model bench, which fits each corner in about 3 minutes and runs again for the pair-body fault.
 
 Model, sequencer and flow
 -------------------------
