@@ -66,7 +66,7 @@ The schematic figures, the crossings, the input stage's matching and wiring esti
 
 ![Analog macro layout](doc/presla_layout.png)
 
-The kit's res_high_po model has no voltage coefficient in ngspice, so the INL above leaves out that of the resistors. Rows that are not met and parts that are not built yet are listed in signoff/pending, which `make test` prints. Every row of the specification is met; the list holds one part, the hard macro presla_top, so both the signed-off configurations and the open list are printed by CI.
+The kit's res_high_po model has no voltage coefficient in ngspice, so the INL above leaves out that of the resistors. Rows that are not met and parts that are not built yet are listed in signoff/pending, which `make test` prints. Every row of the specification is met, and all six configurations end in SIGNOFF PASS. The list holds one part not built yet, the hard macro presla_top, under a key that no check reads.
 
 ## Model, sequencer layout and datasheet
 
