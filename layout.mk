@@ -18,7 +18,7 @@ $(LAYOUT_BUILD)/presla.gds: $(LAYOUT_GDS)
 # After a script error Magic exits 0, or waits for commands if it has a
 # terminal. It reads /dev/null, the GDS is removed first, and its presence
 # is the test.
-$(LAYOUT_BUILD)/%.gds: layout/%.tcl
+$(LAYOUT_BUILD)/%.gds: layout/%.tcl layout/paint.tcl
 	@mkdir -p $(@D)
 	rm -f $@
 	LAYOUT_GDS=$@ $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > $(LAYOUT_BUILD)/$*.log 2>&1

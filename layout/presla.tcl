@@ -32,26 +32,9 @@ if {[info exists env(LAYOUT_GDS)]} {
 set block_dir [file dirname $out_gds]
 
 snap internal
+source [file join [file dirname [info script]] paint.tcl]
 
 # HELPERS
-proc um {value} {
-    return [expr {int(round($value * 200.0))}]
-}
-
-proc rect {layer x0 y0 x1 y1} {
-    box values [um $x0] [um $y0] [um $x1] [um $y1]
-    paint $layer
-}
-
-# Each via paints both metals 0.06 um past the cut region.
-proc via {type x0 y0 x1 y1} {
-    set metals [dict get {mcon {li m1} via1 {m1 m2} via2 {m2 m3} via3 {m3 m4} via4 {m4 m5}} $type]
-    foreach metal $metals {
-        rect $metal [expr {$x0 - 0.06}] [expr {$y0 - 0.06}] [expr {$x1 + 0.06}] [expr {$y1 + 0.06}]
-    }
-    rect $type $x0 $y0 $x1 $y1
-}
-
 # square vias of the given levels, all on one centre
 proc stack {x y half levels} {
     foreach level $levels {
@@ -59,36 +42,9 @@ proc stack {x y half levels} {
     }
 }
 
-proc place {cell at {orient 0}} {
-    lassign $at x y
-    box values 0 0 0 0
-    getcell $cell $orient child 0 0 parent [um $x] [um $y]
-}
-
-proc tag {name layer x y} {
-    box values [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]
-    label $name c $layer
-}
-
-proc htap {x0 x1 y} {
-    rect psd $x0 [expr {$y - 0.45}] $x1 [expr {$y + 0.45}]
-    rect li [expr {$x0 + 0.1}] [expr {$y - 0.25}] [expr {$x1 - 0.1}] [expr {$y + 0.25}]
-    rect psc [expr {$x0 + 0.2}] [expr {$y - 0.085}] [expr {$x1 - 0.2}] [expr {$y + 0.085}]
-    rect m1 [expr {$x0 + 0.1}] [expr {$y - 0.3}] [expr {$x1 - 0.1}] [expr {$y + 0.3}]
-    rect mcon [expr {$x0 + 0.3}] [expr {$y - 0.085}] [expr {$x1 - 0.3}] [expr {$y + 0.085}]
-}
-
-proc vtap {x y0 y1} {
-    rect psd [expr {$x - 0.45}] $y0 [expr {$x + 0.45}] $y1
-    rect li [expr {$x - 0.25}] [expr {$y0 + 0.1}] [expr {$x + 0.25}] [expr {$y1 - 0.1}]
-    rect psc [expr {$x - 0.085}] [expr {$y0 + 0.2}] [expr {$x + 0.085}] [expr {$y1 - 0.2}]
-    rect m1 [expr {$x - 0.3}] [expr {$y0 + 0.1}] [expr {$x + 0.3}] [expr {$y1 - 0.1}]
-    rect mcon [expr {$x - 0.085}] [expr {$y0 + 0.3}] [expr {$x + 0.085}] [expr {$y1 - 0.3}]
-}
-
 proc ring {x0 y0 x1 y1} {
-    htap [expr {$x0 - 0.45}] [expr {$x1 + 0.45}] $y0
-    htap [expr {$x0 - 0.45}] [expr {$x1 + 0.45}] $y1
+    tap p [expr {$x0 - 0.45}] [expr {$x1 + 0.45}] $y0
+    tap p [expr {$x0 - 0.45}] [expr {$x1 + 0.45}] $y1
     vtap $x0 [expr {$y0 - 0.45}] [expr {$y1 + 0.45}]
     vtap $x1 [expr {$y0 - 0.45}] [expr {$y1 + 0.45}]
 }
@@ -122,10 +78,10 @@ foreach block {presla_input presla_casc presla_bias presla_clamp} {
 cellname create presla
 load presla
 
-place presla_input $input_at
-place presla_casc $casc_at
-place presla_bias $bias_at 180
-place presla_clamp $clamp_at h
+place presla_input {*}$input_at
+place presla_casc {*}$casc_at
+place presla_bias {*}$bias_at 180
+place presla_clamp {*}$clamp_at h
 
 # INPUTS
 # Each gate bus is taken at its outer end and carried down the edge on met3.
@@ -188,8 +144,8 @@ stack $x_vbc_input $y_vbc_input 0.2 {via1 via2 via3}
 
 # BIAS ENABLE
 ring -167.0 106.0 -155.0 112.6
-place sky130_fd_sc_hd__tapvpwrvgnd_1 [list [expr {[lindex $enable_buffer_at 0] - 0.46}] [lindex $enable_buffer_at 1]]
-place sky130_fd_sc_hd__buf_2 $enable_buffer_at
+place sky130_fd_sc_hd__tapvpwrvgnd_1 [expr {[lindex $enable_buffer_at 0] - 0.46}] [lindex $enable_buffer_at 1]
+place sky130_fd_sc_hd__buf_2 {*}$enable_buffer_at
 lassign $enable_buffer_at xb yb
 # rails: ground to the ring, supply up to the top rail
 rect m1 -167.0 [expr {$yb - 0.24}] [expr {$xb - 0.46}] [expr {$yb + 0.24}]
@@ -217,8 +173,8 @@ rect m2 [expr {$x_enable - 0.2}] 79.955 -144.62 80.335
 
 # CLAMP CONTROL
 ring 5.5 -103.5 16.5 -94.5
-place sky130_fd_sc_hd__tapvpwrvgnd_1 [list [expr {[lindex $clamp_buffer_at 0] - 0.46}] [lindex $clamp_buffer_at 1]]
-place sky130_fd_sc_hd__buf_2 $clamp_buffer_at
+place sky130_fd_sc_hd__tapvpwrvgnd_1 [expr {[lindex $clamp_buffer_at 0] - 0.46}] [lindex $clamp_buffer_at 1]
+place sky130_fd_sc_hd__buf_2 {*}$clamp_buffer_at
 lassign $clamp_buffer_at xb yb
 rect m1 5.5 [expr {$yb - 0.24}] [expr {$xb - 0.46}] [expr {$yb + 0.24}]
 rect m1 [expr {$xb + 1.84}] [expr {$yb + 2.48}] 13.56 [expr {$yb + 2.96}]

@@ -26,56 +26,9 @@ if {[info exists env(LAYOUT_GDS)]} {
 }
 
 snap internal
+source [file join [file dirname [info script]] paint.tcl]
 
 # HELPERS
-proc um {value} {
-    return [expr {int(round($value * 200.0))}]
-}
-
-proc rect {layer x0 y0 x1 y1} {
-    box values [um $x0] [um $y0] [um $x1] [um $y1]
-    paint $layer
-}
-
-proc via {type x0 y0 x1 y1} {
-    set metals [dict get {mcon {li m1} via1 {m1 m2} via2 {m2 m3} via3 {m3 m4}} $type]
-    foreach metal $metals {
-        rect $metal [expr {$x0 - 0.06}] [expr {$y0 - 0.06}] [expr {$x1 + 0.06}] [expr {$y1 + 0.06}]
-    }
-    rect $type $x0 $y0 $x1 $y1
-}
-
-proc place {cell x y} {
-    box values 0 0 0 0
-    getcell $cell 0 child 0 0 parent [um $x] [um $y]
-}
-
-proc tag {name layer x y} {
-    box values [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]
-    label $name c $layer
-}
-
-# Diffusion, li and contacts of a tap strip; m1 and its contacts only from
-# m0 to m1, so that a spine can cross the strip on m1.
-proc tap {kind x0 x1 y {m0 ""} {m1 ""}} {
-    if {$kind eq "n"} {
-        set diff nsd
-        set cont nsc
-    } else {
-        set diff psd
-        set cont psc
-    }
-    if {$m0 eq ""} {
-        set m0 [expr {$x0 + 0.1}]
-        set m1 [expr {$x1 - 0.1}]
-    }
-    rect $diff $x0 [expr {$y - 0.45}] $x1 [expr {$y + 0.45}]
-    rect li [expr {$x0 + 0.1}] [expr {$y - 0.25}] [expr {$x1 - 0.1}] [expr {$y + 0.25}]
-    rect $cont [expr {$x0 + 0.2}] [expr {$y - 0.085}] [expr {$x1 - 0.2}] [expr {$y + 0.085}]
-    rect m1 $m0 [expr {$y - 0.3}] $m1 [expr {$y + 0.3}]
-    rect mcon [expr {$m0 + 0.2}] [expr {$y - 0.085}] [expr {$m1 - 0.2}] [expr {$y + 0.085}]
-}
-
 # Each strip of a single-finger device is carried out sideways on m1, clear
 # of the gate pads; side -1 is the left strip.
 proc wing {y half side reach} {

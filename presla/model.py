@@ -207,7 +207,9 @@ wrdata model_transfer.dat vin vout
 alter vid acmag=1
 noise v(outp,outn) vid dec 20 1 20k 1
 setplot previous
-wrdata model_noise.dat inoise_spectrum onoise_spectrum
+wrdata model_noise.dat inoise_spectrum onoise_spectrum"""
+
+MODEL_RESPONSE = """alter vid acmag=1
 ac dec 40 1k 1g
 let gain_db = db(v(outp) - v(outn))
 wrdata model_ac.dat gain_db"""
@@ -313,12 +315,16 @@ def model_run(folder, header, params, name="model"):
     run(folder, name, model_deck(header, params, "transfer sweep and .noise", MODEL_SWEEP))
     transfer = read_wrdata(folder / "model_transfer.dat")
     noise = read_wrdata(folder / "model_noise.dat")
-    response = read_wrdata(folder / "model_ac.dat")
     return (
         best_fit(transfer.column("vin"), transfer.column("vout")),
         integrated_noise_uv(noise.column("frequency"), noise.column("inoise_spectrum")),
-        corner_frequency(response.column("frequency"), response.column("gain_db")),
     )
+
+
+def model_pole(folder, header, params, name="model_ac"):
+    run(folder, name, model_deck(header, params, "differential response", MODEL_RESPONSE))
+    response = read_wrdata(folder / "model_ac.dat")
+    return corner_frequency(response.column("frequency"), response.column("gain_db"))
 
 
 def write_params(path, corner, params):
@@ -353,10 +359,10 @@ def bench():
         "cin": transistor["cin"],
     }
     # OUTPUT POLE
-    # The admittance gives the first output capacitance; the first step scales
-    # the total at the output by the ratio of the poles, the later ones are
-    # secant steps, since the inputs' capacitance also sets part of the pole.
-    (gain_model, inl_model), noise_model, pole_first = model_run(folder, files["header"], params)
+    # The admittance gives the first output capacitance. The first step scales
+    # the total at the output by the ratio of the poles; the pole is not
+    # inverse in cout alone, so the later steps are secant steps.
+    pole_first = model_pole(folder, files["header"], params)
     tried = [(params["cout"], pole_first)]
     for step in range(POLE_STEPS):
         cout, pole = tried[-1]
@@ -368,9 +374,10 @@ def bench():
         if not cout > 0:
             raise DataError(f"model: fitted output capacitance {cout:g} F is not positive")
         params["cout"] = cout
-        (gain_model, inl_model), noise_model, pole_model = model_run(folder, files["header"], params)
-        tried.append((cout, pole_model))
+        tried.append((cout, model_pole(folder, files["header"], params)))
+    pole_model = tried[-1][1]
     write_params(folder / "model.params", corner, params)
+    (gain_model, inl_model), noise_model = model_run(folder, files["header"], params)
     gain_transistor, inl_transistor = transistor["transfer"]
 
     figures = {

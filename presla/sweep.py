@@ -87,7 +87,7 @@ def long_records(folder, header, params):
     folder.mkdir(parents=True, exist_ok=True)
     figures = {}
 
-    (gain_dc, _), noise_model, _ = model_run(folder, header, params)
+    (gain_dc, _), noise_model = model_run(folder, header, params)
     figures["gain_dc"] = gain_dc
     figures["noise_model_uv"] = noise_model
 
