@@ -357,7 +357,7 @@ The pair went from 1000/1 um to 2000/2 um a side, the R_D units from 32.9 to 34.
 The drawn blocks and the analog macro
 -------------------------------------
 
-Every block is now drawn in Magic by one script in layout/, and layout/presla.tcl assembles the four blocks and two kit buffers into the analog macro presla. Each block and the macro has its own configuration (signoff/presla_bias.toml, presla_casc.toml, presla_input.toml, presla_clamp.toml and presla_analog.toml), which judges DRC in KLayout's and Magic's rules, LVS, extraction and one locked row on the drawn cell alone; the cw_* estimates have left every schematic, the macro's included.
+Every block is now drawn in Magic by one script in layout/, with the painting helpers they share in layout/paint.tcl, and layout/presla.tcl assembles the four blocks and two kit buffers into the analog macro presla. Each block and the macro has its own configuration (signoff/presla_bias.toml, presla_casc.toml, presla_input.toml, presla_clamp.toml and presla_analog.toml), which judges DRC in KLayout's and Magic's rules, LVS, extraction and one locked row on the drawn cell alone; the cw_* estimates have left every schematic, the macro's included.
 
 .. list-table::
    :header-rows: 1

@@ -24,7 +24,7 @@ PRESLA is a bridge-sensor preamplifier, a hard macro on SKY130 that sits between
 | presla | cells/presla.spice, layout/presla.tcl | the analog macro: the four blocks, with kit buffers on the two controls, each buffer in its own substrate ring |
 | presla_seq | rtl/presla_seq.sv | enable synchroniser, counter, clamp release at 12 cycles and ready at 20, clock gated by a kit cell while en is low |
 
-Every block and the analog macro are drawn in Magic, one script each, and `make layout` writes their GDS to build/layout. The hard macro, one cell that holds the analog macro and the sequencer's routed block with EN, CLK, RST_N and READY at its edge, is not built yet; it stands in signoff/pending.
+Every block and the analog macro are drawn in Magic, one script each, with the painting helpers they share in layout/paint.tcl, and `make layout` writes their GDS to build/layout. The hard macro, one cell that holds the analog macro and the sequencer's routed block with EN, CLK, RST_N and READY at its edge, is not built yet; it stands in signoff/pending.
 
 ## Results
 
