@@ -448,7 +448,7 @@ Findings L5 to L8, A1 and A2
 
 The faults of signoff/presla.toml now act on the drawings where a drawing exists. clamp_gate_swapped puts the clamp's nfet gate on the inverter's output in the schematic and in layout/presla_clamp.tcl alike, so that LVS matches and the names the transfer bench probes survive; the gain then falls to 0.056 to 0.066 V/V at tt (``sim transfer --corner tt`` on a patched copy). pair_body_vdd and rd_missing_via plant their slips in the redrawn layout/presla_input.tcl. The CI sign-off runs catch all four faults.
 
-The whole of ``.ci/run`` on a clean clone with an empty HOME took 1943 s on this machine (8 cores), against the 30 minutes we aim at. ``make test`` now runs the six configurations side by side. The five small ones ended within 13 minutes of the start of sign-off; signoff/presla.toml took 31 minutes, 18 of them for its rows and 12 for its three faults. Most of that is the transfer bench on the flat macro, whose every point needs gmin stepping and a reltol of 1e-5 (twelve points a corner, about 1.5 minutes each, and again for the clamp fault), and the model bench, which fits each corner in about 3 minutes and runs again for the pair-body fault.
+The whole of ``.ci/run`` on a clean clone with an empty HOME took 1838 s on this machine (8 cores), just over the 30 minutes we aim at; an earlier run of the same design took 1943 s. ``make test`` now runs the six configurations side by side. The five small ones ended within 12 minutes of the start of sign-off; signoff/presla.toml took 29 minutes, 18 of them for its rows and 11 for its three faults. Most of that is the transfer bench on the flat macro, whose every point needs gmin stepping and a reltol of 1e-5 (twelve points a corner, about 1.5 minutes each, and again for the clamp fault), and the model bench, which fits each corner in about 3 minutes and runs again for the pair-body fault.
 
 Model, sequencer and flow
 -------------------------
