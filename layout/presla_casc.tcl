@@ -187,6 +187,7 @@ tag VSS m1 0 $y_substrate
 tag EN m1 [expr {$x_switch - 2.2}] [expr {$y_en - 0.2}]
 tag VBT m2 [expr {$x_switch - 1.3}] [expr {[lindex $vbt_band 0] + 1.0}]
 tag VBC m2 [expr {$x_diode - 2.0}] $y_vbc
+tag VR m2 [expr {$pitch_reference / 2.0}] [expr {[lindex [dict get $reference_bands VR] 0] + 1.0}]
 
 # OUTPUT
 file mkdir [file dirname $out_gds]
