@@ -412,6 +412,8 @@ signoff/presla.toml lists presla with its layout as well as the four blocks. We 
      - presla_bias, presla_casc and presla_input, each extracted from its own layout, with a kit buffer from the kit's SPICE netlist on the enable
    * - model
      - presla_bias, presla_casc and presla_input, each extracted from its own layout, against the Verilog-A model
+   * - stress
+     - presla_bias extracted from its own layout; presla_casc and presla_input as their schematics, with the pair, tails, cascodes, tail reference and reference cascode split into one kit device per drawn finger, each with the sa and sb of its place in the drawing
    * - sequencer, flow
      - the RTL and gate netlist in Icarus, and the routed sequencer; no transistor netlist
 

@@ -66,13 +66,14 @@ The schematic figures, the crossings, the input stage's matching and wiring esti
 
 ![Analog macro layout](doc/presla_layout.png)
 
-The kit's res_high_po model has no voltage coefficient in ngspice, so the INL above leaves out that of the resistors. Rows that are not met and parts that are not built yet are listed in signoff/pending, which `make test` prints. Every row of the specification is met, and all six configurations end in SIGNOFF PASS. The list holds one part not built yet, the hard macro presla_top, under a key that no check reads.
+The kit's res_high_po model has no voltage coefficient in ngspice, so the INL above leaves out that of the resistors. Rows that are not met and parts that are not built yet are listed in signoff/pending, which `make test` prints. Every row of the specification is met. The list holds the hard macro presla_top, which is not built yet, and the sign-off's blind spot for edge stress (a 'tool:' row), both under keys that no check reads, and the project's own row stress_ratio, which the drawn tail reference misses by 6 to 9 % (note "The tails carry 6 to 9 % less than four times the tail reference"). Until the reference and the tails are drawn from one unit, signoff/presla.toml can at best end in SIGNOFF OPEN.
 
 ## Model, sequencer layout and datasheet
 
 | Part | Files | Content |
 |---|---|---|
 | Verilog-A model | model/presla.va, presla/model.py, presla/fit.py | the pair's equation with EKV branches, g_ds, R_D driving the loads, common-mode gain and input noise; the model bench fits it at each corner from the extracted stage and compares the gain |
+| Edge-stress bench | benches/stress.tcl, presla/stress.py | finger-level copies of the drawn pair, tails, cascodes and tail reference, each finger with the sa and sb of its place in the drawing, which Magic's extraction does not carry; rows stress_offset, stress_ratio and stress_sensitivity at every corner |
 | Long bridge sweep | presla/sweep.py, doc/sweep.md | the model at each corner's fitted parameters through a 0.1 mV bridge ramp and a 4 s seeded noise record |
 | Sequencer layout | flow/presla_seq.tcl, flow/config.mk, flow/presla_seq.sdc, flow/README.md | the stock OpenROAD flow for sky130hd with slow and fast corners and a 5 % derate, then timing, routing and DRC counts of the final layout |
 | Datasheet | doc/datasheet.md, doc/plots.py | pinout, operating conditions, every row with its worst figure and its source, and the main curves drawn from the sign-off run's own output |

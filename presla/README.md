@@ -78,3 +78,36 @@ A missing variable or file, a failed or aborted simulation, an ngspice error lin
 Verilog-A noise is silent in an ngspice transient and trnoise cannot be seeded, which is why the record is a source of its own. It writes doc/sweep.md, failures included, and exits with status 1 if any corner failed.
 
 The fit and record code is tested in tests/test_fit.py on curves with known answers and on broken input, without ngspice.
+
+## Stress bench
+
+The stress bench of `signoff/presla.toml` runs `python3 -m presla.stress` once per corner. Magic's extraction writes no sa or sb, so no extracted netlist carries a finger's distance to the edges of its active area, which the kit's model turns into more current in a finger near an edge. The bench reads that distance from the drawing and simulates finger-level copies of the stage. Everything it writes stays in `$SIGNOFF_DIR`.
+
+We read the drawing in three steps. benches/stress.tcl has Magic flatten build/layout/presla_casc.gds and build/layout/presla_input.gds and extract each, and the `device` records of the .ext give every gate's lower left corner, its length and width, its gate net and the net, area and perimeter of each diffusion. KLayout finds the same gate in the GDS as diffusion (65/20) under poly (66/20), and the active area that holds it; sa and sb are the gate's distances to the two ends of that area along the gate's length. Each finger is then assigned to the schematic device of cells/presla_casc.spice or cells/presla_input.spice with the same model, finger width, length, gate net and pair of drain and source nets. Both tails share VBT and both cascodes VBC, so the gate net alone would not tell them apart. A dummy, whose gate and diffusions are one net, is dropped as LVS drops it.
+
+Each copy is one deck: the extracted bias core from `$SIGNOFF_NETLIST`, and presla_casc and presla_input as their schematics give them, except that XMP1, XMP2, XMT1, XMT2, XMC1, XMC2, XMR and XMRC are one kit device per finger with its own sa and sb and its drawn ad, as, pd and ps. The bridge of benches/bridge.inc drives the inputs at vcm 0.5 V, each output has 2 pF, the enables are tied to the supply and the header's mismatch switch must be off. The input ramps from −50 to +50 mV over 1 ms and back, and the offset is the mean of the two inputs where the differential output crosses zero, which cancels the ramp's lag. Zero-volt sources in the sources of XMT1, XMT2 and XMR give their currents at the same points.
+
+| Copy | Fingers that lose their drawn sa and sb |
+| --- | --- |
+| drawn | none |
+| side | XMP2, XMT2, XMC2, with sa = sb = 0, which turns the kit's stress terms off |
+| side_far | XMP2, XMT2, XMC2, with sa = sb = 1000 um, a finger far from any edge |
+| side_pair, side_tails | XMP2 alone, and XMT2 with XMC2, with sa = sb = 0 |
+| pair, tails | all but the pair, and the pair, with sa = sb = 0 |
+| plain | all, with sa = sb = 0 |
+
+| Figure | Definition |
+| --- | --- |
+| `stress_offset` | offset of the drawn copy, mV |
+| `stress_ratio` | each tail's current against 4 times the reference's, in percent, the error of larger magnitude with its sign |
+| `stress_sensitivity` | the smaller magnitude of the offsets of side and side_far, mV |
+| `stress_ratio_tail1`, `stress_ratio_tail2` | each tail's error in the drawn copy, % |
+| `stress_offset_pair`, `stress_offset_tails` | offsets of the pair and tails copies, mV |
+| `stress_sensitivity_off`, `stress_sensitivity_far`, `stress_sensitivity_pair`, `stress_sensitivity_tails` | magnitudes of the offsets of side, side_far, side_pair and side_tails, mV |
+| `stress_offset_unstressed`, `stress_ratio_unstressed` | the plain copy's offset and ratio error |
+| `tail1_ua`, `tail2_ua`, `reference_ua` | the drawn copy's currents, uA |
+| `fingers_xmp1` and the like, `dummies_presla_casc`, `dummies_presla_input` | fingers assigned to each device and dummies dropped |
+
+The kit's decks set `.options scale=1u`, which applies to sa and sb as it does to w and l, so we write them in micrometres. Written in metres they put every finger at the edge: the offset and the ratio error then vanish while the side copy still reads tens of millivolts. The side_far copy reads nothing in that case, and the same holds for nanometres, so `stress_sensitivity` takes the smaller of the two.
+
+A missing tool, file or layer, a Magic run that does not reach the end of its script, a record or schematic line that does not parse, a gate or active area that is not a rectangle, a finger that matches no device or two, a device whose finger count differs from its nf, a failed simulation, or an output that does not cross zero once on each ramp prints one error line on standard error and exits with status 1. tests/test_stress.py checks the parsers, the measurement, the assignment and the figures on the typed-in block in tests/cases, without Magic or ngspice.
