@@ -19,8 +19,14 @@ module presla(vdd, vss, inp, inn, outp, outn);
     parameter real white = 0.0 from [0:inf);
     parameter real flicker = 0.0 from [0:inf);
     parameter real gleak = 1e-9 from [0:inf);
+
+    // CAPACITANCES MEASURED ON THE EXTRACTED STAGE
+    // cout: each output to ground, the stage's own (drain junctions, R_D bodies, wiring)
     parameter real cout = 0.0 from [0:inf);
+    // cin: each input to ground, the pair's gate capacitance partly bootstrapped by its source
     parameter real cin = 0.0 from [0:inf);
+    // ccross: each input to the opposite output, the pair's gate-drain coupling
+    parameter real ccross = 0.0 from [0:inf);
 
     real ut, itail, id1, id2;
 
@@ -64,15 +70,18 @@ module presla(vdd, vss, inp, inn, outp, outn);
         I(s2, outp) <+ gleak * V(s2, outp);
 
         // DRAIN LOADS
-        // cout is the stage's own capacitance at each output: junctions, R_D bodies and wiring.
         I(outn, vss) <+ V(outn, vss) / rd + cout * ddt(V(outn, vss));
         I(outp, vss) <+ V(outp, vss) / rd + cout * ddt(V(outp, vss));
 
         // INPUT CAPACITANCE
-        // cin is each input's capacitance as the bridge sees it, with the pair's gate capacitance
-        // partly bootstrapped by its source and its drain overlap multiplied by the gain.
         I(inp, vss) <+ cin * ddt(V(inp, vss));
         I(inn, vss) <+ cin * ddt(V(inn, vss));
+
+        // GATE-DRAIN COUPLING
+        // Each input drives the output of its own pair device, which moves against it, so the
+        // coupling is multiplied at the input by one plus that gain.
+        I(inp, outn) <+ ccross * ddt(V(inp, outn));
+        I(inn, outp) <+ ccross * ddt(V(inn, outp));
 
         // INPUT NOISE
         // The stage's whole input-referred noise sits in series with INP, so the resistors above are noiseless.

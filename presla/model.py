@@ -1,4 +1,5 @@
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -29,20 +30,38 @@ TAIL_SWEEP = (20e-6, 160e-6, 1e-6)
 FIT_SPAN = 0.4
 SLOPE_SPAN = 0.1
 INJECTION = 10e-6
+INJECTION_LEVELS = (-1.0, -0.5, 0.0, 0.5, 1.0)
 COMMON_MODE_SPAN = 0.05
 LOAD = 2e-12
-ADMITTANCE_FREQUENCY = 5e6
-POLE_STEPS = 3
+POLE_LOADS = (1e-12, 2e-12, 4e-12)
+RESPONSE = "ac dec 100 1k 1g"
 
+# The capacitances are read from admittances at 100 kHz, two decades under the output pole,
+# where the imaginary part over omega is the low-frequency capacitance to within about 1e-4.
+COUPLING_FREQUENCY = 100e3
+
+# SOLVER
+# The transistor sweeps are solved as the transfer bench's: each point to 1e-5, and each sweep a
+# transient ramp of one point a millisecond with a millisecond of lead-in, since in the kit's hs
+# compatibility mode ngspice solves every .dc point from scratch. The step is held to a tenth of
+# a point, as there.
+SOLVER = ".option reltol=1e-5 itl1=500 itl2=500"
+POINT_TIME = 1e-3
+STEPS_A_POINT = 10
+
+POLE_FIGURES = tuple(
+    f"pole_{round(load * 1e12)}pf_{kind}" for load in POLE_LOADS
+    for kind in ("transistor_mhz", "model_mhz", "error_pct")
+)
 FIGURES = (
     "gain_error_pct", "gain_transistor", "gain_model", "inl_transistor_pct", "inl_model_pct",
     "it_ua", "rs_ohm", "rd_ohm", "gds_us", "vth_v", "slope_factor", "is_ua", "vsg_fit_rms_mv",
     "acm", "noise_white_nv", "noise_flicker_1hz_nv", "noise_fit_worst_pct",
-    "noise_transistor_uv", "noise_model_uv", "cout_admittance_ff", "cout_ff", "cin_ff",
-    "pole_transistor_mhz", "pole_first_mhz", "pole_model_mhz", "pole_error_pct",
-)
+    "noise_transistor_uv", "noise_model_uv", "cout_ff", "cin_ff", "ccross_ff", "ccross_wiring_ff",
+) + POLE_FIGURES
 PARAMETER_KEYS = (
-    "it", "rs", "rd", "is", "vth", "n", "lambda", "acm", "vcm0", "white", "flicker", "cout", "cin",
+    "it", "rs", "rd", "is", "vth", "n", "lambda", "acm", "vcm0", "white", "flicker",
+    "cout", "cin", "ccross",
 )
 
 # DECKS
@@ -87,7 +106,7 @@ XIN vdd 0 inp inn outp outn vbt vbc presla_input
 
 * TAILS
 * the kit tails are off, and two equal ideal currents feed the sources, so 2R_S carries nothing
-ITAIL 0 tail {tail_start}
+ITAIL 0 tail {tail_ramp}
 VTAIL tail xin.s1 0
 FTAIL 0 xin.s2 VTAIL 1
 
@@ -97,10 +116,20 @@ IINJ 0 inject 0
 VINJ inject outn 0
 FINJ 0 outp VINJ 1
 
+{solver}
+
 .control
 set wr_singlescale
 set wr_vecnames
-dc IINJ {injection_start} {injection_stop} {injection_step} ITAIL {tail_start} {tail_stop} {tail_step}
+save inp inn outn xin.s1 xin.s2 vtail#branch vinj#branch
+{runs}
+.endc
+.end
+"""
+
+PAIR_RUN = """alter iinj = {injection:.12g}
+{tran}
+linearize
 let current = i(vtail)
 let injection = i(vinj)
 let vs = v(xin.s1)
@@ -108,19 +137,14 @@ let vd = v(outn)
 let vsg = v(xin.s1) - v(inp)
 let vsd = v(xin.s1) - v(outn)
 let vsg_b = v(xin.s2) - v(inn)
-wrdata pair.dat current injection vs vd vsg vsd vsg_b
-.endc
-.end
-"""
+wrdata {name} current injection vs vd vsg vsd vsg_b"""
 
 BRIDGE_STAGE = """.param vcm={vcm}
 .param rarm=3.5k
 .include {bridge}
 {source}
 VDD vdd 0 {{vdd}}
-CLP outp 0 {load}
-CLN outn 0 {load}
-"""
+{loads}"""
 
 STAGE = """PRESLA model bench, transistor stage on the transfer sweep
 .include {header}
@@ -132,11 +156,7 @@ XBIAS vdd 0 vdd vbt vbc presla_bias
 XCASC vdd 0 vdd vbt vbc presla_casc
 XIN vdd 0 inp inn outp outn vbt vbc presla_input
 
-* TEST CURRENTS
-IOP 0 outp dc 0 ac 0
-ION 0 outn dc 0 ac 0
-IIP 0 inp dc 0 ac 0
-IIN inn 0 dc 0 ac 0
+{solver}
 
 .control
 set wr_singlescale
@@ -146,41 +166,80 @@ let voutp = v(outp)
 let voutn = v(outn)
 let vsd = v(xin.s1) - v(outn)
 wrdata operating.dat voutp voutn vsd
-dc vid -0.05 0.05 0.001
-let vin = v(vid)
-let vout = v(outp) - v(outn)
-wrdata transfer.dat vin vout
-dc vcm {cm_start} {cm_stop} {cm_step}
-let vicm = v(cm)
-let vocm = (v(outp) + v(outn)) / 2
-wrdata common.dat vicm vocm
 alter vid acmag=1
 noise v(outp,outn) vid dec 20 1 20k 1
 setplot previous
 wrdata noise.dat inoise_spectrum
-ac dec 40 1k 1g
-let gain_db = db(v(outp) - v(outn))
-wrdata stage_ac.dat gain_db
-
-* The imaginary part of each output's admittance, less the bench load, is the stage's own capacitance.
+{responses}
 alter vid acmag=0
-alter iop acmag=1
-ac lin 1 {admittance_frequency} {admittance_frequency}
-let cap = imag(1 / v(outp)) / (2 * pi * real(frequency))
-wrdata output_p.dat cap
-alter iop acmag=0
-alter ion acmag=1
-ac lin 1 {admittance_frequency} {admittance_frequency}
-let cap = imag(1 / v(outn)) / (2 * pi * real(frequency))
-wrdata output_n.dat cap
 
-* A differential test current at the inputs sees the bridge's 2 x 1.75 kohm and half of each input's capacitance.
-alter ion acmag=0
-alter iip acmag=1
-alter iin acmag=1
-ac lin 1 {admittance_frequency} {admittance_frequency}
-let cap = 2 * imag(1 / (v(inp) - v(inn))) / (2 * pi * real(frequency))
-wrdata input.dat cap
+* RAMPS
+save vid cm outp outn
+{transfer_tran}
+linearize
+let vin = v(vid)
+let vout = v(outp) - v(outn)
+wrdata transfer.dat vin vout
+alter @vid[pwl] = [ 0 0 1 0 ]
+alter @vcm[pwl] = [ {common_pwl} ]
+{common_tran}
+linearize
+let vicm = v(cm)
+let vocm = (v(outp) + v(outn)) / 2
+wrdata common.dat vicm vocm
+.endc
+.end
+"""
+
+RESPONSE_RUN = """alter @clp[capacitance] = {load:.12g}
+alter @cln[capacitance] = {load:.12g}
+{response}
+let gain_db = db(v(outp) - v(outn))
+wrdata {name} gain_db"""
+
+COUPLINGS = """PRESLA model bench, stage capacitances with its ports held or driven
+.include {header}
+.include {netlist}
+VDD vdd 0 {{vdd}}
+XBIAS vdd 0 vdd vbt vbc presla_bias
+XCASC vdd 0 vdd vbt vbc presla_casc
+XIN vdd 0 inp inn outp outn vbt vbc presla_input
+
+* PORTS
+* each port is held at its operating level by a source of its own, which sets its AC voltage
+* and carries its AC current; the bridge is shorted by the input sources and left out
+VPIP inp 0 dc {vcm} ac 0
+VPIN inn 0 dc {vcm} ac 0
+VPOP outp 0 dc {voutp:.12g} ac 0
+VPON outn 0 dc {voutn:.12g} ac 0
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* OUTPUTS DRIVEN, INPUTS HELD
+alter vpop acmag=1
+alter vpon acmag=1
+alter vpon acphase=180
+ac lin 1 {frequency} {frequency}
+let omega = 2 * pi * real(frequency)
+let output_p = imag(-i(vpop)) / omega
+let output_n = imag(i(vpon)) / omega
+let reverse_n = imag(i(vpin)) / omega
+let reverse_p = imag(-i(vpip)) / omega
+wrdata outputs.dat output_p output_n reverse_n reverse_p
+alter vpop acmag=0
+alter vpon acmag=0
+
+* INPUTS DRIVEN, OUTPUTS HELD
+alter vpip acmag=1
+alter vpin acmag=1
+alter vpin acphase=180
+ac lin 1 {frequency} {frequency}
+let omega = 2 * pi * real(frequency)
+let input_p = imag(-i(vpip)) / omega
+let input_n = imag(i(vpin)) / omega
+wrdata inputs.dat input_p input_n
 .endc
 .end
 """
@@ -209,20 +268,55 @@ noise v(outp,outn) vid dec 20 1 20k 1
 setplot previous
 wrdata model_noise.dat inoise_spectrum onoise_spectrum"""
 
-MODEL_RESPONSE = """alter vid acmag=1
-ac dec 40 1k 1g
-let gain_db = db(v(outp) - v(outn))
-wrdata model_ac.dat gain_db"""
 
-
-def bridge(vcm=VCM, source="VID vid 0 0"):
-    return BRIDGE_STAGE.format(vcm=vcm, bridge=existing_file(BRIDGE, "bridge"), source=source, load=LOAD)
+def bridge(vcm=VCM, source="VID vid 0 0", load=LOAD):
+    loads = f"CLP outp 0 {load:.12g}\nCLN outn 0 {load:.12g}\n" if load else ""
+    return BRIDGE_STAGE.format(vcm=vcm, bridge=existing_file(BRIDGE, "bridge"), source=source, loads=loads)
 
 
 def single_row(table, names):
     if len(table) != 1:
         raise DataError(f"{table.path}: {len(table)} rows, one expected")
     return [float(table.column(name)[0]) for name in names]
+
+
+# RAMPS
+def ramp(start, stop, step):
+    count = round((stop - start) / step) + 1
+    if count < 2 or abs(start + (count - 1) * step - stop) > 1e-9 * abs(step):
+        raise DataError(f"ramp: {start:g} to {stop:g} is not a whole number of {step:g} steps")
+    end = count * POINT_TIME
+    pwl = f"0 {start - step:.12g} {end:.12g} {stop:.12g}"
+    tran = f"tran {POINT_TIME:g} {end:.12g} {POINT_TIME:g} {POINT_TIME / STEPS_A_POINT:g}"
+    return pwl, tran, np.linspace(start, stop, count)
+
+
+def ramp_points(table, name, expected):
+    values = table.column(name)
+    if values.size != expected.size or np.max(np.abs(values - expected)) > 1e-9 * np.max(np.abs(expected)):
+        raise DataError(f"{table.path}: {name} does not hold the ramp's {expected.size} points")
+    return values
+
+
+def response_runs(loads, prefix):
+    runs = [
+        RESPONSE_RUN.format(load=load, response=RESPONSE, name=response_file(prefix, load))
+        for load in loads
+    ]
+    runs.append(f"alter @clp[capacitance] = {LOAD:.12g}\nalter @cln[capacitance] = {LOAD:.12g}")
+    return "\n".join(runs)
+
+
+def response_file(prefix, load):
+    return f"{prefix}_{round(load * 1e12)}pf.dat"
+
+
+def poles(folder, prefix):
+    result = []
+    for load in POLE_LOADS:
+        response = read_wrdata(folder / response_file(prefix, load))
+        result.append(corner_frequency(response.column("frequency"), response.column("gain_db")))
+    return result
 
 
 # BLOCK SIMULATIONS
@@ -238,47 +332,116 @@ def resistors(folder, files):
 
 
 def stage(folder, files):
+    transfer_pwl, transfer_tran, transfer_points = ramp(-0.05, 0.05, 0.001)
+    common_pwl, common_tran, common_points = ramp(
+        VCM - COMMON_MODE_SPAN, VCM + COMMON_MODE_SPAN, COMMON_MODE_SPAN / 5
+    )
     run(folder, "stage", STAGE.format(
-        **files, bridge=bridge(), cm_start=VCM - COMMON_MODE_SPAN, cm_stop=VCM + COMMON_MODE_SPAN,
-        cm_step=COMMON_MODE_SPAN / 5, admittance_frequency=ADMITTANCE_FREQUENCY,
+        **files, bridge=bridge(source=f"VID vid 0 dc 0 ac 0 PWL({transfer_pwl})"),
+        solver=SOLVER, responses=response_runs(POLE_LOADS, "stage_ac"),
+        transfer_tran=transfer_tran, common_pwl=common_pwl, common_tran=common_tran,
     ))
     voutp, voutn, vsd = single_row(read_wrdata(folder / "operating.dat"), ("voutp", "voutn", "vsd"))
     transfer = read_wrdata(folder / "transfer.dat")
     common = read_wrdata(folder / "common.dat")
     noise = read_wrdata(folder / "noise.dat")
-    response = read_wrdata(folder / "stage_ac.dat")
-    capacitance = [
-        single_row(read_wrdata(folder / f"output_{side}.dat"), ("cap",))[0] - LOAD for side in "pn"
-    ]
-    if not min(capacitance) > 0:
-        raise DataError(f"stage: output capacitance {capacitance} less the load is not positive")
-    (input_capacitance,) = single_row(read_wrdata(folder / "input.dat"), ("cap",))
-    if not input_capacitance > 0:
-        raise DataError(f"stage: input capacitance {input_capacitance:g} F is not positive")
+    vin = ramp_points(transfer, "vin", transfer_points)
+    vicm = ramp_points(common, "vicm", common_points)
     return {
-        "vout": (voutp + voutn) / 2,
+        "voutp": voutp,
+        "voutn": voutn,
         "vsd": vsd,
-        "transfer": best_fit(transfer.column("vin"), transfer.column("vout")),
-        "acm": slope_at(common.column("vicm"), common.column("vocm"), VCM, COMMON_MODE_SPAN),
+        "transfer": best_fit(vin, transfer.column("vout")),
+        "acm": slope_at(vicm, common.column("vocm"), VCM, COMMON_MODE_SPAN),
         "noise": (noise.column("frequency"), noise.column("inoise_spectrum")),
-        "pole": corner_frequency(response.column("frequency"), response.column("gain_db")),
-        "cout": sum(capacitance) / 2,
-        "cin": input_capacitance,
+        "poles": poles(folder, "stage_ac"),
     }
+
+
+def capacitances(folder, files, voutp, voutn):
+    # The output pole's first time constant is set by the output's own capacitance, the input's,
+    # and the current that the output sends back into the opposite input (the Miller term).
+    # Each is the imaginary part of an admittance over omega, with the ports that are not driven
+    # held at AC ground and the driven pair moved in antiphase, as the differential signal moves
+    # it: the coupling from the current that the driven outputs send into the held inputs, the
+    # output and input capacitances from each port's own admittance less the coupling. The
+    # forward transadmittance is not used, since it also carries the pair's transcapacitance
+    # (about 2.8 pF at tt against 0.34 pF of coupling), which grows with frequency as the
+    # coupling does, so no frequency parts the two.
+    run(folder, "capacitances", COUPLINGS.format(
+        **files, vcm=VCM, voutp=voutp, voutn=voutn, frequency=COUPLING_FREQUENCY,
+    ))
+    outputs = single_row(
+        read_wrdata(folder / "outputs.dat"), ("output_p", "output_n", "reverse_n", "reverse_p")
+    )
+    inputs = single_row(read_wrdata(folder / "inputs.dat"), ("input_p", "input_n"))
+    cross = (outputs[2] + outputs[3]) / 2
+    result = {
+        "ccross": cross,
+        "cout": (outputs[0] + outputs[1]) / 2 - cross,
+        "cin": (inputs[0] + inputs[1]) / 2 - cross,
+    }
+    for name, value in result.items():
+        if not value > 0:
+            raise DataError(f"capacitances: {name} = {value:g} F is not positive")
+    return result
+
+
+def extracted_coupling(netlist, cell="presla_input", pairs=(("INN", "OUTP"), ("INP", "OUTN"))):
+    # The wiring part of the coupling, from the capacitors of the extraction, for comparison
+    # with the measured whole; the difference is the pair's own gate-drain capacitance.
+    text = Path(netlist).read_text(errors="replace")
+    match = re.search(
+        rf"^\.subckt\s+{cell}\b.*?^\.ends", text, flags=re.IGNORECASE | re.MULTILINE | re.DOTALL
+    )
+    if match is None:
+        raise DataError(f"{netlist}: no subcircuit {cell}")
+    totals = {frozenset(pair): 0.0 for pair in pairs}
+    for line in match.group(0).splitlines():
+        fields = line.split()
+        if len(fields) < 4 or not fields[0][0] in "cC":
+            continue
+        key = frozenset((fields[1].upper(), fields[2].upper()))
+        if key in totals:
+            totals[key] += spice_number(fields[3], f"{netlist}: {fields[0]}")
+    if not all(value > 0 for value in totals.values()):
+        raise DataError(f"{netlist}: {cell} has no capacitor between " + " or ".join(
+            " and ".join(pair) for pair in pairs
+        ))
+    return sum(totals.values()) / len(totals)
+
+
+def spice_number(text, where):
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+    suffix = text[-1].lower()
+    if suffix in scale:
+        return parse_number(text[:-1], where) * scale[suffix]
+    return parse_number(text, where)
 
 
 def pair_fit(folder, files, it, rd, vsd_operating, ut):
     start, stop, step = TAIL_SWEEP
     if not (start < it * (1 - FIT_SPAN) and it * (1 + FIT_SPAN) < stop):
         raise DataError(f"pair: tail current {it * 1e6:.3g} uA outside the sweep")
+    tail_pwl, tail_tran, tail_points = ramp(start, stop, step)
+    names = [f"pair_{index}.dat" for index in range(len(INJECTION_LEVELS))]
+    runs = "\n".join(
+        PAIR_RUN.format(injection=level * INJECTION, tran=tail_tran, name=name)
+        for level, name in zip(INJECTION_LEVELS, names)
+    )
     run(folder, "pair", PAIR.format(
-        **files, vcm=VCM, tail_start=start, tail_stop=stop, tail_step=step,
-        injection_start=-INJECTION, injection_stop=INJECTION, injection_step=INJECTION / 2,
+        **files, vcm=VCM, tail_ramp=f"PWL({tail_pwl})", solver=SOLVER, runs=runs,
     ))
-    table = read_wrdata(folder / "pair.dat")
-    current, injection = table.column("current"), table.column("injection")
-    vs, vd, vsg, vsd = (table.column(name) for name in ("vs", "vd", "vsg", "vsd"))
-    if np.max(np.abs(vsg - table.column("vsg_b"))) > 1e-6:
+    tables = [read_wrdata(folder / name) for name in names]
+    for table in tables:
+        ramp_points(table, "current", tail_points)
+
+    def joined(name):
+        return np.concatenate([table.column(name) for table in tables])
+
+    current, injection = joined("current"), joined("injection")
+    vs, vd, vsg, vsd = (joined(name) for name in ("vs", "vd", "vsg", "vsd"))
+    if np.max(np.abs(vsg - joined("vsg_b"))) > 1e-6:
         raise DataError("pair: the two sides differ under equal currents")
 
     # SLOPES AT THE OPERATING CURRENT
@@ -321,14 +484,17 @@ def model_run(folder, header, params, name="model"):
     )
 
 
-def model_pole(folder, header, params, name="model_ac"):
-    run(folder, name, model_deck(header, params, "differential response", MODEL_RESPONSE))
-    response = read_wrdata(folder / "model_ac.dat")
-    return corner_frequency(response.column("frequency"), response.column("gain_db"))
+def model_poles(folder, header, params, name="model_ac"):
+    analysis = "alter vid acmag=1\n" + response_runs(POLE_LOADS, "model_ac")
+    run(folder, name, model_deck(header, params, "differential response", analysis))
+    return poles(folder, "model_ac")
 
 
 def write_params(path, corner, params):
-    lines = [f"# Generated by python3 -m presla.model at the {corner} corner; fitted parameters of model/presla.va"]
+    lines = [
+        f"# Generated by python3 -m presla.model at the {corner} corner; "
+        "parameters of model/presla.va, fitted or measured on the extracted stage"
+    ]
     lines += [f"{key} = {params[key]:.12g}" for key in PARAMETER_KEYS]
     Path(path).write_text("\n".join(lines) + "\n")
 
@@ -347,7 +513,9 @@ def bench():
 
     rs, rd = resistors(folder, files)
     transistor = stage(folder, files)
-    it = transistor["vout"] / rd
+    measured = capacitances(folder, files, transistor["voutp"], transistor["voutn"])
+    wiring = extracted_coupling(files["netlist"])
+    it = (transistor["voutp"] + transistor["voutn"]) / 2 / rd
     gds, lam, ekv = pair_fit(folder, files, it, rd, transistor["vsd"], ut)
     frequency, density = transistor["noise"]
     noise = fit_noise(frequency, density)
@@ -355,29 +523,11 @@ def bench():
     params = {
         "it": it, "rs": rs, "rd": rd, "is": ekv["is"], "vth": ekv["vth"], "n": ekv["n"],
         "lambda": lam, "acm": transistor["acm"], "vcm0": VCM,
-        "white": noise["white"], "flicker": noise["flicker"], "cout": transistor["cout"],
-        "cin": transistor["cin"],
+        "white": noise["white"], "flicker": noise["flicker"], **measured,
     }
-    # OUTPUT POLE
-    # The admittance gives the first output capacitance. The first step scales
-    # the total at the output by the ratio of the poles; the pole is not
-    # inverse in cout alone, so the later steps are secant steps.
-    pole_first = model_pole(folder, files["header"], params)
-    tried = [(params["cout"], pole_first)]
-    for step in range(POLE_STEPS):
-        cout, pole = tried[-1]
-        if step == 0:
-            cout = (LOAD + cout) * pole / transistor["pole"] - LOAD
-        else:
-            (cout_before, pole_before) = tried[-2]
-            cout = cout + (transistor["pole"] - pole) * (cout - cout_before) / (pole - pole_before)
-        if not cout > 0:
-            raise DataError(f"model: fitted output capacitance {cout:g} F is not positive")
-        params["cout"] = cout
-        tried.append((cout, model_pole(folder, files["header"], params)))
-    pole_model = tried[-1][1]
     write_params(folder / "model.params", corner, params)
     (gain_model, inl_model), noise_model = model_run(folder, files["header"], params)
+    pole_model = model_poles(folder, files["header"], params)
     gain_transistor, inl_transistor = transistor["transfer"]
 
     figures = {
@@ -400,14 +550,17 @@ def bench():
         "noise_fit_worst_pct": noise["worst"] * 100,
         "noise_transistor_uv": integrated_noise_uv(frequency, density),
         "noise_model_uv": noise_model,
-        "cout_admittance_ff": transistor["cout"] * 1e15,
-        "cout_ff": params["cout"] * 1e15,
-        "cin_ff": transistor["cin"] * 1e15,
-        "pole_transistor_mhz": transistor["pole"] * 1e-6,
-        "pole_first_mhz": pole_first * 1e-6,
-        "pole_model_mhz": pole_model * 1e-6,
-        "pole_error_pct": abs(pole_model - transistor["pole"]) / transistor["pole"] * 100,
+        "cout_ff": measured["cout"] * 1e15,
+        "cin_ff": measured["cin"] * 1e15,
+        "ccross_ff": measured["ccross"] * 1e15,
+        "ccross_wiring_ff": wiring * 1e15,
     }
+    # The pole errors keep their sign: positive where the model's pole is the higher.
+    for load, transistor_pole, model_pole in zip(POLE_LOADS, transistor["poles"], pole_model):
+        name = f"pole_{round(load * 1e12)}pf"
+        figures[f"{name}_transistor_mhz"] = transistor_pole * 1e-6
+        figures[f"{name}_model_mhz"] = model_pole * 1e-6
+        figures[f"{name}_error_pct"] = (model_pole / transistor_pole - 1) * 100
     assert tuple(figures) == FIGURES
     return figures
 

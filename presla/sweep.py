@@ -7,7 +7,9 @@ import time
 import numpy as np
 
 from presla.inl import best_fit
-from presla.model import FIGURES, PARAMETER_KEYS, model_deck, model_run
+from presla.model import (
+    COUPLING_FREQUENCY, FIGURES, PARAMETER_KEYS, POLE_LOADS, model_deck, model_run,
+)
 from presla.noise import integrated_noise_uv
 from presla.spice import ROOT, existing_file, run
 from presla.wrdata import DataError, read_params, read_wrdata
@@ -185,6 +187,38 @@ def table(results, command):
             f"| {f['gds_us']:.2f} | {f['vth_v']:.3f} | {f['slope_factor']:.3f} | {f['is_ua']:.0f} "
             f"| {f['acm']:.2e} | {f['noise_white_nv']:.2f} | {f['noise_flicker_1hz_nv']:.0f} "
             f"| {result['bench_s']:.0f} |"
+        )
+    loads = [f"{round(load * 1e12)} pF" for load in POLE_LOADS]
+    lines += [
+        "",
+        "## Output pole",
+        "",
+        "The model's capacitances are measured on the extracted stage by the model bench, as the "
+        f"imaginary parts of its admittances at {COUPLING_FREQUENCY / 1e3:g} kHz with the other ports "
+        "held, and nothing is fitted to the pole. Each pole is the −3 dB frequency of the differential "
+        "response with the bench's bridge and that load on each output, for the extracted stage with "
+        "its bias blocks and for the model; the error is the model's pole over the stage's, less one.",
+        "",
+        "| Corner | C_out (fF) | C_in (fF) | C_cross (fF) | C_cross, wiring (fF) | "
+        + " | ".join(f"{load}, stage (MHz) | {load}, model (MHz) | {load}, error (%)" for load in loads)
+        + " |",
+        "|---|---|---|---|---|" + "---|" * (3 * len(loads)),
+    ]
+    for result in results:
+        if "bench" not in result:
+            lines.append(f"| {result['corner']} | failed |" + " |" * (3 + 3 * len(loads)))
+            continue
+        f = result["bench"]
+        poles = []
+        for load in POLE_LOADS:
+            name = f"pole_{round(load * 1e12)}pf"
+            poles.append(
+                f"{f[name + '_transistor_mhz']:.3f} | {f[name + '_model_mhz']:.3f} "
+                f"| {f[name + '_error_pct']:+.2f}"
+            )
+        lines.append(
+            f"| {result['corner']} | {f['cout_ff']:.0f} | {f['cin_ff']:.0f} | {f['ccross_ff']:.0f} "
+            f"| {f['ccross_wiring_ff']:.0f} | " + " | ".join(poles) + " |"
         )
     lines += [
         "",

@@ -51,14 +51,20 @@ We run `python3 -m pytest -q tests` from the project root. The cases build their
 
 ## Model bench
 
-The model bench of `signoff/presla.toml` runs `python3 -m presla.model` once per corner. It fits the parameters of the Verilog-A model, model/presla.va, from simulations of the blocks, runs the model on the transfer sweep, and prints the gain difference as `gain_error_pct` with the parameters and both gains as further figures. Its decks and data stay in `$SIGNOFF_DIR`, and the fitted parameters go to `model.params` there, one `key = value` a line in the model's parameter names. Nothing is read back from an earlier run.
+The model bench of `signoff/presla.toml` runs `python3 -m presla.model` once per corner. It fits the parameters of the Verilog-A model, model/presla.va, from simulations of the blocks, measures the stage's capacitances, runs the model on the transfer sweep, and prints the gain difference as `gain_error_pct` with the parameters, both gains and both output poles as further figures. Its decks and data stay in `$SIGNOFF_DIR`, and the parameters go to `model.params` there, one `key = value` a line in the model's parameter names. Nothing is read back from an earlier run.
 
 | Deck | Circuit | What we take from it |
 | --- | --- | --- |
 | `resistors` | extracted stage, tails and pair off, test currents of 20 uA into S1 (S2 held at 0.9 V) and 80 uA into each output | R_S and R_D at the corner's temperature |
-| `pair` | extracted stage, kit tails off, two equal ideal currents into S1 and S2 swept from 20 to 160 uA, gates at 0.5 V, equal currents of −10 to +10 uA into both drains | V_SG(I), dV_S/dI along the sweep and dV_S/dV_D at a fixed current |
-| `stage` | bias, cascode bias and extracted stage with the bridge of the transfer bench, enables tied to the supply, 2 pF loads | I_t from the output level and R_D, the transistor gain on `dc vid -0.05 0.05 0.001`, the common-mode gain from a ±50 mV sweep of vcm, input-referred noise from .noise |
+| `pair` | extracted stage, kit tails off, two equal ideal currents into S1 and S2 ramped from 20 to 160 uA, gates at 0.5 V, equal currents of −10 to +10 uA into both drains, one ramp for each | V_SG(I), dV_S/dI along the sweep and dV_S/dV_D at a fixed current |
+| `stage` | bias, cascode bias and extracted stage with the bridge of the transfer bench, enables tied to the supply, 2 pF loads | I_t from the output level and R_D, the transistor gain on the transfer bench's ramp from −50 to +50 mV, the common-mode gain from a ±50 mV ramp of vcm, input-referred noise from .noise, the differential response with 1, 2 and 4 pF on each output |
+| `capacitances` | bias, cascode bias and extracted stage, each port held at its operating level by a source of its own | the output capacitance, the input capacitance and the coupling from each input to the opposite output, at 100 kHz |
 | `model` | the model on the same bridge and sweep | model gain and the .noise integral of the model |
+| `model_ac` | the model on the same bridge | the differential response with 1, 2 and 4 pF on each output |
+
+The transistor sweeps are solved as the transfer bench's: each point to a reltol of 1e-5, and each sweep a transient ramp of one point a millisecond, with a millisecond of lead-in and a step of a tenth of a point, which `linearize` returns on the sweep's points. In the kit's hs compatibility mode ngspice solves every point of a .dc sweep from scratch, and the flat stage then falls back to gmin stepping at most points, each landing wherever its own solve stops.
+
+The capacitances are each the imaginary part of an admittance over ω, with the driven ports moved in antiphase, as the differential signal moves them, and the other ports held. The coupling `ccross` is the current that the driven outputs send into the held inputs; the output capacitance `cout` is the outputs' own admittance less the coupling, and the input capacitance `cin` likewise. These three set the first time constant of the output pole together with R_D and the load, so nothing is fitted to the pole: the bench prints the model's pole against the stage's at each load (`pole_1pf_model_mhz` and so on), and the error keeps its sign, positive where the model's pole is the higher. The forward transadmittance is not used for the coupling: it also carries the pair's transcapacitance, about 2.8 pF at tt against 0.34 pF of coupling. For comparison, `ccross_wiring_ff` is the part of the coupling that the extraction holds as capacitors between the inputs and the opposite outputs.
 
 With the tail current fixed, V_S follows V_D by g_ds/(g_m + g_ds), and along the tail sweep at a fixed gate it rises by (1 + g_ds·R_D)/(g_m + g_ds) per ampere, so the two slopes give g_ds at the operating current without reading a device. The model carries g_ds as I = F(V_SG)(1 + λ·V_SD), so we divide each point of the tail sweep by 1 + λ·V_SD and fit F with the EKV interpolation I = I_S·ln²(1 + exp((V_SG − V_T)/(2nU_T))) over I_t ± 40%. For a fixed I_S the inverse is linear in V_T and 2nU_T, so those come from least squares and I_S from a search on a log grid refined by golden section. The noise is fitted as S(f) = white + flicker/f from 10 Hz to 10 kHz, by least squares relative to S.
 
@@ -77,4 +83,4 @@ A missing variable or file, a failed or aborted simulation, an ngspice error lin
 
 Verilog-A noise is silent in an ngspice transient and trnoise cannot be seeded, which is why the record is a source of its own. It writes doc/sweep.md, failures included, and exits with status 1 if any corner failed.
 
-The fit and record code is tested in tests/test_fit.py on curves with known answers and on broken input, without ngspice.
+The fit and record code is tested in tests/test_fit.py, tests/test_model.py and tests/test_sweep.py on curves with known answers and on broken input, without ngspice.
