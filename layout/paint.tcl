@@ -17,6 +17,10 @@ proc via {type x0 y0 x1 y1} {
     rect $type $x0 $y0 $x1 $y1
 }
 
+proc middle {band} {
+    return [expr {([lindex $band 0] + [lindex $band 1]) / 2.0}]
+}
+
 proc place {cell x y {orient 0}} {
     box values 0 0 0 0
     getcell $cell $orient child 0 0 parent [um $x] [um $y]
@@ -64,4 +68,59 @@ proc strip_x {xc n pitch i} {
 
 proc strip_via {x y0 y1} {
     via via1 [expr {$x - 0.13}] $y0 [expr {$x + 0.13}] $y1
+}
+
+# A dummy gate joins the strip at the end of its active area through its
+# contact pad, so that gate, source and drain are one net and LVS drops it.
+proc dummy_tie {xc yc n pitch half_w finger strip side} {
+    set xs [strip_x $xc $n $pitch $strip]
+    set xg [strip_x $xc $n $pitch [expr {$finger + 0.5}]]
+    set y0 [expr {$yc + $side * ($half_w - 0.1)}]
+    set y1 [expr {$yc + $side * ($half_w + 0.435)}]
+    rect m1 [expr {min($xs - 0.115, $xg)}] [expr {min($y0, $y1)}] [expr {max($xs + 0.115, $xg)}] [expr {max($y0, $y1)}]
+}
+
+# m1 bar over the gate pads of fingers first to last on one side
+proc gate_bar {xc yc n pitch half_w first last side depth} {
+    set x0 [expr {[strip_x $xc $n $pitch $first] + 0.165}]
+    set x1 [expr {[strip_x $xc $n $pitch [expr {$last + 1}]] - 0.165}]
+    set y0 [expr {$yc + $side * ($half_w + 0.205)}]
+    set y1 [expr {$yc + $side * ($half_w + 0.205 + $depth)}]
+    rect m1 $x0 [expr {min($y0, $y1)}] $x1 [expr {max($y0, $y1)}]
+}
+
+# TAIL AND CASCODE UNITS
+# The tail reference and the tails are built from one unit, and so are the
+# reference cascode and the tails' cascodes. Magic writes no sa or sb, so a
+# current ratio between active areas holds in silicon only if their fingers
+# sit alike: every unit is this generator call, its fingers between two
+# dummy gates, with the same strip pattern.
+set unit_w 10
+set tail_unit_l 2
+set tail_unit_fingers 6
+set cascode_unit_l 0.5
+set cascode_unit_fingers 3
+
+proc unit_cell {l fingers} {
+    global unit_w
+    return [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 \
+        w $unit_w l $l nf [expr {$fingers + 2}] guard 0]
+}
+
+# One unit: nets names the net of each strip from 0 to n, bands the m2 band
+# of each net about yc. Both dummies are tied on side tie_side, the gates
+# are joined on the other.
+proc unit {cell xc yc l fingers nets bands tie_side} {
+    global unit_w
+    set n [expr {$fingers + 2}]
+    set pitch [expr {$l + 0.29}]
+    set half_w [expr {$unit_w / 2.0}]
+    place $cell $xc $yc
+    for {set i 0} {$i <= $n} {incr i} {
+        lassign [dict get $bands [lindex $nets $i]] b0 b1
+        strip_via [strip_x $xc $n $pitch $i] [expr {$yc + $b0 + 0.2}] [expr {$yc + $b1 - 0.2}]
+    }
+    dummy_tie $xc $yc $n $pitch $half_w 0 0 $tie_side
+    dummy_tie $xc $yc $n $pitch $half_w [expr {$n - 1}] $n $tie_side
+    gate_bar $xc $yc $n $pitch $half_w 1 [expr {$n - 2}] [expr {-$tie_side}] 1.195
 }

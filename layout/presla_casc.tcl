@@ -1,9 +1,5 @@
 # SIZES
-set finger_w 10
-set reference_l 2
-set reference_fingers 6
-set cascode_l 0.5
-set cascode_fingers 3
+# MR is one tail unit and MRC one cascode unit (layout/paint.tcl).
 set diode_w 6
 set diode_l 2
 set switch_w 1
@@ -26,38 +22,16 @@ if {[info exists env(LAYOUT_GDS)]} {
 snap internal
 source [file join [file dirname [info script]] paint.tcl]
 
-# HELPERS
-# A dummy gate joins the strip at the end of its active area through its
-# contact pad, so that gate, source and drain are one net and LVS drops it.
-proc dummy_tie {xc yc n pitch half_w finger strip side} {
-    set xs [strip_x $xc $n $pitch $strip]
-    set xg [strip_x $xc $n $pitch [expr {$finger + 0.5}]]
-    set y0 [expr {$yc + $side * ($half_w - 0.1)}]
-    set y1 [expr {$yc + $side * ($half_w + 0.435)}]
-    rect m1 [expr {min($xs - 0.115, $xg)}] [expr {min($y0, $y1)}] [expr {max($xs + 0.115, $xg)}] [expr {max($y0, $y1)}]
-}
-
-# m1 bar over the gate pads of fingers first to last on one side
-proc gate_bar {xc yc n pitch half_w first last side depth} {
-    set x0 [expr {[strip_x $xc $n $pitch $first] + 0.165}]
-    set x1 [expr {[strip_x $xc $n $pitch [expr {$last + 1}]] - 0.165}]
-    set y0 [expr {$yc + $side * ($half_w + 0.205)}]
-    set y1 [expr {$yc + $side * ($half_w + 0.205 + $depth)}]
-    rect m1 $x0 [expr {min($y0, $y1)}] $x1 [expr {max($y0, $y1)}]
-}
-
 # GENERATED DEVICES
-set reference_nf [expr {$reference_fingers + 2}]
-set cascode_nf [expr {$cascode_fingers + 2}]
-set pitch_reference [expr {$reference_l + 0.29}]
-set pitch_cascode [expr {$cascode_l + 0.29}]
+set reference_nf [expr {$tail_unit_fingers + 2}]
+set cascode_nf [expr {$cascode_unit_fingers + 2}]
+set pitch_reference [expr {$tail_unit_l + 0.29}]
+set pitch_cascode [expr {$cascode_unit_l + 0.29}]
 set pitch_switch [expr {$switch_l + 0.29}]
-set half_w [expr {$finger_w / 2.0}]
+set half_w [expr {$unit_w / 2.0}]
 
-set cell_reference [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 \
-    w $finger_w l $reference_l nf $reference_nf guard 0]
-set cell_cascode [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 \
-    w $finger_w l $cascode_l nf $cascode_nf guard 0]
+set cell_reference [unit_cell $tail_unit_l $tail_unit_fingers]
+set cell_cascode [unit_cell $cascode_unit_l $cascode_unit_fingers]
 set cell_diode [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 \
     w $diode_w l $diode_l nf 1 guard 0]
 set cell_switch [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 \
@@ -67,39 +41,21 @@ cellname create presla_casc
 load presla_casc
 
 # TAIL REFERENCE MR
-# Strips 0 and 1, and n-1 and n, are VDD; the end fingers are dummies.
-set n $reference_nf
-set half_reference [expr {$n * $pitch_reference / 2.0}]
-place $cell_reference 0 0
+set half_reference [expr {$reference_nf * $pitch_reference / 2.0}]
 set reference_bands {VDD {1.8 4.75} VR {-4.75 -1.8}}
 foreach {net band} $reference_bands {
     rect m2 [expr {-$half_reference - 0.3}] [lindex $band 0] [expr {$half_reference + 0.3}] [lindex $band 1]
 }
-for {set i 0} {$i <= $n} {incr i} {
-    set net [expr {($i % 2 == 0 && $i > 0 && $i < $n) ? "VR" : "VDD"}]
-    set band [dict get $reference_bands $net]
-    strip_via [strip_x 0 $n $pitch_reference $i] [expr {[lindex $band 0] + 0.2}] [expr {[lindex $band 1] - 0.2}]
-}
-dummy_tie 0 0 $n $pitch_reference $half_w 0 0 1
-dummy_tie 0 0 $n $pitch_reference $half_w [expr {$n - 1}] $n 1
-gate_bar 0 0 $n $pitch_reference $half_w 1 [expr {$n - 2}] -1 1.195
+unit $cell_reference 0 0 $tail_unit_l $tail_unit_fingers {VDD VDD VR VDD VR VDD VR VDD VDD} $reference_bands 1
 
 # CASCODE MRC
-# Strips 0, 1 and 3 are VR, strips 2, 4 and 5 VBT; the end fingers are dummies.
-set n $cascode_nf
-set half_cascode [expr {$n * $pitch_cascode / 2.0}]
-place $cell_cascode 0 $y_cascode
+set half_cascode [expr {$cascode_nf * $pitch_cascode / 2.0}]
+unit $cell_cascode 0 $y_cascode $cascode_unit_l $cascode_unit_fingers {VR VR VBT VR VBT VBT} \
+    {VR {1.8 4.75} VBT {-4.75 -1.8}} -1
 set cascode_bands [list VR [list [expr {$y_cascode + 1.8}] [expr {$y_cascode + 4.75}]] \
     VBT [list [expr {$y_cascode - 4.75}] [expr {$y_cascode - 1.8}]]]
 rect m2 -5.2 {*}[lindex [dict get $cascode_bands VR] 0] 5.2 [lindex [dict get $cascode_bands VR] 1]
 rect m2 [expr {$x_switch - 1.61}] [lindex [dict get $cascode_bands VBT] 0] [expr {$half_cascode + 0.3}] [lindex [dict get $cascode_bands VBT] 1]
-foreach i {0 1 2 3 4 5} net {VR VR VBT VR VBT VBT} {
-    set band [dict get $cascode_bands $net]
-    strip_via [strip_x 0 $n $pitch_cascode $i] [expr {[lindex $band 0] + 0.2}] [expr {[lindex $band 1] - 0.2}]
-}
-dummy_tie 0 $y_cascode $n $pitch_cascode $half_w 0 0 -1
-dummy_tie 0 $y_cascode $n $pitch_cascode $half_w [expr {$n - 1}] $n -1
-gate_bar 0 $y_cascode $n $pitch_cascode $half_w 1 [expr {$n - 2}] 1 1.195
 
 # VR between the rows
 foreach xs {-4.0 4.0} {
@@ -187,6 +143,7 @@ tag VSS m1 0 $y_substrate
 tag EN m1 [expr {$x_switch - 2.2}] [expr {$y_en - 0.2}]
 tag VBT m2 [expr {$x_switch - 1.3}] [expr {[lindex $vbt_band 0] + 1.0}]
 tag VBC m2 [expr {$x_diode - 2.0}] $y_vbc
+tag VR m2 [strip_x 0 $reference_nf $pitch_reference 4.5] [middle [dict get $reference_bands VR]]
 
 # OUTPUT
 file mkdir [file dirname $out_gds]
