@@ -12,7 +12,7 @@ set clamp_at {0.0 -87.8}
 set enable_buffer_at {-161.54 107.8}
 set clamp_buffer_at {8.46 -100.0}
 
-set left_edge -254.18
+set left_edge -291.0
 set right_edge 123.0
 set top_rail {114.0 118.0}
 set vdd_rail {-114.0 -110.0}
@@ -85,7 +85,7 @@ place presla_clamp {*}$clamp_at h
 
 # INPUTS
 # Each gate bus is taken at its outer end and carried down the edge on met3.
-foreach side {-1 1} y_bus {-11.75 -9.75} {
+foreach side {-1 1} y_bus {-9.75 -11.75} {
     set x_via [expr {$side * 113.0}]
     via via2 [expr {$x_via - 0.4}] [expr {$y_bus - 0.4}] [expr {$x_via + 0.4}] [expr {$y_bus + 0.4}]
     set xa [expr {$side * 117.6}]
@@ -121,8 +121,8 @@ via via2 [expr {$x_icas - 0.2}] [expr {$y_icas - 0.2}] [expr {$x_icas + 0.2}] [e
 
 # VBT: riser, spur to the cascode bias, met4 to the tails' gate line
 set y_vbt_casc 77.15
-set y_vbt_line 93.5
-set x_vbt_input -58.395
+set y_vbt_line 95.5
+set x_vbt_input -79.395
 rect m3 [expr {$x_vbt - 0.5}] [expr {$y_itail - 0.4}] [expr {$x_vbt + 0.5}] [expr {$y_vbt_line + 0.4}]
 via via2 -144.0 [expr {$y_vbt_casc - 0.2}] -143.6 [expr {$y_vbt_casc + 0.2}]
 rect m3 [expr {$x_vbt - 0.5}] [expr {$y_vbt_casc - 0.3}] -143.54 [expr {$y_vbt_casc + 0.3}]
@@ -133,7 +133,7 @@ stack $x_vbt_input $y_vbt_line 0.2 {via1 via2 via3}
 # VBC: riser, met4 over the cascode bias's VBC line and on to the cascodes' gate line
 set y_vbc_line 86.95
 set x_vbc_casc -128.5
-set x_vbc_input -18.435
+set x_vbc_input -21.915
 set y_vbc_input 81.5
 rect m3 [expr {$x_icas - 0.5}] [expr {$y_icas - 0.4}] [expr {$x_icas + 0.5}] [expr {$y_vbc_line + 0.4}]
 via via3 [expr {$x_icas - 0.2}] [expr {$y_vbc_line - 0.2}] [expr {$x_icas + 0.2}] [expr {$y_vbc_line + 0.2}]
@@ -206,7 +206,9 @@ stack 0.0 -112.0 0.8 {via1 via2 via3 via4}
 # SUPPLY RAILS
 rect m5 $left_edge [lindex $top_rail 0] $right_edge [lindex $top_rail 1]
 rect m5 -122.0 [lindex $vdd_rail 0] $right_edge [lindex $vdd_rail 1]
+# The supply riser at each edge of the input stage passes one input alike.
 rect m5 120.0 [lindex $vdd_rail 0] $right_edge [lindex $top_rail 1]
+rect m5 -123.0 [lindex $vdd_rail 0] -120.0 [lindex $top_rail 1]
 rect m5 $left_edge [lindex $vss_rail 0] 118.3 [lindex $vss_rail 1]
 
 # input stage supply, from its VDD bar to the top rail
@@ -232,9 +234,10 @@ rect m4 -151.6 56.4 -149.24 57.4
 stack -150.1 56.9 0.8 {via4}
 rect m5 -150.96 56.04 -149.24 [lindex $top_rail 1]
 
-# bias core ground, from its ring down to the ground rail
-stack -175.0 -57.5 0.2 {via1 via2 via3}
-rect m4 -175.8 -119.4 -174.2 -57.26
+# bias core ground, from the outer side of its resistors' ring down to the
+# ground rail
+stack -175.0 -75.5 0.2 {via1 via2 via3}
+rect m4 -175.8 -119.4 -174.2 -75.26
 stack -175.0 -118.6 0.8 {via4}
 
 # LABELS

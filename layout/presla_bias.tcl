@@ -16,10 +16,10 @@ set mirror_step 6.5
 set control_y -73.5
 set pmos_y -111.0
 set cap_x 2.0
-set res_x 52.0
-set res_y -64.0
+set res_x 13.5
+set res_y 25.5
 set ring_left -43.0
-set ring_right 61.0
+set ring_right 43.5
 set ring_bottom -145.0
 set ring_top 16.5
 
@@ -421,58 +421,69 @@ track_via KICK [expr {$cap_x + 4.6}]
 
 # tracks
 dict for {net y} $field {
-    set x1 41.0
-    if {$net in {VDDC VG3}} {
-        set x1 45.0
-    }
-    rect m4 -41.0 [expr {$y - 1.0}] $x1 $y
+    rect m4 -41.0 [expr {$y - 1.0}] 41.0 $y
 }
 
 # BIAS RESISTORS
-# D R_B XRB3 D, one body each at the width of R_S and R_D
+# D R_B XRB3 D from the top, across the block above the core rows, so that
+# the bodies lie in the direction of R_S and R_D in the analog macro, which
+# places this block turned by 180 degrees. They have a substrate ring of
+# their own on top of the block's. At each end the R_B head reaches its bus
+# beyond the heads on met1 and the XRB3 head drops on met2 over the dummy's
+# head, so that no metal crosses a body.
 set res_pitch 3.33
 set res_head 76.0
-place $cell_res $res_x $res_y
-set res_top [expr {$res_y + $res_head}]
-set res_bottom [expr {$res_y - $res_head}]
-set xr_b [expr {$res_x - 0.5 * $res_pitch}]
-set xr_3 [expr {$res_x + 0.5 * $res_pitch}]
-foreach k {0 3} {
-    set xk [expr {$res_x + ($k - 1.5) * $res_pitch}]
-    rect m1 [expr {$xk - 1.4}] [expr {$res_top - 0.5}] [expr {$xk + 1.4}] $ring_top
-    rect m1 [expr {$xk - 1.4}] $ring_bottom [expr {$xk + 1.4}] [expr {$res_bottom + 0.5}]
-}
-foreach x [list $xr_b $xr_3] {
-    foreach y [list $res_top $res_bottom] {
-        via via1 [expr {$x - 1.0}] [expr {$y - 0.7}] [expr {$x + 1.0}] [expr {$y + 0.7}]
-        via via2 [expr {$x - 1.0}] [expr {$y - 0.7}] [expr {$x + 1.0}] [expr {$y + 0.7}]
+set res_ring 83.0
+place $cell_res $res_x $res_y 90
+set y_rb [expr {$res_y + 0.5 * $res_pitch}]
+set y_rb3 [expr {$res_y - 0.5 * $res_pitch}]
+set res_ring_top [expr {$res_y + 9.0}]
+# targets below the band: SB and SC on the right, VDDC and VG3 on the left
+set targets [dict create 1 [list [expr {$y1 + 2.5}] [expr {$y2 + 2.5}]] -1 {12.0 14.4}]
+foreach side {-1 1} {
+    set xh [expr {$res_x + $side * $res_head}]
+    set xb [expr {$res_x + $side * ($res_head + 3.5)}]
+    lassign [dict get $targets $side] y_target_rb y_target_rb3
+    # dummies to the ring
+    foreach k {0 3} {
+        set y [expr {$res_y + (1.5 - $k) * $res_pitch}]
+        set xr [expr {$res_x + $side * $res_ring}]
+        rect m1 [expr {min($xh, $xr)}] [expr {$y - 1.2}] [expr {max($xh, $xr)}] [expr {$y + 1.2}]
     }
+    # R_B out to its bus and down
+    set a [expr {$res_x + $side * ($res_head - 0.5)}]
+    set b [expr {$xb + $side * 1.0}]
+    rect m1 [expr {min($a, $b)}] [expr {$y_rb - 1.2}] [expr {max($a, $b)}] [expr {$y_rb + 1.2}]
+    via via1 [expr {$xb - 0.8}] [expr {$y_rb - 1.0}] [expr {$xb + 0.8}] [expr {$y_rb + 1.0}]
+    rect m2 [expr {$xb - 1.0}] [expr {$y_target_rb - 0.4}] [expr {$xb + 1.0}] [expr {$y_rb + 1.2}]
+    via via2 [expr {$xb - 0.2}] [expr {$y_target_rb - 0.2}] [expr {$xb + 0.2}] [expr {$y_target_rb + 0.2}]
+    via via3 [expr {$xb - 0.2}] [expr {$y_target_rb - 0.2}] [expr {$xb + 0.2}] [expr {$y_target_rb + 0.2}]
+    # XRB3 straight down
+    via via1 [expr {$xh - 0.6}] [expr {$y_rb3 - 1.0}] [expr {$xh + 0.6}] [expr {$y_rb3 + 1.0}]
+    rect m2 [expr {$xh - 0.5}] [expr {$y_target_rb3 - 0.4}] [expr {$xh + 0.5}] [expr {$y_rb3 + 1.06}]
+    via via2 [expr {$xh - 0.2}] [expr {$y_target_rb3 - 0.2}] [expr {$xh + 0.2}] [expr {$y_target_rb3 + 0.2}]
+    via via3 [expr {$xh - 0.2}] [expr {$y_target_rb3 - 0.2}] [expr {$xh + 0.2}] [expr {$y_target_rb3 + 0.2}]
 }
-# SB and VDDC on the near riser, SC and VG3 on the far one
-set riser_b 44.5
-set riser_3 42.5
-rect m4 -24.4 [expr {$y1 + 1.6}] [expr {$riser_b + 0.5}] [expr {$y1 + 3.4}]
-rect m4 -24.4 [expr {$y2 + 1.6}] [expr {$riser_3 + 0.5}] [expr {$y2 + 3.4}]
+# SB and SC tracks out to the right end
+set x_end [expr {$res_x + $res_head + 3.5}]
+rect m4 -24.4 [expr {$y1 + 1.6}] [expr {$x_end + 0.5}] [expr {$y1 + 3.4}]
+rect m4 -24.4 [expr {$y2 + 1.6}] [expr {$res_x + $res_head + 0.5}] [expr {$y2 + 3.4}]
 rect m4 -29.6 [expr {$y1 - 3.4}] 29.6 [expr {$y1 - 1.6}]
 rect m4 -27.0 [expr {$y2 - 3.4}] 27.0 [expr {$y2 - 1.6}]
-vline $riser_b [expr {$y1 + 1.6}] [expr {$res_top + 0.8}] 1.0
-via via3 [expr {$riser_b - 0.3}] [expr {$y1 + 1.8}] [expr {$riser_b + 0.3}] [expr {$y1 + 3.2}]
-rect m3 $riser_b [expr {$res_top - 0.8}] [expr {$xr_b + 1.1}] [expr {$res_top + 0.8}]
-vline $riser_3 [expr {$y2 + 1.6}] [expr {$res_top + 3.4}] 1.0
-via via3 [expr {$riser_3 - 0.3}] [expr {$y2 + 1.8}] [expr {$riser_3 + 0.3}] [expr {$y2 + 3.2}]
-vline $xr_3 [expr {$res_top - 0.8}] [expr {$res_top + 3.4}] 1.0
-rect m4 [expr {$riser_3 - 0.5}] [expr {$res_top + 2.4}] [expr {$xr_3 + 0.5}] [expr {$res_top + 3.4}]
-via via3 [expr {$riser_3 - 0.3}] [expr {$res_top + 2.6}] [expr {$riser_3 + 0.3}] [expr {$res_top + 3.2}]
-via via3 [expr {$xr_3 - 0.3}] [expr {$res_top + 2.6}] [expr {$xr_3 + 0.3}] [expr {$res_top + 3.2}]
-vline $riser_b [expr {$res_bottom - 0.8}] [dict get $field VDDC] 1.0
-track_via VDDC $riser_b
-rect m3 $riser_b [expr {$res_bottom - 0.8}] [expr {$xr_b + 1.1}] [expr {$res_bottom + 0.8}]
-vline $riser_3 [expr {$res_bottom - 3.4}] [dict get $field VG3] 1.0
-track_via VG3 $riser_3
-vline $xr_3 [expr {$res_bottom - 3.4}] [expr {$res_bottom + 0.8}] 1.0
-rect m4 [expr {$riser_3 - 0.5}] [expr {$res_bottom - 3.4}] [expr {$xr_3 + 0.5}] [expr {$res_bottom - 2.4}]
-via via3 [expr {$riser_3 - 0.3}] [expr {$res_bottom - 3.2}] [expr {$riser_3 + 0.3}] [expr {$res_bottom - 2.6}]
-via via3 [expr {$xr_3 - 0.3}] [expr {$res_bottom - 3.2}] [expr {$xr_3 + 0.3}] [expr {$res_bottom - 2.6}]
+# VDDC and VG3 from the centre column out to the left end
+set x_end [expr {$res_x - $res_head - 3.5}]
+vline -3.9 [expr {$y1 + 7.0}] 12.9
+via via3 -4.1 11.8 -3.7 12.2
+rect m4 [expr {$x_end - 0.5}] 11.1 -3.4 12.9
+vline 3.9 [expr {$y2 + $bus_high}] 15.2
+via via3 3.7 14.2 4.1 14.6
+rect m4 [expr {$res_x - $res_head - 0.5}] 13.6 4.4 15.2
+# ring of the band
+tap p [expr {$res_x - $res_ring - 0.45}] [expr {$res_x + $res_ring + 0.45}] $ring_top
+tap p [expr {$res_x - $res_ring - 0.45}] [expr {$res_x + $res_ring + 0.45}] $res_ring_top
+foreach side {-1 1} {
+    vtap [expr {$res_x + $side * $res_ring}] [expr {$ring_top - 0.45}] [expr {$res_ring_top + 0.45}]
+}
 
 # SUBSTRATE RING
 tap p [expr {$ring_left - 0.45}] [expr {$ring_right + 0.45}] $ring_bottom

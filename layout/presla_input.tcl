@@ -3,13 +3,7 @@ set pair_w 10
 set pair_l 2
 set pair_fingers 200
 set pair_rows 5
-set tail_w 10
-set tail_l 2
-set tail_fingers 24
-set casc_w 10
-set casc_l 0.5
-set casc_fingers 12
-set casc_unit_fingers 2
+# tails and cascodes: four units a side (layout/paint.tcl)
 set rs_l 20.2
 set rd_l 34.4
 
@@ -19,6 +13,7 @@ set tap_pitch 14.5
 set well_margin 2.3
 set well_gap 2.0
 set channel_gap 5.0
+set unit_gap 1.42
 set strap_width 2.4
 set ring_margin 3.0
 set res_pitch 3.33
@@ -33,41 +28,17 @@ snap internal
 source [file join [file dirname [info script]] paint.tcl]
 
 # HELPERS
-proc middle {band} {
-    return [expr {([lindex $band 0] + [lindex $band 1]) / 2.0}]
-}
-
-# gate bars and end straps
-proc gate_bars {xc half rows} {
-    global row_pitch
-    set x0 [expr {$xc - $half - 1.645}]
-    set x1 [expr {$xc + $half + 1.645}]
-    foreach yr $rows {
-        rect m1 $x0 [expr {$yr + 5.205}] $x1 [expr {$yr + 5.75}]
-        rect m1 $x0 [expr {$yr - 5.75}] $x1 [expr {$yr - 5.205}]
-    }
-    foreach lower [lrange $rows 0 end-1] upper [lrange $rows 1 end] {
-        if {abs($upper - $lower - $row_pitch) < 0.01} {
-            rect m1 $x0 [expr {$lower + 5.205}] $x1 [expr {$upper - 5.205}]
-        }
-    }
-    foreach side {-1 1} {
-        set a [expr {$xc + $side * ($half + 0.645)}]
-        set b [expr {$xc + $side * ($half + 1.645)}]
-        rect m1 [expr {min($a, $b)}] [expr {[lindex $rows 0] - 5.75}] [expr {max($a, $b)}] [expr {[lindex $rows end] + 5.75}]
-    }
-}
-
 # The first and last finger of a device are dummies. Their gate pads are tied
 # to the outer strip beside them, so each dummy is gate, drain and source on
 # the net of that strip and LVS drops it. The gate bars take the inner pads
-# and pass 0.165 um clear over the dummy pads.
-proc dummy_gate_bars {xc half pitch rows bottom} {
+# and pass 0.165 um clear over the dummy pads to a strap on each of the
+# given sides.
+proc dummy_gate_bars {xc half pitch rows bottom sides} {
     global row_pitch
-    set x0 [expr {$xc - $half - 1.645}]
-    set x1 [expr {$xc + $half + 1.645}]
     set inner0 [expr {$xc - $half + $pitch + 0.165}]
     set inner1 [expr {$xc + $half - $pitch - 0.165}]
+    set x0 [expr {-1 in $sides ? $xc - $half - 1.645 : $inner0}]
+    set x1 [expr {1 in $sides ? $xc + $half + 1.645 : $inner1}]
     set outer0 [expr {$xc - $half}]
     set outer1 [expr {$xc + $half}]
     foreach yr $rows {
@@ -90,25 +61,68 @@ proc dummy_gate_bars {xc half pitch rows bottom} {
             rect m1 $x0 [expr {$lower + 5.6}] $x1 [expr {$upper - 5.6}]
         }
     }
-    foreach side {-1 1} {
+    foreach side $sides {
         set a [expr {$xc + $side * ($half + 0.645)}]
         set b [expr {$xc + $side * ($half + 1.645)}]
         rect m1 [expr {min($a, $b)}] [expr {min($bottom, [lindex $rows 0] - 5.95)}] [expr {max($a, $b)}] [expr {[lindex $rows end] + 5.95}]
     }
 }
 
+# Two tracks whose nets swap places at x = +-cross. The net of the upper
+# track inside jumps to the lower track outside on the jumper layer; the
+# other net jogs up in the tracks' own layer, half wide either side of
+# cross. The m4 jogs are over 3 um wide, so that Magic's halo of large
+# metal4 covers each jog whole.
+proc swapped_tracks {layer cut jumper upper lower cross end half} {
+    lassign $upper u0 u1
+    lassign $lower l0 l1
+    set gap [expr {$half + 0.45}]
+    rect $layer [expr {-$cross + $gap}] $u0 [expr {$cross - $gap}] $u1
+    rect $layer [expr {-$cross - $half}] $l0 [expr {$cross + $half}] $l1
+    foreach side {-1 1} {
+        set xc [expr {$side * $cross}]
+        rect $layer [expr {$xc - $half}] $l0 [expr {$xc + $half}] $u1
+        set a [expr {$side * ($cross - $half)}]
+        set b [expr {$side * $end}]
+        rect $layer [expr {min($a, $b)}] $u0 [expr {max($a, $b)}] $u1
+        set a [expr {$side * ($cross + $gap)}]
+        rect $layer [expr {min($a, $b)}] $l0 [expr {max($a, $b)}] $l1
+        rect $jumper [expr {$xc - $gap - 1.55}] $l0 [expr {$xc + $gap + 1.55}] $u1
+        set a [expr {$xc - $side * ($gap + 0.1)}]
+        set b [expr {$xc - $side * ($gap + 1.4)}]
+        via $cut [expr {min($a, $b)}] [expr {$u0 + 0.2}] [expr {max($a, $b)}] [expr {$u1 - 0.2}]
+        set a [expr {$xc + $side * ($gap + 0.1)}]
+        set b [expr {$xc + $side * ($gap + 1.4)}]
+        via $cut [expr {min($a, $b)}] [expr {$l0 + 0.2}] [expr {max($a, $b)}] [expr {$l1 - 0.2}]
+    }
+}
+
+# m1 bar along a row of units over their gate bars on one side, 0.165 um
+# clear of the dummies' pads, with a strap at each end of the row
+proc row_gate_bar {half yc side} {
+    global unit_w
+    set half_w [expr {$unit_w / 2.0}]
+    set y0 [expr {$yc + $side * ($half_w + 0.6)}]
+    set y1 [expr {$yc + $side * ($half_w + 1.4)}]
+    rect m1 [expr {-$half - 1.645}] [expr {min($y0, $y1)}] [expr {$half + 1.645}] [expr {max($y0, $y1)}]
+    set y2 [expr {$yc - $side * $half_w}]
+    foreach end {-1 1} {
+        set a [expr {$end * ($half + 0.645)}]
+        set b [expr {$end * ($half + 1.645)}]
+        rect m1 [expr {min($a, $b)}] [expr {min($y1, $y2)}] [expr {max($a, $b)}] [expr {max($y1, $y2)}]
+    }
+}
+
 # GENERATED DEVICES
 set piece_fingers [expr {$pair_fingers / 2 / $pair_rows}]
 set pitch_pair [expr {$pair_l + 0.29}]
-set pitch_tail [expr {$tail_l + 0.29}]
-set pitch_casc [expr {$casc_l + 0.29}]
+set pitch_tail [expr {$tail_unit_l + 0.29}]
+set pitch_casc [expr {$cascode_unit_l + 0.29}]
 
 set cell_piece [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8_lvt \
     w $pair_w l $pair_l nf [expr {$piece_fingers + 2}] guard 0]
-set cell_tail [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 \
-    w $tail_w l $tail_l nf [expr {2 * $tail_fingers + 2}] guard 0]
-set cell_casc [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 \
-    w $casc_w l $casc_l nf $casc_unit_fingers guard 0]
+set cell_tail [unit_cell $tail_unit_l $tail_unit_fingers]
+set cell_casc [unit_cell $cascode_unit_l $cascode_unit_fingers]
 set cell_rd [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_2p85 \
     l $rd_l nx 10 guard 0]
 set cell_rs [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_2p85 \
@@ -120,7 +134,10 @@ load presla_input
 # PAIR
 # Pieces A B B A, each its own active area and n-well: the A pieces are XMP1
 # (INP, OUTN, S1), the B pieces XMP2 (INN, OUTP, S2). The right half is the
-# mirror image of the left, straps included.
+# mirror image of the left, straps included. Each piece's gate strap lies on
+# its outer side, and the B pieces' straps start with a drain at the outer
+# end, so that the source legs in the channel between the B pieces pass
+# neither INN nor OUTP.
 set nf_piece [expr {$piece_fingers + 2}]
 set half [expr {$nf_piece * $pitch_pair / 2.0}]
 set x_b [expr {$channel_gap / 2.0 + $well_margin + $half}]
@@ -145,32 +162,43 @@ set tap_bottom [lindex $pair_taps 0]
 set tap_top [lindex $pair_taps end]
 
 # Both sides have bars and buses of the same length, and every strap or stub
-# runs through both bars of its kind, so each net sees the same wiring.
+# runs through both bars of its kind, so each net sees the same wiring. The
+# tracks below are those over the B pieces; over the A pieces each pair of
+# tracks swaps its nets, so that the track next to the taps and gate bars of
+# a piece carries that piece's own net, and each side's gate bus lies next to
+# its own output bar over one half of the length and next to the other
+# side's bar over the other.
 set bars [dict create \
     S2 [list [expr {$pair_top + 9.0}] [expr {$pair_top + 14.0}]] \
     S1 [list [expr {$pair_top + 15.0}] [expr {$pair_top + 20.0}]] \
     OUTP {-18.5 -14.5} \
     OUTN {-23.5 -19.5}]
 set gate_buses [dict create INN {-10.5 -9.0} INP {-12.5 -11.0}]
+set outer_tracks [dict create \
+    S1 [dict get $bars S2] S2 [dict get $bars S1] \
+    OUTN [dict get $bars OUTP] OUTP [dict get $bars OUTN] \
+    INP [dict get $gate_buses INN] INN [dict get $gate_buses INP]]
+set x_cross [expr {$x_b + $half + $well_margin + $well_gap / 2.0}]
 set y_source_end [lindex [dict get $bars S1] 1]
 set y_drain_end [lindex [dict get $bars OUTN] 0]
 set y_gate_end [lindex [dict get $gate_buses INP] 0]
 
 set pieces [list \
-    [list [expr {-$x_a}] -1 S1 OUTN INP] \
-    [list [expr {-$x_b}] -1 S2 OUTP INN] \
-    [list $x_b 1 S2 OUTP INN] \
-    [list $x_a 1 S1 OUTN INP]]
+    [list [expr {-$x_a}] -1 S1 OUTN INP 0] \
+    [list [expr {-$x_b}] -1 S2 OUTP INN 1] \
+    [list $x_b 1 S2 OUTP INN 1] \
+    [list $x_a 1 S1 OUTN INP 0]]
 
 foreach piece $pieces {
-    lassign $piece xc mirror source drain gate
+    lassign $piece xc mirror source drain gate first_drain
+    set tracks [expr {$first_drain ? [dict merge $bars $gate_buses] : $outer_tracks}]
 
     # rows and their buses: odd strips are sources, even strips drains, and
     # the outer strips beside the dummies join the sources
     foreach yr $pair_y {
         place $cell_piece $xc $yr
         rect m2 [expr {$xc - $half - 0.3}] [expr {$yr + 0.35}] [expr {$xc + $half + 0.3}] [expr {$yr + 4.75}]
-        rect m2 [expr {$xc - $half - 0.3}] [expr {$yr - 4.75}] [expr {$xc + $half + 0.3}] [expr {$yr - 0.35}]
+        rect m2 [expr {$xc - $half + $pitch_pair - 0.3}] [expr {$yr - 4.75}] [expr {$xc + $half - $pitch_pair + 0.3}] [expr {$yr - 0.35}]
         for {set i 0} {$i <= $nf_piece} {incr i} {
             set x [strip_x $xc $nf_piece $pitch_pair $i]
             if {$i % 2 == 1 || $i == 0 || $i == $nf_piece} {
@@ -182,9 +210,9 @@ foreach piece $pieces {
     }
 
     # gates down to both input buses
-    dummy_gate_bars $xc $half $pitch_pair $pair_y $y_gate_end
-    set band [dict get $gate_buses $gate]
-    foreach side {-1 1} {
+    dummy_gate_bars $xc $half $pitch_pair $pair_y $y_gate_end [list $mirror]
+    set band [dict get $tracks $gate]
+    foreach side [list $mirror] {
         set a [expr {$xc + $side * ($half + 0.645)}]
         set b [expr {$xc + $side * ($half + 1.645)}]
         via via1 [expr {min($a, $b) + 0.2}] [expr {[lindex $band 0] + 0.2}] [expr {max($a, $b) - 0.2}] [expr {[lindex $band 1] - 0.2}]
@@ -204,8 +232,8 @@ foreach piece $pieces {
         set xs [expr {$xc + $mirror * ($half - ($j + 0.5) * $step)}]
         set x0 [expr {$xs - $strap_width / 2.0}]
         set x1 [expr {$xs + $strap_width / 2.0}]
-        if {$j % 2 == 0} {
-            set bar [dict get $bars $source]
+        if {($j + $first_drain) % 2 == 0} {
+            set bar [dict get $tracks $source]
             rect m3 $x0 [expr {$tap_bottom - 0.6}] $x1 $y_source_end
             foreach yr $pair_y {
                 via via2 [expr {$x0 + 0.2}] [expr {$yr + 0.55}] [expr {$x1 - 0.2}] [expr {$yr + 4.55}]
@@ -216,7 +244,7 @@ foreach piece $pieces {
                 via via2 [expr {$xs + 0.15}] [expr {$y - 0.14}] [expr {$x1 - 0.2}] [expr {$y + 0.14}]
             }
         } else {
-            set bar [dict get $bars $drain]
+            set bar [dict get $tracks $drain]
             rect m3 $x0 $y_drain_end $x1 [expr {$pair_top - 0.35}]
             foreach yr $pair_y {
                 via via2 [expr {$x0 + 0.2}] [expr {$yr - 4.55}] [expr {$x1 - 0.2}] [expr {$yr - 0.55}]
@@ -226,13 +254,16 @@ foreach piece $pieces {
     }
 }
 
+# A substrate tap in each well gap stands between the B piece's gate strap
+# and the A piece's sources.
+foreach side {-1 1} {
+    vtap [expr {$side * $x_cross}] -7.45 [expr {$tap_top + 0.45}]
+}
+
 # SOURCE AND DRAIN BARS
-dict for {net band} $bars {
-    rect m4 [expr {-$pair_edge}] [lindex $band 0] $pair_edge [lindex $band 1]
-}
-dict for {net band} $gate_buses {
-    rect m2 [expr {-$pair_edge - 1.645}] [lindex $band 0] [expr {$pair_edge + 1.645}] [lindex $band 1]
-}
+swapped_tracks m4 via3 m3 [dict get $bars S1] [dict get $bars S2] $x_cross $pair_edge 1.55
+swapped_tracks m4 via3 m3 [dict get $bars OUTP] [dict get $bars OUTN] $x_cross $pair_edge 1.55
+swapped_tracks m2 via2 m3 [dict get $gate_buses INN] [dict get $gate_buses INP] $x_cross [expr {$pair_edge + 1.645}] 0.5
 
 # 2R_S AND R_D
 # The resistors lie across the block, 2R_S between two dummies of its own
@@ -327,8 +358,9 @@ for {set x -27.0} {$x <= 27.0} {set x [expr {$x + 2.0}]} {
 
 # OUTPUTS DOWN TO THE LOADS
 # Each output leg runs through both output bars, then jogs out on met2 to
-# its bus clear of the resistor bodies.
-set out_leg 14.24
+# its bus clear of the resistor bodies. It lies under a source strap of a B
+# piece, which ends above the gate buses.
+set out_leg 20.54
 foreach {net side} {OUTN -1 OUTP 1} {
     set xs [expr {$side * $out_leg}]
     set bar [dict get $bars $net]
@@ -341,34 +373,33 @@ foreach {net side} {OUTN -1 OUTP 1} {
 }
 
 # CASCODES
+# Eight units, 1 2 2 1 2 1 1 2 like the tails: common-centroid, and the two
+# end units belong to different sides.
+set unit_order {1 2 2 1 2 1 1 2}
 set y_casc [expr {$pair_top + 28.5}]
-set y_tail [expr {$y_casc + 12.0}]
-set casc_units [expr {2 * $casc_fingers / $casc_unit_fingers}]
-set casc_unit_half [expr {$casc_unit_fingers * $pitch_casc / 2.0}]
-set casc_step [expr {2.0 * $casc_unit_half + 1.42}]
-set casc_half [expr {($casc_units - 1) * $casc_step / 2.0 + $casc_unit_half}]
-set casc_buses [list \
-    T1 [list 2.75 4.75] T2 [list 0.35 2.45] S1 [list -2.45 -0.35] S2 [list -4.75 -2.75]]
-foreach {net band} $casc_buses {
+set y_tail [expr {$y_casc + 14.0}]
+set casc_unit_half [expr {($cascode_unit_fingers + 2) * $pitch_casc / 2.0}]
+set casc_step [expr {2.0 * $casc_unit_half + $unit_gap}]
+set casc_half [expr {3.5 * $casc_step + $casc_unit_half}]
+set casc_buses [dict create T1 {2.75 4.75} T2 {0.35 2.45} S1 {-2.45 -0.35} S2 {-4.75 -2.75}]
+dict for {net band} $casc_buses {
     rect m2 [expr {-$casc_half - 0.3}] [expr {$y_casc + [lindex $band 0]}] [expr {$casc_half + 0.3}] [expr {$y_casc + [lindex $band 1]}]
 }
-for {set u 0} {$u < $casc_units} {incr u} {
-    set xu [expr {($u - ($casc_units - 1) / 2.0) * $casc_step}]
-    place $cell_casc $xu $y_casc
-    set side [lindex {1 2 2 1} [expr {$u % 4}]]
-    for {set i 0} {$i <= $casc_unit_fingers} {incr i} {
-        set band [dict get $casc_buses [expr {$i % 2 == 0 ? "T$side" : "S$side"}]]
-        strip_via [strip_x $xu $casc_unit_fingers $pitch_casc $i] [expr {$y_casc + [lindex $band 0] + 0.2}] [expr {$y_casc + [lindex $band 1] - 0.2}]
-    }
+set u 0
+foreach side $unit_order {
+    set xu [expr {($u - 3.5) * $casc_step}]
+    unit $cell_casc $xu $y_casc $cascode_unit_l $cascode_unit_fingers \
+        [list T$side T$side S$side T$side S$side S$side] $casc_buses -1
+    incr u
 }
-gate_bars 0 $casc_half [list $y_casc]
+row_gate_bar $casc_half $y_casc 1
 
 # SOURCE LEGS
 # One straight leg a side from the cascode drain bus through both source
 # bars, down the channel between the B pieces to the head of 2R_S. The tail
 # current enters its tree where the leg meets its own bar.
 set leg_inner 0.75
-set leg_outer 5.25
+set leg_outer 4.2
 set y_leg_top [expr {$y_casc - 0.35}]
 foreach {net side} {S1 -1 S2 1} {
     set a [expr {$side * $leg_inner}]
@@ -391,28 +422,23 @@ foreach {net side} {S1 -1 S2 1} {
 }
 
 # TAILS
-# One active area with a dummy at each end. The drain strips go T1 T2 T2 T1
-# over the left half and T2 T1 T1 T2 over the right, so the row is
-# common-centroid and the strip k from one end and the strip k from the other
-# end belong to opposite tails: each tail owns one end and the same edge stress.
-set tail_nf [expr {2 * $tail_fingers + 2}]
-set tail_half [expr {$tail_nf * $pitch_tail / 2.0}]
-set tail_order {1 2 2 1 1 2 2 1 1 2 2 1 2 1 1 2 2 1 1 2 2 1 1 2}
-place $cell_tail 0 $y_tail
-set tail_buses [list VDD [list 1.8 4.75] T1 [list -1.45 1.45] T2 [list -4.75 -1.8]]
-foreach {net band} $tail_buses {
+# Eight units, T1 T2 T2 T1 T2 T1 T1 T2: common-centroid, and the two end
+# units belong to different tails.
+set tail_unit_half [expr {($tail_unit_fingers + 2) * $pitch_tail / 2.0}]
+set tail_step [expr {2.0 * $tail_unit_half + $unit_gap}]
+set tail_half [expr {3.5 * $tail_step + $tail_unit_half}]
+set tail_buses [dict create VDD {1.8 4.75} T1 {-1.45 1.45} T2 {-4.75 -1.8}]
+dict for {net band} $tail_buses {
     rect m2 [expr {-$tail_half - 0.3}] [expr {$y_tail + [lindex $band 0]}] [expr {$tail_half + 0.3}] [expr {$y_tail + [lindex $band 1]}]
 }
-for {set i 0} {$i <= $tail_nf} {incr i} {
-    set x [strip_x 0 $tail_nf $pitch_tail $i]
-    if {$i % 2 == 1 || $i == 0 || $i == $tail_nf} {
-        set band [dict get $tail_buses VDD]
-    } else {
-        set band [dict get $tail_buses T[lindex $tail_order [expr {($i - 2) / 2}]]]
-    }
-    strip_via $x [expr {$y_tail + [lindex $band 0] + 0.2}] [expr {$y_tail + [lindex $band 1] - 0.2}]
+set u 0
+foreach side $unit_order {
+    set xu [expr {($u - 3.5) * $tail_step}]
+    set nets [list VDD VDD T$side VDD T$side VDD T$side VDD VDD]
+    unit $cell_tail $xu $y_tail $tail_unit_l $tail_unit_fingers $nets $tail_buses 1
+    incr u
 }
-dummy_gate_bars 0 $tail_half $pitch_tail [list $y_tail] [expr {$y_tail - 5.95}]
+row_gate_bar $tail_half $y_tail -1
 
 # tail to cascode
 foreach {net xs} {T1 -14.0 T1 14.0 T2 -8.0 T2 8.0} {
