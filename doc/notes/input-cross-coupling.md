@@ -48,4 +48,4 @@ The same extractions after the fix:
 
 The couplings within a side stay matched (INP–S1 438.7 against INN–S2 437.7 fF, INP–OUTN 244.6 against INN–OUTP 246.2 fF), and so do the totals: INP 734.5 and INN 736.2 fF (0.23 %), S1 1796.7 and S2 1784.2 fF (0.70 %), OUTP 774.3 and OUTN 771.8 fF (0.32 %), from `python3 layout/wiring.py capacitance` on the same netlist. What is left of INP–VDD comes from the A pieces' outer gate straps, both INP, about 6 um from the risers.
 
-The narrower legs and the source bars' jumpers add wiring resistance to the source trees. In Magic's resistance extraction of the flattened stage (`make layout-wiring`, then a scratch deck that drives 1 A from the 2R_S head and sinks it evenly at the pair's source terminals), the mean from the head to the terminals rose from 7.48 to 7.91 ohm on S1 and from 7.12 to 7.42 ohm on S2. Most of each figure is the strip and contact resistance inside the devices, which both drawings share, so the wiring itself grew by 0.43 and 0.30 ohm, about 0.04 % of gain at the plan's sensitivity. The drain paths are 3.37 and 3.26 ohm with both sides driven (3.31 and 3.20 before).
+The narrower legs and the source bars' jumpers add wiring resistance to the source trees. In Magic's resistance extraction of the flattened stage (`make layout-wiring`), with a scratch deck that drives 1 A from the 2R_S head and draws it evenly from the pair's source terminals, the mean drop rose from 7.48 to 7.91 ohm on S1 and from 7.12 to 7.42 ohm on S2. Both drawings share the 4.99 ohm poly contact of the head, which the kit model's head already carries, and the devices' own strips, so the wiring grew by 0.43 and 0.30 ohm, about 0.04 % of gain at the plan's sensitivity, and stays under 3 ohm a side. The drain paths are 3.37 and 3.26 ohm with both sides driven (3.31 and 3.20 before).
