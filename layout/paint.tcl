@@ -107,9 +107,8 @@ proc unit_cell {l fingers} {
         w $unit_w l $l nf [expr {$fingers + 2}] guard 0]
 }
 
-# One unit: nets names the net of each strip from 0 to n, bands the m2 band
-# of each net about yc. Both dummies are tied on side tie_side, the gates
-# are joined on the other.
+# one unit: a net for each strip, an m2 band about yc for each net, the
+# dummies tied on tie_side and the gates joined on the other side
 proc unit {cell xc yc l fingers nets bands tie_side} {
     global unit_w
     set n [expr {$fingers + 2}]

@@ -441,28 +441,28 @@ set res_ring_top [expr {$res_y + 9.0}]
 # targets below the band: SB and SC on the right, VDDC and VG3 on the left
 set targets [dict create 1 [list [expr {$y1 + 2.5}] [expr {$y2 + 2.5}]] -1 {12.0 14.4}]
 foreach side {-1 1} {
-    set xh [expr {$res_x + $side * $res_head}]
-    set xb [expr {$res_x + $side * ($res_head + 3.5)}]
+    set x_head [expr {$res_x + $side * $res_head}]
+    set x_bus [expr {$res_x + $side * ($res_head + 3.5)}]
     lassign [dict get $targets $side] y_target_rb y_target_rb3
     # dummies to the ring
     foreach k {0 3} {
         set y [expr {$res_y + (1.5 - $k) * $res_pitch}]
-        set xr [expr {$res_x + $side * $res_ring}]
-        rect m1 [expr {min($xh, $xr)}] [expr {$y - 1.2}] [expr {max($xh, $xr)}] [expr {$y + 1.2}]
+        set x_ring [expr {$res_x + $side * $res_ring}]
+        rect m1 [expr {min($x_head, $x_ring)}] [expr {$y - 1.2}] [expr {max($x_head, $x_ring)}] [expr {$y + 1.2}]
     }
     # R_B out to its bus and down
     set a [expr {$res_x + $side * ($res_head - 0.5)}]
-    set b [expr {$xb + $side * 1.0}]
+    set b [expr {$x_bus + $side * 1.0}]
     rect m1 [expr {min($a, $b)}] [expr {$y_rb - 1.2}] [expr {max($a, $b)}] [expr {$y_rb + 1.2}]
-    via via1 [expr {$xb - 0.8}] [expr {$y_rb - 1.0}] [expr {$xb + 0.8}] [expr {$y_rb + 1.0}]
-    rect m2 [expr {$xb - 1.0}] [expr {$y_target_rb - 0.4}] [expr {$xb + 1.0}] [expr {$y_rb + 1.2}]
-    via via2 [expr {$xb - 0.2}] [expr {$y_target_rb - 0.2}] [expr {$xb + 0.2}] [expr {$y_target_rb + 0.2}]
-    via via3 [expr {$xb - 0.2}] [expr {$y_target_rb - 0.2}] [expr {$xb + 0.2}] [expr {$y_target_rb + 0.2}]
+    via via1 [expr {$x_bus - 0.8}] [expr {$y_rb - 1.0}] [expr {$x_bus + 0.8}] [expr {$y_rb + 1.0}]
+    rect m2 [expr {$x_bus - 1.0}] [expr {$y_target_rb - 0.4}] [expr {$x_bus + 1.0}] [expr {$y_rb + 1.2}]
+    via via2 [expr {$x_bus - 0.2}] [expr {$y_target_rb - 0.2}] [expr {$x_bus + 0.2}] [expr {$y_target_rb + 0.2}]
+    via via3 [expr {$x_bus - 0.2}] [expr {$y_target_rb - 0.2}] [expr {$x_bus + 0.2}] [expr {$y_target_rb + 0.2}]
     # XRB3 straight down
-    via via1 [expr {$xh - 0.6}] [expr {$y_rb3 - 1.0}] [expr {$xh + 0.6}] [expr {$y_rb3 + 1.0}]
-    rect m2 [expr {$xh - 0.5}] [expr {$y_target_rb3 - 0.4}] [expr {$xh + 0.5}] [expr {$y_rb3 + 1.06}]
-    via via2 [expr {$xh - 0.2}] [expr {$y_target_rb3 - 0.2}] [expr {$xh + 0.2}] [expr {$y_target_rb3 + 0.2}]
-    via via3 [expr {$xh - 0.2}] [expr {$y_target_rb3 - 0.2}] [expr {$xh + 0.2}] [expr {$y_target_rb3 + 0.2}]
+    via via1 [expr {$x_head - 0.6}] [expr {$y_rb3 - 1.0}] [expr {$x_head + 0.6}] [expr {$y_rb3 + 1.0}]
+    rect m2 [expr {$x_head - 0.5}] [expr {$y_target_rb3 - 0.4}] [expr {$x_head + 0.5}] [expr {$y_rb3 + 1.06}]
+    via via2 [expr {$x_head - 0.2}] [expr {$y_target_rb3 - 0.2}] [expr {$x_head + 0.2}] [expr {$y_target_rb3 + 0.2}]
+    via via3 [expr {$x_head - 0.2}] [expr {$y_target_rb3 - 0.2}] [expr {$x_head + 0.2}] [expr {$y_target_rb3 + 0.2}]
 }
 # SB and SC tracks out to the right end
 set x_end [expr {$res_x + $res_head + 3.5}]
