@@ -333,13 +333,13 @@ Findings of the layout plan's review
      - Run that covers it, and its figure
    * - L1
      - The noise bench reads no device by name; the 2R_S read left it. S1, S2, T1, T2, DN1 and DP1 are labelled on metal in the top cell.
-     - The CI sign-off run: noise 2.60 to 2.91 uVrms over the corners and 2.80 uVrms at tt on the extracted stage; the probes of S1, S2, T1 and T2, now in the headroom bench, resolve there. The fault run builds the patched layout, and LVS fails it.
+     - The CI sign-off run: noise 2.60 to 2.91 uVrms over the corners and 2.80 uVrms at tt on the extracted stage; the probes of S1, S2, T1 and T2 resolve there in the headroom bench, whose rows the CI run judges (findings H1 and T5). The fault run builds the patched layout, and LVS fails it.
    * - L2
      - Source trees on met3 and met4, at least 2 um wide, from the ends of 2R_S; no li1 in a signal path.
-     - The estimate above: 0.68 and 0.71 ohm at the sources and at most 2.15 ohm in a drain path. The CI sign-off run: gain 1.971 to 2.012 and offset 1.09 mV at tt on the extracted stage.
+     - The estimate above: 0.68 and 0.71 ohm at the sources and at most 2.15 ohm in a drain path; for the stage as now drawn, 3.37 and 3.26 ohm per drain path including the return (``make layout-wiring``). The CI sign-off run of the redrawn stage: gain 1.971 to 2.013 V/V and offset 1.00 mV at tt (sample 2) on the extracted macro.
    * - L3
      - 2R_S is one body of 20.2 um at the centre.
-     - The CI sign-off run of both configurations: gain 1.971 to 2.012 on the extracted stage, against 1.970 to 2.015 on the schematic.
+     - The CI sign-off run of both configurations: gain 1.971 to 2.013 on the extracted stage, against 1.970 to 2.015 on the schematic.
    * - L4
      - The window was reopened before drawing (attempt 3 above).
      - INL at slow on the extracted stage 0.083 % (``sim transfer --corner slow`` and the CI sign-off run), against 0.082 % on the schematic; 0.082 % at worst over the crossings on the schematic.
@@ -368,24 +368,24 @@ Every block is now drawn in Magic by one script in layout/, with the painting he
      - Area (um²)
      - Matching drawn
    * - presla_bias
-     - 105.2 × 162.7
-     - 17,103
-     - each row A A B A A about one centre, M2 as four units of M1's size around M1, the replicas and MC2 from the same unit; R_B beside its replica between dummies; the NMOS mirror row of equal units with a dummy at each end
+     - 167.2 × 180.7
+     - 30,196
+     - each row A A B A A about one centre, M2 as four units of M1's size around M1, the replicas and MC2 from the same unit; R_B beside its replica between dummies, their bodies along R_S and R_D in the macro (finding S3); the NMOS mirror row of equal units with a dummy at each end
    * - presla_casc
      - 27.0 × 34.7
      - 936
-     - the tail reference in fingers of the tails' 10/2 um, the cascode reference beside it
+     - the tail reference one unit of the tails (six 10/2 um fingers between two dummies), the reference cascode one unit of the tails' cascodes (three 10/0.5 um fingers between two dummies)
    * - presla_input
-     - 236.1 × 184.9
-     - 43,643
-     - findings L5 to L8 below
+     - 236.1 × 186.9
+     - 44,116
+     - findings L5 to L8 below, and S1, S2 and S4
    * - presla_clamp
      - 6.0 × 24.2
      - 145
      - symmetric about the axis between OUTP and OUTN
    * - presla
-     - 377.2 × 238.0
-     - 89,769
+     - 414.0 × 238.0
+     - 98,532
      - mirrored INP and INN, mirrored OUTP and OUTN, controls away from the inputs
 
 The sizes are the cells' bounding boxes and the areas the area_um2 figures of their configurations.
@@ -398,7 +398,7 @@ The input stage sits at the origin, and its axis is the macro's. Each input leav
 Which netlist each bench simulates
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-signoff/presla.toml lists presla with its layout as well as the four blocks. We took that decision from the deck of ``sim transfer --corner tt``: its cells.spice holds the subcircuit presla as one flat extraction, with the blocks' nets under names such as xinput_s1. The probes of S1, S2, T1 and T2 therefore moved from the transfer bench to benches/headroom.sp, which reads v(xdut.xinput_s1) and its kin on the flat macro; the block configurations simulate presla as a schematic around their one extracted block, where the transfer bench now reads the ports alone. No row reads the headroom bench, so a sign-off run does not run it; ``sim headroom --corner tt`` gives the least V_SD over the sweep at 1.8 V as 0.484 V for the pair (vcm 0.4 V), 0.493 V for the cascodes (vcm 0.6 V) and 0.227 V for the tails.
+signoff/presla.toml lists presla with its layout as well as the four blocks. We took that decision from the deck of ``sim transfer --corner tt``: its cells.spice holds the subcircuit presla as one flat extraction, with the blocks' nets under names such as xinput_s1. The probes of S1, S2, T1 and T2 therefore moved from the transfer bench to benches/headroom.sp, which reads v(xdut.xinput_s1) and its kin on the flat macro; the block configurations simulate presla as a schematic around their one extracted block, where the transfer bench now reads the ports alone. The headroom bench now has rows of its own, headroom_tail, headroom_casc and headroom_pair, which every sign-off run judges (findings H1 and T5).
 
 .. list-table::
    :header-rows: 1
@@ -406,7 +406,7 @@ signoff/presla.toml lists presla with its layout as well as the four blocks. We 
 
    * - Bench
      - Netlist
-   * - transfer, noise, cmrr, offset, macro, powerdown, and headroom when run by hand
+   * - transfer, noise, cmrr, offset, macro, powerdown, headroom
      - the analog macro extracted from its layout as one flat cell: four blocks, two kit buffers and their wiring (capacitance only); the sequencer by cosimulation in macro and as kit cells from the kit's SPICE netlist in powerdown
    * - startup
      - presla_bias, presla_casc and presla_input, each extracted from its own layout, with a kit buffer from the kit's SPICE netlist on the enable
@@ -417,7 +417,7 @@ signoff/presla.toml lists presla with its layout as well as the four blocks. We 
    * - sequencer, flow
      - the RTL and gate netlist in Icarus, and the routed sequencer; no transistor netlist
 
-With the whole macro in the transfer bench, single points of the DC sweep at the default reltol of 1e-3 landed up to 0.2 mV off, which gave an INL of 0.23 % at tt (``sim transfer --corner tt``). The extracted bias core made each point start over from gmin stepping. The bench now solves each point to a reltol of 1e-5 with 500 iterations, and gives 0.054 % at the same point, as the hierarchical netlist does.
+With the whole macro in the transfer bench, single points of the DC sweep at the default reltol of 1e-3 landed up to 0.2 mV off, which gave an INL of 0.23 % at tt (``sim transfer --corner tt``). The extracted bias core made each point start over from gmin stepping. The bench then solved each point to a reltol of 1e-5 with 500 iterations and gave 0.054 % at the same point. That still left single points at slow several microvolts off, and the cause lay in the solver's mode, not its tolerance; the sweep is now a slow transient ramp (finding P1).
 
 Findings L5 to L8, A1 and A2
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -430,8 +430,8 @@ Findings L5 to L8, A1 and A2
      - What we did
      - Run that covers it, and its figure
    * - L5
-     - The pair is four equal active areas a row, A B B A, and every active area of the pair and the tails ends in a dummy gate tied to its outer strip. The tail row goes T1 T2 T2 T1 over its left half and T2 T1 T1 T2 over its right, so each tail owns one end.
-     - A scratch netlist of the drawing, not kept, with every finger of the pair and the tails a device of its own carrying the sa and sb of its place (0.29 um end diffusion, 2.29 um pitch), and the input that zeroes the output of the offset bench's circuit. Before the repair: −3.56 mV at tt (1.33 mV from the pair, 2.23 mV from the tails), −3.73 mV at slow and −3.43 mV at fast. After: 0.00 mV at all three. The same netlist without sa and sb gives 0.00 mV. The CI sign-off run's offset, which sees no sa or sb, is 1.44 mV at tt (sample 20).
+     - The pair is four equal active areas a row, A B B A, and every active area of the pair and the tails ends in a dummy gate tied to its outer strip. The tail row went T1 T2 T2 T1 over its left half and T2 T1 T1 T2 over its right, so each tail owned one end; the tails and the cascodes are now eight units each, with dummies of their own (findings S1 and S2).
+     - A scratch netlist of the drawing, not kept, with every finger of the pair and the tails a device of its own carrying the sa and sb of its place (0.29 um end diffusion, 2.29 um pitch), and the input that zeroes the output of the offset bench's circuit. Before the repair: −3.56 mV at tt (1.33 mV from the pair, 2.23 mV from the tails), −3.73 mV at slow and −3.43 mV at fast. After: 0.00 mV at all three. The same netlist without sa and sb gives 0.00 mV. The CI sign-off run's offset, which sees no sa or sb, was 1.44 mV at tt (sample 20). The stress bench now repeats this estimate from the drawing at every corner, with the cascodes and the tail reference in the copy too (finding T2).
    * - L6
      - Every bar and bus of the stage is drawn at full width for both sides, and the INP and INN buses run the same length.
      - The pex check of ``signoff run signoff/presla_input.toml`` and ``python3 layout/wiring.py capacitance`` on its netlist, extracted layout: INP 768.1 and INN 773.1 fF (0.65 %), S1 1828.8 and S2 1819.3 fF (0.53 %), OUTP 800.9 and OUTN 792.0 fF (1.13 %), against 5.84, 5.44 and 2.19 % before the repair.
@@ -443,14 +443,14 @@ Findings L5 to L8, A1 and A2
      - ``make layout-wiring`` (Magic's resistance extraction of the drawn stage, nominal sheet and via resistance): 3.31 ohm on the OUTN side and 3.20 ohm on the OUTP side from the output port through R_D's wiring to VSS with both sides driven, of which 1.00 and 0.96 ohm is the return, against 6.45 and 6.23 ohm before; the budget is 5 ohm.
    * - A1
      - The model carries an output capacitance on each output and an input capacitance on each input. The model bench measures the stage's output admittance at 5 MHz and its differential input capacitance, measures the extracted stage's own pole with the bench's 2 pF, and then fits the model's output capacitance so that the model's pole matches: one step by the ratio of the poles, then two secant steps. It prints both poles.
-     - The CI sign-off run, extracted blocks: at tt the transistor pole is 9.371 MHz, the model's 10.159 MHz (8.4 % high) with the admittance's 842 fF and 9.371 MHz (0.004 %) with the fitted 1242 fF, and the input capacitance 4993 fF. At slow the fit is 1198 fF for 9.159 MHz (0.007 %), at fast 1308 fF for 9.603 MHz (0.008 %). The admittance alone leaves about 400 fF out; we have not traced where that part of the pole comes from, and the fit carries it.
+     - The CI sign-off run, extracted blocks: at tt the transistor pole is 9.371 MHz, the model's 10.159 MHz (8.4 % high) with the admittance's 842 fF and 9.371 MHz (0.004 %) with the fitted 1242 fF, and the input capacitance 4993 fF. At slow the fit is 1198 fF for 9.159 MHz (0.007 %), at fast 1308 fF for 9.603 MHz (0.008 %). The admittance alone leaves about 400 fF out, which the fit carried. Finding H3 replaces the fit with capacitances measured apart.
    * - A2
      - The sequencer bench raises en at 16 evenly spaced phases of the 100 ns clock period and at 0.05 ns before and after each edge (49.95, 50.05, 99.95 and 0.05 ns after a rising edge), and counts the clock edges from en to bias_en, allowing one more only within the 1 ns aperture before a rising edge. It then waits for ready and drops en each time.
      - ``make seq-test`` and ``make seq-test-netlist``, and the sequencer row of the CI sign-off run: 0 failures on the RTL and on the netlist, with 2 edges from en to bias_en at all 20 phases.
 
 The faults of signoff/presla.toml now act on the drawings where a drawing exists. clamp_gate_swapped puts the clamp's nfet gate on the inverter's output in the schematic and in layout/presla_clamp.tcl alike, so that LVS matches and the names the transfer bench probes survive; the gain then falls to 0.056 to 0.066 V/V at tt (``sim transfer --corner tt`` on a patched copy). pair_body_vdd and rd_missing_via plant their slips in the redrawn layout/presla_input.tcl. The CI sign-off runs catch all four faults.
 
-The whole of ``.ci/run`` on a clean clone with an empty HOME took 1838 s on this machine (8 cores), just over the 30 minutes we aim at; an earlier run of the same design took 1943 s. ``make test`` now runs the six configurations side by side. The five small ones ended within 12 minutes of the start of sign-off; signoff/presla.toml took 29 minutes, 18 of them for its rows and 11 for its three faults. Most of that is the transfer bench on the flat macro, whose every point needs gmin stepping and a reltol of 1e-5 (twelve points a corner, about 1.5 minutes each, and again for the clamp fault), and the model bench, which fits each corner in about 3 minutes and runs again for the pair-body fault.
+The whole of ``.ci/run`` on a clean clone with an empty HOME took 1838 s on this machine (8 cores), just over the 30 minutes we aim at; an earlier run of the same design took 1943 s. ``make test`` now runs the six configurations side by side. The five small ones ended within 12 minutes of the start of sign-off; signoff/presla.toml took 29 minutes, 18 of them for its rows and 11 for its three faults. Most of that is the transfer bench on the flat macro, whose every point needs gmin stepping and a reltol of 1e-5 (four point sets of 101 points a corner, twelve in all, about 1.5 minutes each, and again for the clamp fault), and the model bench, which fits each corner in about 3 minutes and runs again for the pair-body fault.
 
 Model, sequencer and flow
 -------------------------
@@ -488,4 +488,90 @@ In the CI sign-off run (``.ci/run`` on a clean clone, 2026-12-25) the model agre
      - None yet: the hard macro presla_top stands in signoff/pending, and the datasheet says so.
      - wakeup, function and powerdown, which run the joined macro
 
-Each fault of this round is a slip in a file that a bench reads, and the CI sign-off run catches each one. clamp_gate_swapped puts the clamp's nfet gate on the inverter's output, and the gain falls to 0.045 to 0.079 V/V at all twelve points. pair_body_vdd draws the pair in the supply well, and the model's gain error rises to 18.0 to 20.3 % at the three corners. count_no_clear leaves the counter without its asynchronous clear, and the sequencer bench counts 304 failed checks. The whole of ``.ci/run`` on a clean clone with an empty HOME took 557 s on this machine (8 cores), with both sign-off runs, the flow and the faults.
+Each fault of this round is a slip in a file that a bench reads, and the CI sign-off run catches each one. clamp_gate_swapped puts the clamp's nfet gate on the inverter's output, and the gain fell to 0.045 to 0.079 V/V at all twelve point sets of the transfer bench; the fault is now aimed at function_typical (finding P1). pair_body_vdd draws the pair in the supply well, and the model's gain error rises to 18.0 to 20.3 % at the three corners. count_no_clear leaves the counter without its asynchronous clear, and the sequencer bench counts 304 failed checks. The whole of ``.ci/run`` on a clean clone with an empty HOME took 557 s on this machine (8 cores), with both sign-off runs, the flow and the faults.
+
+Edge stress, headroom and a shorter run
+---------------------------------------
+
+The fourth review read the drawn blocks and the analog macro and found one error that no sign-off run can see, the tail reference's edge stress, and a few gaps in the benches and the model. This round answers its findings S1 to S4, H1 to H5, P1, T2 and T5. "The CI run" below is ``.ci/run`` on a clean clone with an empty HOME at the round's last design commit, 2026-12-25; its sign-off runs are the source of every figure that names it, on the extracted layout unless the row says otherwise. All six configurations ended in SIGNOFF PASS, and all five faults were caught.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 45 50
+
+   * - #
+     - What we did
+     - Run that covers it, and its figure
+   * - S1
+     - The tails and the tail reference are built from one unit, six fingers of 10/2 um between two dummy gates in an active area of their own. The reference is one unit in presla_casc and each tail four in presla_input, in the order T1 T2 T2 T1 T2 T1 T1 T2, so the row is common-centroid and its two end units belong to different tails. Every unit is the same generated cell, so every finger of the reference has its twin in each tail.
+     - The stress bench (finger-level copy with each finger's sa and sb, extracted bias core, mismatch off). On the drawing at 0c82a71, run once by hand (``sim stress --corner C``), each tail carried 72.61 uA against a reference of 19.58 uA at tt, a ratio error of −7.30 %, and −9.22 % at slow and −6.11 % at fast: the shortfall that the review's own deck put at 0.932, 0.923 and 0.937. Our copy differs from the review's most at slow; we did not trace why. The CI run on the redrawn blocks gives −0.029 % at tt, −0.099 % at slow and +0.0004 % at fast against ±1 %, and a copy without the stress terms gives −0.032, −0.119 and +0.001 %, so what remains is the mirror's own V_SD error.
+   * - S2
+     - The reference cascode and the tails' cascodes come from one unit, three fingers of 10/0.5 um between two dummy gates; the reference cascode is one unit and each tail cascode four, in the tails' order.
+     - The stress bench's copy carries the cascodes finger by finger (12 a side, 3 in the reference); stress_ratio above. The headroom rows below see the cascodes' V_SD.
+   * - S3
+     - R_B and its replica now lie horizontally above the core rows of presla_bias, in a substrate ring of their own, so that in the macro all 17 resistor bodies (R_B, its replica, 2R_S, R_D and their dummies) lie along x. The bias core grew from 105.2 × 162.7 to 167.2 × 180.7 um and the macro from 377.2 to 414.0 um wide.
+     - A KLayout read of build/layout/presla.gds, every res_high_po body along x. Gain 1.971 to 2.013 V/V over the corners in the CI run, against 1.971 to 2.013 before.
+   * - S4
+     - The input stage's couplings are mirrored, not only each net's total: one gate strap a pair piece on its outer side, the B pieces' straps starting with a drain so that a source strap lies beside each source leg, narrower legs, a substrate tap in each well gap, and the gate buses, output bars and source bars swapping tracks over the A pieces. In the macro a second met5 riser passes INP as the first passes INN. The note "Input stage: mirrored couplings" gives the steps and one failed attempt.
+     - The C lines of ``signoff extract signoff/presla_input.toml presla_input`` and, for VDD, of ``signoff extract signoff/presla_analog.toml presla``, extracted layout; the table below.
+   * - H1
+     - The headroom bench has rows of the project's own at every corner, over vdd 1.71 and 1.89 V and vcm 0.4 and 0.6 V: headroom_tail, headroom_casc and headroom_pair, each the least V_SD − V_dsat of either side at both ends and the centre of the ±50 mV sweep, at least 50 mV.
+     - The CI run: tails 66.5 mV at worst (slow, 1.71 V, vcm 0.6 V, with V_SD 0.171 V and V_dsat 0.104 V), cascodes 172 mV (same point), pair 167 mV (fast, 1.89 V, vcm 0.4 V).
+   * - H2
+     - The model bench's transistor sweeps (the stage's transfer and common-mode sweeps and the pair's sweeps) are slow ramps at the transfer bench's reltol of 1e-5, as in P1.
+     - ``sim model --corner C`` before and after: model_gain moved from 0.0008 to 0.0005 % at tt, 0.019 to 0.010 % at slow and 0.062 to 0.054 % at fast, more than the review's 0.0004 %; the old fast transistor INL of 0.334 % was a solver artefact, the stage's INL there is 0.046 %. The CI run: 0.0004, 0.010 and 0.056 %.
+   * - H3
+     - Nothing is fitted to the model's pole. The model bench measures three capacitances apart on the extracted stage, each as an admittance at 100 kHz with the ports that are not driven held by sources at their operating levels: cout (each output to ground), cin (each input to ground) and ccross (each input to the opposite output, read in the reverse direction, since the forward transadmittance also holds the pair's transcapacitance). model/presla.va carries each as its own parameter. The bench prints the model's pole against the stage's at 1, 2 and 4 pF.
+     - The CI run, model against the extracted blocks: at tt cout 535 fF, cin 3976 fF and ccross 332 fF, of which 245 fF is wiring in the extraction. The model's pole is 5.2, 4.3 and 2.6 % above the stage's at 1, 2 and 4 pF at tt, 5.4, 4.0 and 2.1 % at slow, and 4.9, 4.5 and 3.1 % at fast (at 2 pF, 9.83 against 9.43 MHz at tt). The first time constants agree; the rest comes from the pair's source nodes, which the model has without capacitance (note "The model's pole from capacitances measured apart"). No row gates the pole.
+   * - H4
+     - Each block configuration lists every drawn leaf block with its layout, the block under judgement first, so that its row runs with the whole macro drawn.
+     - The CI run of signoff/presla_bias.toml, presla_casc.toml, presla_input.toml and presla_clamp.toml: DRC, LVS and extraction of all four leaves in each, and the locked row on extracted netlists.
+   * - H5
+     - The stale figures of L1 and L2 are corrected, the count of transfer points is four point sets of 101 points a corner (twelve sets in all), the headroom probes are judged in CI, and the paragraph on the tighter solver says what it did not fix.
+     - This document, against the CI run.
+   * - P1
+     - The sign-off's .spiceinit sets the kit's hs compatibility mode, in which ngspice solves every .dc point from scratch with junction initialisation. A scratch copy of the deck swept at 11 points logged 11 gmin-stepping starts under ``ngbehavior=hsa`` and 2 under ``ngbehavior=a``. Each point then stops wherever its own solve meets the tolerance. The transfer bench is now a transient ramp of 1 mV/ms at reltol 1e-5 (a step of a tenth of a point, since one point a step read the gain 2.7 ppm high), written out by ``linearize`` as the same 101 points. clamp_gate_swapped is aimed at function_typical, the macro bench at tt alone; pair_body_vdd stays on model_gain and count_no_clear on sequencer, the shortest benches that catch them for their own reason.
+     - ``sim transfer --corner C`` on the same flat extraction, old sweep against ramp: the same gain within 0.03 ppm and INL within 0.000001 % of span at all eight point sets of tt and fast; at slow within 12 ppm and 0.00062 % of span, where two points checked against operating points solved to 1e-9 put the old sweep 5.5 and 6.4 uV off and the ramp 0.05 uV (note "The transfer sweep solved every point from scratch"). The bench took 720, 530 and 111 s at tt, slow and fast, and takes 37, 31 and 30 s. ``.ci/run`` took 1838 s before this round and 714 s in the CI run, against the 25 minutes we aim at.
+   * - T2
+     - The stress bench (benches/stress.tcl, presla/stress.py) reads each gate's box and nets from Magic's device records of the flattened drawing, finds its active area in the GDS, and assigns it to its schematic device by model, finger size, gate net and the pair of drain and source nets; a finger left unassigned, or a finger count unlike the schematic's nf, fails the bench. stress_sensitivity is the smaller of two offsets, one side's stress with the other side's terms off (sa = sb = 0) or far from any edge (1000 um), since sa and sb written in metres put every finger at an edge and still read tens of millivolts against terms that are off. Its planted fault, tail_owns_ends, joins both outer strips of the tail row's last unit to T1 and two middle strips of T1 units to T2, so that each tail keeps 24 fingers and LVS matches.
+     - The CI run: stress_offset −0.00005 mV at every corner (the bench's own residue; the copy without stress terms reads the same), stress_ratio as in S1, stress_sensitivity 12.0, 12.8 and 11.4 mV at tt, slow and fast (14.2 mV at tt with the other side's terms off, of which 5.5 mV from the pair and 8.6 mV from the tails and cascodes). The fault is caught by stress_offset at 0.93 to 1.06 mV. A 'tool:' row, edge_stress, in signoff/pending says that the sign-off's extraction cannot carry sa and sb and that this bench stands in.
+   * - T5
+     - V_dsat comes from replica kit fingers of each unit's W and L (10/2 um pfet_01v8 for the tails, 10/0.5 um for the cascodes, 10/2 um pfet_01v8_lvt for the pair) whose drain, gate, source and body copy the extracted nodes through voltage-controlled sources, so that no device of the macro is read by name.
+     - The headroom rows of H1 in the CI run.
+
+Couplings of the input stage, from the extraction, before and after the redraw:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Coupling (fF)
+     - Before
+     - After
+   * - INN–S1 against INP–S2
+     - 8.35 / 2.28
+     - 1.27 / 1.11
+   * - S1–OUTP against S2–OUTN
+     - 9.35 / 2.59
+     - 2.35 / 2.09
+   * - INP–OUTP against INN–OUTN
+     - 7.98 / 6.32
+     - 6.62 / 6.87
+   * - INP–VDD against INN–VDD, analog macro
+     - 0.60 / 2.15
+     - 2.44 / 2.12
+   * - totals INP / INN
+     - 768.1 / 773.1 (0.65 %)
+     - 734.5 / 736.2 (0.23 %)
+   * - totals S1 / S2
+     - 1828.8 / 1819.3 (0.53 %)
+     - 1796.7 / 1784.2 (0.70 %)
+   * - totals OUTP / OUTN
+     - 800.9 / 792.0 (1.13 %)
+     - 774.3 / 771.8 (0.32 %)
+
+The rest of INP–VDD's excess comes from the A pieces' outer gate straps, both INP, about 6 um from the supply risers. Within a side the couplings stay matched: INP–S1 438.7 against INN–S2 437.7 fF, and INP–OUTN 244.6 against INN–OUTP 246.2 fF. The drain paths measure 3.37 and 3.26 ohm with the return, against 3.31 and 3.20 before (``make layout-wiring``).
+
+The redraw moved two rows that the stress does not explain. The offset's worst sample at tt went from 1.44 mV (sample 20) to 1.00 mV (sample 2), and CMRR's from 79.8 dB (fast, vcm 0.4 V, sample 21) to 83.8 dB (sample 1). The devices and their sizes are the same; extraction renumbers the fingers, so each seed's mismatch draws now land on other fingers. We read both as the same statistics on a new draw, not as a gain of the redraw.
+
+In the CI run the configurations ran side by side. signoff/presla.toml took 470 s for its rows and 141 s for its four faults, and the other five ended within 5 minutes of the start of sign-off.

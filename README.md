@@ -18,8 +18,8 @@ PRESLA is a bridge-sensor preamplifier, a hard macro on SKY130 that sits between
 | Block | Files | Content |
 |---|---|---|
 | presla_bias | cells/presla_bias.spice, layout/presla_bias.tcl | beta multiplier (K = 4, pfet_01v8_lvt at the pair's L and current density, R_B of res_high_po), replica that gives both core devices the same V_SD, start-up, header and footers for power-down, NMOS sinks |
-| presla_casc | cells/presla_casc.spice, layout/presla_casc.tcl | tail reference and wide-swing cascode bias, both gate lines pulled to VDD while down |
-| presla_input | cells/presla_input.spice, layout/presla_input.tcl | lvt pair (2000/2 um a side, bodies at their sources), 2R_S of 2.44 kohm, two cascoded pfet_01v8 tails of 78 uA, R_D of four 4.07 kohm units a side |
+| presla_casc | cells/presla_casc.spice, layout/presla_casc.tcl | tail reference and its cascode, each one unit of the tails' and cascodes' own, and the wide-swing cascode bias; both gate lines pulled to VDD while down |
+| presla_input | cells/presla_input.spice, layout/presla_input.tcl | lvt pair (2000/2 um a side, bodies at their sources), 2R_S of 2.44 kohm, two cascoded pfet_01v8 tails of 78 uA, each four units of the reference's, R_D of four 4.07 kohm units a side |
 | presla_clamp | cells/presla_clamp.spice, layout/presla_clamp.tcl | transmission gate across the outputs with its own inverter |
 | presla | cells/presla.spice, layout/presla.tcl | the analog macro: the four blocks, with kit buffers on the two controls, each buffer in its own substrate ring |
 | presla_seq | rtl/presla_seq.sv | enable synchroniser, counter, clamp release at 12 cycles and ready at 20, clock gated by a kit cell while en is low |
@@ -28,7 +28,7 @@ Every block and the analog macro are drawn in Magic, one script each, with the p
 
 ## Results
 
-Every figure below is from the sign-off run `signoff run signoff/presla.toml` that `make test` makes, and is the worst over the corners tt (1.8 V, 27 °C), slow (ss, 1.71 V, −40 °C, resistors and capacitors high) and fast (ff, 1.89 V, 85 °C, low), unless the row is set at typical only. Every bench that instantiates the macro simulates the analog macro presla extracted from its layout as one flat cell (capacitance only): all four blocks, the two control buffers and the wiring between them. The start-up bench instantiates the bias core, the cascode bias and the input stage directly and simulates each extracted from its own layout, and so does the model bench. The sequencer's kit cells and the start-up bench's enable buffer come from the kit's SPICE netlists, which is why sign-off marks those rows "met on the schematic".
+Every figure below is from the sign-off run `signoff run signoff/presla.toml` that `make test` makes, and is the worst over the corners tt (1.8 V, 27 °C), slow (ss, 1.71 V, −40 °C, resistors and capacitors high) and fast (ff, 1.89 V, 85 °C, low), unless the row is set at typical only. Every bench that instantiates the macro simulates the analog macro presla extracted from its layout as one flat cell (capacitance only): all four blocks, the two control buffers and the wiring between them. The start-up bench instantiates the bias core, the cascode bias and the input stage directly and simulates each extracted from its own layout, and so does the model bench. The transfer bench sweeps the input as a slow transient ramp, since the kit's hs mode would solve every point of a .dc sweep from scratch. The sequencer's kit cells and the start-up bench's enable buffer come from the kit's SPICE netlists, which is why sign-off marks those rows "met on the schematic".
 
 | Row | Limit | Worst | Where | Range over corners | Simulated extracted |
 |---|---|---|---|---|---|
@@ -36,49 +36,60 @@ Every figure below is from the sign-off run `signoff run signoff/presla.toml` th
 | inl | ≤ 0.1 % | 0.082 % | slow, 1.71 V, vcm 0.4 V | 0.041 to 0.082 | the macro |
 | noise | ≤ 6 uVrms | 2.91 uVrms | fast | 2.60 to 2.91 | the macro |
 | noise_typical (stretch) | ≤ 3.5 uVrms at tt | 2.80 uVrms | tt | | the macro |
-| cmrr | ≥ 74 dB | 79.8 dB | fast, vcm 0.4 V, sample 21 of 30 | 79.8 to 135 | the macro |
-| offset (stretch) | ≤ 3 mV | 1.44 mV | tt, sample 20 of 30 | judged at tt | the macro |
+| cmrr | ≥ 74 dB | 83.8 dB | fast, vcm 0.4 V, sample 1 of 30 | 83.8 to 110.5 | the macro |
+| offset (stretch) | ≤ 3 mV | 1.00 mV | tt, sample 2 of 30 | judged at tt | the macro |
 | wakeup | ≤ 10 us | 1.39 us | slow | 1.37 to 1.39 | the macro; sequencer in cosimulation |
 | powerdown | ≤ 1 uA | 0.187 uA | fast | 0.081 to 0.187 | the macro; sequencer as kit cells |
 | supply | ≤ 260 uA at tt | 200.6 uA | tt | | the macro; sequencer in cosimulation |
 | function_typical | 1.88 to 2.12 V/V at tt | 1.995 V/V | tt | | the macro; sequencer in cosimulation |
 | function | 1.88 to 2.12 V/V | 1.989 V/V | fast | 1.989 to 1.995 | the macro; sequencer in cosimulation |
 | startup | ≤ 10 us | 2.17 us | slow | 2.00 to 2.17 | bias core, cascode bias and input stage, each alone |
-| model_gain | ≤ 1 % | 0.062 % | fast | 0.0008 to 0.062 | bias core, cascode bias and input stage, each alone |
+| model_gain | ≤ 1 % | 0.056 % | fast | 0.0004 to 0.056 | bias core, cascode bias and input stage, each alone |
 | sequencer | 0 failed checks | 0 | RTL and gate netlist in Icarus | | none (logic) |
 | flow_setup | ≥ 0 ns | 8.61 ns | ss Liberty, en to the clamp register | slow 8.61, fast 9.49 | none (routed sequencer) |
 | flow_hold | ≥ 0 ns | 0.106 ns | ff Liberty, sync_first to bias_en | slow 0.578, fast 0.106 | none (routed sequencer) |
 | flow_violations | 0 | 0 | router, antenna check and KLayout DRC | | none (routed sequencer) |
 
+The project's own rows are judged in the same run and gate CI like the specification's. The headroom rows take V_dsat from replica kit fingers that copy the extracted nodes; the stress rows simulate finger-level copies of the drawn pair, tails, cascodes and tail reference with each finger's sa and sb, which Magic's extraction does not carry.
+
+| Row | Limit | Worst | Where | Range over corners | Simulated |
+|---|---|---|---|---|---|
+| headroom_tail | V_SD − V_dsat ≥ 50 mV | 66.5 mV | slow, 1.71 V, vcm 0.6 V | 66.5 to 119 mV | the extracted macro |
+| headroom_casc | V_SD − V_dsat ≥ 50 mV | 172 mV | slow, 1.71 V, vcm 0.6 V | 172 to 772 mV | the extracted macro |
+| headroom_pair | V_SD − V_dsat ≥ 50 mV | 167 mV | fast, 1.89 V, vcm 0.4 V | 167 to 880 mV | the extracted macro |
+| stress_offset | within ±0.2 mV | −0.00005 mV | every corner | | finger-level copy of the drawing, bias core extracted |
+| stress_ratio | within ±1 % | −0.099 % | slow | −0.099 to +0.0004 % | finger-level copy of the drawing, bias core extracted |
+| stress_sensitivity | ≥ 2 mV | 11.4 mV | fast | 11.4 to 12.8 mV | finger-level copy of the drawing, bias core extracted |
+
 Gain and INL are swept over vdd 1.71 and 1.89 V and vcm 0.4 and 0.6 V; noise runs from 10 Hz to 10 kHz with the bridge resistors noiseless; wake-up is from the enable edge to the output within 0.1 % of span, with the sequencer acting; power-down has en low and the 10 MHz clock running; start-up is from the start of a 2 us supply ramp.
 
-Each drawn block and the macro has its own configuration, which judges DRC in KLayout's and Magic's rules, LVS, extraction and one locked row on the drawn cell alone. All five end in SIGNOFF PASS in the same CI run.
+Each drawn block and the macro has its own configuration, which judges DRC in KLayout's and Magic's rules, LVS, extraction and one locked row on the drawn cell. A block's configuration lists every drawn leaf block with its layout, so its row runs with the whole macro drawn. All five end in SIGNOFF PASS in the same CI run.
 
 | Cell | Configuration | Size | Area | Locked row on the drawn cell |
 |---|---|---|---|---|
-| presla_bias | signoff/presla_bias.toml | 105.2 by 162.7 um | 17,103 um² | startup |
+| presla_bias | signoff/presla_bias.toml | 167.2 by 180.7 um | 30,196 um² | startup |
 | presla_casc | signoff/presla_casc.toml | 27.0 by 34.7 um | 936 um² | inl, through the transfer bench |
-| presla_input | signoff/presla_input.toml | 236.1 by 184.9 um | 43,643 um² | gain |
+| presla_input | signoff/presla_input.toml | 236.1 by 186.9 um | 44,116 um² | gain |
 | presla_clamp | signoff/presla_clamp.toml | 6.0 by 24.2 um | 145 um² | wakeup, through the macro bench |
-| presla (analog macro) | signoff/presla_analog.toml | 377.2 by 238.0 um | 89,769 um² | function, through the macro bench |
+| presla (analog macro) | signoff/presla_analog.toml | 414.0 by 238.0 um | 98,532 um² | function, through the macro bench |
 
 The schematic figures, the crossings, the input stage's matching and wiring estimates and the macro's floorplan are in doc/design_review.rst.
 
 ![Analog macro layout](doc/presla_layout.png)
 
-The kit's res_high_po model has no voltage coefficient in ngspice, so the INL above leaves out that of the resistors. Rows that are not met and parts that are not built yet are listed in signoff/pending, which `make test` prints. Every row of the specification is met. The list holds the hard macro presla_top, which is not built yet, and the sign-off's blind spot for edge stress (a 'tool:' row), both under keys that no check reads, and the project's own row stress_ratio, which the drawn tail reference misses by 6 to 9 % (note "The tails carry 6 to 9 % less than four times the tail reference"). Until the reference and the tails are drawn from one unit, signoff/presla.toml can at best end in SIGNOFF OPEN.
+The kit's res_high_po model has no voltage coefficient in ngspice, so the INL above leaves out that of the resistors. Rows that are not met and parts that are not built yet are listed in signoff/pending, which `make test` prints. Every row of the specification and every row of our own is met, and all six configurations end in SIGNOFF PASS. The list holds the hard macro presla_top, which is not built yet, and the sign-off's blind spot for edge stress (a 'tool:' row that the stress bench stands in for), both under keys that no check reads.
 
 ## Model, sequencer layout and datasheet
 
 | Part | Files | Content |
 |---|---|---|
-| Verilog-A model | model/presla.va, presla/model.py, presla/fit.py | the pair's equation with EKV branches, g_ds, R_D driving the loads, common-mode gain and input noise; the model bench fits it at each corner from the extracted stage and compares the gain |
+| Verilog-A model | model/presla.va, presla/model.py, presla/fit.py | the pair's equation with EKV branches, g_ds, R_D driving the loads, common-mode gain and input noise; the model bench fits it at each corner from the extracted stage, with its output, input and cross capacitances measured apart, and compares its gain with the stage's, and its pole at 1, 2 and 4 pF |
 | Edge-stress bench | benches/stress.tcl, presla/stress.py | finger-level copies of the drawn pair, tails, cascodes and tail reference, each finger with the sa and sb of its place in the drawing, which Magic's extraction does not carry; rows stress_offset, stress_ratio and stress_sensitivity at every corner |
 | Long bridge sweep | presla/sweep.py, doc/sweep.md | the model at each corner's fitted parameters through a 0.1 mV bridge ramp and a 4 s seeded noise record |
 | Sequencer layout | flow/presla_seq.tcl, flow/config.mk, flow/presla_seq.sdc, flow/README.md | the stock OpenROAD flow for sky130hd with slow and fast corners and a 5 % derate, then timing, routing and DRC counts of the final layout |
 | Datasheet | doc/datasheet.md, doc/plots.py | pinout, operating conditions, every row with its worst figure and its source, and the main curves drawn from the sign-off run's own output |
 
-The planted faults of signoff/presla.toml are patches in tests/faults: the clamp's nfet gate on the inverter's output in its schematic and its drawing alike, so that LVS matches (caught by gain), the pair drawn in the supply well so its bodies sit at VDD (caught by model_gain), and the counter without its asynchronous clear (caught by sequencer). signoff/presla_input.toml plants one R_D unit without its via, which LVS catches.
+The planted faults of signoff/presla.toml are patches in tests/faults: the clamp's nfet gate on the inverter's output in its schematic and its drawing alike, so that LVS matches (caught by function_typical), the pair drawn in the supply well so its bodies sit at VDD (caught by model_gain), the counter without its asynchronous clear (caught by sequencer), and one tail owning the outer finger at both ends of its row, as the first drawing did (caught by stress_offset). signoff/presla_input.toml plants one R_D unit without its via, which LVS catches.
 
 ## Commands
 
@@ -104,7 +115,7 @@ make plots    # the datasheet curves in doc/ from build/signoff/presla, or from 
 | matplotlib | the datasheet curves (doc/plots.py); CI does not draw them |
 | Magic 8.3 | draws each block from the kit's generators and assembles the analog macro with two kit cells (layout/*.tcl); its resistance extraction gives the input stage's wiring estimate (`make layout-wiring`) |
 | OpenROAD 26Q2 with OpenROAD-flow-scripts | the sequencer's layout through the stock sky130hd flow, and its timing (flow/presla_seq.tcl) |
-| KLayout 0.30 | the layout plot (layout/plot.py, Python module), the flow's GDS and the kit's DRC deck on the sequencer's layout |
+| KLayout 0.30 | the layout plot (layout/plot.py, Python module), the active areas that the stress bench reads, the flow's GDS and the kit's DRC deck on the sequencer's layout |
 | GNU make | the build |
 
 .ci/run installs the Python packages and make when they are missing, and passes with an empty HOME.

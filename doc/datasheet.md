@@ -22,7 +22,7 @@ The analog blocks form the drawn analog macro presla, whose controls are BIAS_EN
 |---|---|---|---|
 | VDD | met5 | top rail, and a rail along the bottom joined to it on the right | supply |
 | VSS | met5 | bottom rail | ground |
-| INP, INN | met3 | bottom, at the outer corners, mirrored | inputs |
+| INP, INN | met3 | bottom, 116.6 um either side of the input stage's axis, mirrored | inputs |
 | OUTN, OUTP | met4 | bottom, 21.25 um either side of the axis, mirrored | outputs |
 | CLAMP_D | met3 | bottom, between the outputs | clamp control from the sequencer, through a kit buffer |
 | BIAS_EN_D | met2 | top left, far from the inputs | bias enable from the sequencer, through a kit buffer |
@@ -49,28 +49,41 @@ Every row of the specification's limit table is listed below with its worst figu
 | gain | 1.88 to 2.12 V/V | 1.971 V/V | fast, 1.71 V, vcm 0.4 V | extracted macro |
 | inl | ≤ 0.1 % of span | 0.082 % | slow, 1.71 V, vcm 0.4 V | extracted macro |
 | noise | ≤ 6 µVrms, 10 Hz to 10 kHz | 2.91 µVrms | fast | extracted macro, .noise |
-| cmrr | ≥ 74 dB at 1 kHz | 79.8 dB | fast, vcm 0.4 V, sample 21 of 30 | extracted macro |
+| cmrr | ≥ 74 dB at 1 kHz | 83.8 dB | fast, vcm 0.4 V, sample 1 of 30 | extracted macro |
 | wakeup | ≤ 10 µs | 1.39 µs | slow | extracted macro, sequencer RTL by cosimulation |
 | powerdown | ≤ 1 µA | 0.187 µA | fast | extracted macro, sequencer as kit cells at transistor level |
 | supply | ≤ 260 µA at tt | 200.6 µA | tt | extracted macro, sequencer RTL by cosimulation |
-| offset (stretch) | ≤ 3 mV | 1.44 mV | tt, sample 20 of 30 | extracted macro |
+| offset (stretch) | ≤ 3 mV | 1.00 mV | tt, sample 2 of 30 | extracted macro |
 | noise_typical (stretch) | ≤ 3.5 µVrms at tt | 2.80 µVrms | tt | extracted macro, .noise |
 | function_typical | 1.88 to 2.12 V/V at tt | 1.995 V/V | tt | extracted macro, sequencer RTL by cosimulation |
 | function | 1.88 to 2.12 V/V | 1.989 V/V | fast | extracted macro, sequencer RTL by cosimulation |
 | startup | ≤ 10 µs | 2.17 µs | slow | extracted blocks, with a kit buffer on the enable |
-| model_gain | ≤ 1 % | 0.062 % | fast | model against the extracted blocks |
+| model_gain | ≤ 1 % | 0.056 % | fast | model against the extracted blocks |
 | sequencer | 0 failed checks | 0 | RTL and gate netlist | sequencer in Icarus |
 | flow_setup | ≥ 0 ns | 8.61 ns | ss Liberty at 1.60 V | sequencer layout from the stock OpenROAD flow |
 | flow_hold | ≥ 0 ns | 0.106 ns | ff Liberty at 1.95 V | sequencer layout from the stock OpenROAD flow |
 | flow_violations | 0 | 0 | router, antenna check, KLayout DRC | sequencer layout from the stock OpenROAD flow |
 
-Every row is met. The long records of the model, a 0.1 mV bridge ramp and a 4 s noise record at each corner, are in doc/sweep.md with the run that made them.
+Every row is met. The project adds rows of its own to the same run, which gate CI like the specification's:
+
+| Row | Limit | Worst | Where | Source |
+|---|---|---|---|---|
+| headroom_tail | V_SD − V_dsat ≥ 50 mV | 66.5 mV | slow, 1.71 V, vcm 0.6 V | extracted macro, V_dsat from replica kit fingers |
+| headroom_casc | V_SD − V_dsat ≥ 50 mV | 172 mV | slow, 1.71 V, vcm 0.6 V | extracted macro, V_dsat from replica kit fingers |
+| headroom_pair | V_SD − V_dsat ≥ 50 mV | 167 mV | fast, 1.89 V, vcm 0.4 V | extracted macro, V_dsat from replica kit fingers |
+| stress_offset | within ±0.2 mV | −0.00005 mV | every corner | finger-level copy of the drawing with each finger's sa and sb |
+| stress_ratio | within ±1 % | −0.099 % | slow | finger-level copy of the drawing with each finger's sa and sb |
+| stress_sensitivity | ≥ 2 mV | 11.4 mV | fast | finger-level copy of the drawing with each finger's sa and sb |
+
+The headroom rows cover the tails, their cascodes and the pair at both ends and the centre of the ±50 mV sweep over the supply and common-mode ranges. The stress rows cover the edge stress of each finger's place in its active area, which the extracted netlists do not carry: the offset it leaves, the tails' current against four times the tail reference's, and the bench's own sensitivity.
+
+The long records of the model, a 0.1 mV bridge ramp and a 4 s noise record at each corner, are in doc/sweep.md with the run that made them.
 
 **INL.** The kit's res_high_po model has no voltage coefficient in ngspice, so the INL above and in the plot leaves out that of the resistors. It holds the pair's own nonlinearity only.
 
 **Noise.** ngspice has no periodic noise analysis, and the sequencer is silent in .noise. The noise figures of this clocked macro are therefore an estimate from .noise, with the analog blocks awake and the controls held. The bridge resistors are noiseless in the bench, so the figure is the macro's own.
 
-**Area.** The analog macro covers 377.2 × 238.0 µm (89,769 µm²). Of that, the input stage is 236.1 × 184.9 µm (43,643 µm²), the bias core 105.2 × 162.7 µm (17,103 µm²), the cascode bias 27.0 × 34.7 µm (936 µm²) and the clamp 6.0 × 24.2 µm (145 µm²); the rest is the two buffers in their rings, the supply rails and the wiring. The figures are the area_um2 of each cell's sign-off configuration. The sequencer's routed block is not yet placed beside it. Area is reported and not bound.
+**Area.** The analog macro covers 414.0 × 238.0 µm (98,532 µm²). Of that, the input stage is 236.1 × 186.9 µm (44,116 µm²), the bias core 167.2 × 180.7 µm (30,196 µm², a T shape whose bounding box overstates it), the cascode bias 27.0 × 34.7 µm (936 µm²) and the clamp 6.0 × 24.2 µm (145 µm²); the rest is the two buffers in their rings, the supply rails and the wiring. The figures are the area_um2 of each cell's sign-off configuration. The sequencer's routed block is not yet placed beside it. Area is reported and not bound.
 
 ## Curves
 
@@ -98,7 +111,7 @@ CMRR at 1 kHz of every sample of the mismatch run, at each corner and both ends 
 
 ![Analog macro layout](presla_layout.png)
 
-The analog macro as drawn in Magic, made by `make layout-plot`: the bias core and the cascode bias on the left, the input stage in the middle with the clamp below it, the bias-enable buffer at the top left and the clamp buffer beside the clamp, each in its own substrate ring. The inputs leave at the outer corners of the bottom edge and the outputs near the axis, as mirrored pairs.
+The analog macro as drawn in Magic, made by `make layout-plot`: the bias core on the left with R_B and its replica at its foot, along the resistors of the input stage, the cascode bias at the top between the two, the input stage on the right with the clamp below it, the bias-enable buffer at the top left and the clamp buffer beside the clamp, each in its own substrate ring. The inputs leave the bottom edge below the input stage's outer corners and the outputs near its axis, as mirrored pairs.
 
 ![Input stage layout](presla_input_layout.png)
 

@@ -8,9 +8,19 @@ The figures come from the Verilog-A model model/presla.va with its parameters fi
 
 | Corner | Gain error (%) | Transistor gain | Model gain | I_t (uA) | R_S (ohm) | R_D (ohm) | g_ds (uS) | V_T (V) | n | I_S (uA) | CM gain | White (nV/rtHz) | 1/f at 1 Hz (nV/rtHz) | Time (s) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.001 | 1.9975 | 1.9975 | 78.34 | 1222 | 4061 | 11.05 | 0.523 | 1.868 | 363 | -3.59e-04 | 11.73 | 968 | 356 |
-| slow | 0.019 | 1.9944 | 1.9940 | 59.69 | 1347 | 4477 | 10.67 | 0.819 | 2.286 | 1586 | -6.27e-04 | 10.84 | 898 | 128 |
-| fast | 0.062 | 1.9911 | 1.9899 | 100.35 | 1080 | 3591 | 13.29 | 0.288 | 1.581 | 186 | -2.50e-04 | 12.08 | 1008 | 150 |
+| tt | 0.000 | 1.9975 | 1.9975 | 78.34 | 1222 | 4061 | 11.05 | 0.523 | 1.868 | 363 | -3.59e-04 | 11.73 | 968 | 108 |
+| slow | 0.010 | 1.9944 | 1.9941 | 59.69 | 1347 | 4477 | 10.58 | 0.816 | 2.282 | 1526 | -6.27e-04 | 10.84 | 898 | 55 |
+| fast | 0.056 | 1.9910 | 1.9898 | 100.35 | 1080 | 3591 | 13.29 | 0.288 | 1.581 | 186 | -2.50e-04 | 12.09 | 1008 | 44 |
+
+## Output pole
+
+The model's capacitances are measured on the extracted stage by the model bench, as the imaginary parts of its admittances at 100 kHz with the other ports held, and nothing is fitted to the pole. Each pole is the −3 dB frequency of the differential response with the bench's bridge and that load on each output, for the extracted stage with its bias blocks and for the model; the error is the model's pole over the stage's, less one.
+
+| Corner | C_out (fF) | C_in (fF) | C_cross (fF) | C_cross, wiring (fF) | 1 pF, stage (MHz) | 1 pF, model (MHz) | 1 pF, error (%) | 2 pF, stage (MHz) | 2 pF, model (MHz) | 2 pF, error (%) | 4 pF, stage (MHz) | 4 pF, model (MHz) | 4 pF, error (%) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 535 | 3976 | 332 | 245 | 11.688 | 12.291 | +5.16 | 9.427 | 9.831 | +4.28 | 6.685 | 6.856 | +2.57 |
+| slow | 529 | 3538 | 327 | 245 | 11.712 | 12.346 | +5.42 | 9.221 | 9.593 | +4.03 | 6.351 | 6.486 | +2.12 |
+| fast | 538 | 4444 | 347 | 245 | 11.611 | 12.182 | +4.92 | 9.639 | 10.077 | +4.54 | 7.084 | 7.306 | +3.13 |
 
 ## Long records
 
@@ -18,9 +28,9 @@ The ramp steps the bridge from −50 to +50 mV in 1001 levels of 0.1 mV, each he
 
 | Corner | Ramp gain | Ramp INL (%) | Gain, 1 mV sweep | Input, .noise (uVrms) | Output, .noise (uVrms) | Output, record (uVrms) | Record − .noise (%) | Time (s) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 1.9976 | 0.0546 | 1.9975 | 2.801 | 5.604 | 5.607 | +0.06 | 67 |
-| slow | 1.9941 | 0.0839 | 1.9940 | 2.597 | 5.191 | 5.194 | +0.05 | 68 |
-| fast | 1.9899 | 0.0391 | 1.9899 | 2.912 | 5.801 | 5.804 | +0.06 | 61 |
+| tt | 1.9976 | 0.0546 | 1.9975 | 2.801 | 5.604 | 5.607 | +0.06 | 61 |
+| slow | 1.9942 | 0.0839 | 1.9941 | 2.597 | 5.192 | 5.195 | +0.05 | 64 |
+| fast | 1.9899 | 0.0391 | 1.9899 | 2.912 | 5.802 | 5.806 | +0.06 | 61 |
 
 ## Failures
 
