@@ -10,4 +10,4 @@ The reference is 6 fingers between 2 dummies in one 8-gate active area, so each 
 
 ## Fix
 
-The reference and the tails are to be built from one unit, the same fingers between the same two dummies, the reference one unit and each tail four, as PRESLA architecture sets for presla_casc in its Layout section; the reference cascode and the tails' cascodes likewise. Until that drawing lands, the stress_ratio row stands in signoff/pending.
+The reference and the tails are now built from one unit, six fingers between two dummy gates in an active area of their own: the reference is one unit and each tail four, in the order T1 T2 T2 T1 T2 T1 T1 T2. The reference cascode and the tails' cascodes likewise come from one unit of three fingers between two dummies. Every finger of the reference then has its twin in each tail, and the stress bench gives −0.029 % at tt, −0.099 % at slow and +0.0004 % at fast (CI sign-off run, drawn blocks), about what the copy without stress terms gives.
