@@ -21,7 +21,7 @@ from presla.stress import (
 from presla.wrdata import DataError
 
 CASES = Path(__file__).resolve().parent / "cases"
-EXT = CASES / "stress_block.ext"
+EXT = CASES / "stress_block_records.txt"
 SPICE = CASES / "stress_block.spice"
 UNIT = 0.005
 SPLIT = ("XMA", "XMB", "XMC")
