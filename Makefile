@@ -3,10 +3,11 @@ PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all model sweep macro flow test pytest signoff plots clean
-all: seq-cosim seq-netlist layout model macro
+all: seq-cosim seq-netlist top-routed layout model macro
 
 include rtl.mk
 include layout.mk
+include top.mk
 
 # MODEL
 model: build/model/presla.osdi

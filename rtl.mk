@@ -55,7 +55,7 @@ seq-netlist: $(SEQ_NETLIST) $(SEQ_SPICE)
 # pins in a row; one without them is a cell whose supplies were left open.
 seq_netlist_fail = { rm -f $(SEQ_NETLIST) $(SEQ_SPICE); echo "rtl.mk: $(1)" >&2; exit 1; }
 
-$(SEQ_NETLIST) $(SEQ_SPICE) &: $(SEQ_RTL) synth/presla_seq.ys synth/presla_seq_cells.v synth/spice_ports.awk $(SEQ_KIT_LIB) $(SEQ_KIT_SPICE)
+$(SEQ_NETLIST) $(SEQ_SPICE) &: $(SEQ_RTL) synth/presla_seq.ys synth/spice_cells.ys synth/presla_seq_cells.v synth/spice_ports.awk $(SEQ_KIT_LIB) $(SEQ_KIT_SPICE)
 	@$(call seq_need,$(YOSYS))
 	@$(call seq_need,$(AWK))
 	@mkdir -p $(SEQ_BUILD)

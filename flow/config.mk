@@ -27,6 +27,9 @@ export DIE_AREA  = 0 0 60 60
 export CORE_AREA = 5.52 5.44 54.28 54.4
 export PLACE_DENSITY = 0.5
 
+# PORTS
+export IO_CONSTRAINTS = $(FLOW_DIR)/pins.tcl
+
 # TIMING REPAIR AND PADDING
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL           = $(FLOW_DIR)/post_cts.tcl

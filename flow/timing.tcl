@@ -7,6 +7,19 @@ proc figure {name value} {
 read_db $::env(PRESLA_RESULTS)/6_final.odb
 read_liberty $::env(PRESLA_LIB)
 
+# CLOCK INPUT LOAD
+# A buffer ahead of the clock gate would toggle at 10 MHz while the macro is down, so the clk
+# net may load the gate's CLK pin and nothing else.
+set block [ord::get_db_block]
+set clock_loads {}
+foreach iterm [[$block findNet clk] getITerms] {
+    lappend clock_loads "[[$iterm getInst] getName] [[[$iterm getInst] getMaster] getName] [[$iterm getMTerm] getName]"
+}
+if {[llength $clock_loads] != 1 || ![string match {* sky130_fd_sc_hd__dlclkp_* CLK} [lindex $clock_loads 0]]} {
+    error "the clk net loads [join $clock_loads {, }]; only the clock gate's CLK may load it"
+}
+puts "clk_load = [lindex $clock_loads 0]"
+
 # PARASITICS
 # The routed nets are extracted afresh with the kit's rules for the corner (max at slow, min at
 # fast), where the flow's own 6_final.spef holds one nominal set from the platform's rules.
@@ -46,7 +59,6 @@ foreach {side name} {max clock_setup min clock_hold} {
     figure ${name}_slack_${corner}_ns [sta::time_sta_ui [[lindex $ends 0] slack]]
 }
 
-set block [ord::get_db_block]
 set cells 0
 foreach instance [$block getInsts] {
     set master [$instance getMaster]

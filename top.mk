@@ -1,0 +1,36 @@
+# OUTPUTS
+TOP_BUILD    := build/top
+FLOW_RESULTS := build/flow/results/sky130hd/presla_seq/base
+TOP_ROUTED   := $(TOP_BUILD)/presla_seq.gds $(TOP_BUILD)/presla_seq.v $(TOP_BUILD)/presla_seq.odb $(TOP_BUILD)/presla_seq.spef
+TOP_SPICE    := $(TOP_BUILD)/presla_seq_routed.spice
+
+.PHONY: top-routed
+
+top-routed: $(TOP_ROUTED) $(TOP_SPICE)
+
+# ROUTED SEQUENCER
+# The flow bench of the sign-off empties build/flow when it runs, so the views of the hard macro
+# read copies of the flow's results.
+$(TOP_ROUTED) &: $(SEQ_RTL) flow/config.mk flow/presla_seq.sdc flow/presla_seq.tcl flow/timing.tcl \
+                 flow/pins.tcl flow/padding.tcl flow/post_cts.tcl
+	@mkdir -p $(TOP_BUILD)
+	rm -f $(TOP_ROUTED)
+	tclsh flow/presla_seq.tcl > $(TOP_BUILD)/flow.log 2>&1 || { cat $(TOP_BUILD)/flow.log >&2; exit 1; }
+	cp $(FLOW_RESULTS)/6_final.gds $(TOP_BUILD)/presla_seq.gds
+	cp $(FLOW_RESULTS)/6_final.v $(TOP_BUILD)/presla_seq.v
+	cp $(FLOW_RESULTS)/6_final.odb $(TOP_BUILD)/presla_seq.odb
+	cp $(FLOW_RESULTS)/6_final.spef $(TOP_BUILD)/presla_seq.spef
+
+# ROUTED NETLIST
+# The same rule as the synthesised netlist; every instance must carry its four supply pins.
+$(TOP_SPICE): $(TOP_BUILD)/presla_seq.v synth/presla_seq_routed.ys synth/spice_cells.ys synth/presla_seq_cells.v $(SEQ_NETLIST)
+	@$(call seq_need,$(YOSYS))
+	rm -f $@
+	$(YOSYS) -q -l $(TOP_BUILD)/yosys.log synth/presla_seq_routed.ys || { echo "top.mk: yosys failed; see $(TOP_BUILD)/yosys.log" >&2; exit 1; }
+	@grep -q '^\.SUBCKT presla_seq_routed VPWR VGND clk rst_n en bias_en clamp ready$$' $@ || \
+	  { rm -f $@; echo "top.mk: $@ lacks the expected subckt line" >&2; exit 1; }
+	@instances=$$(grep -c '^X' $@); \
+	 supplied=$$(grep -c '^X.* VGND VGND VPWR VPWR ' $@); \
+	 cells=$$(grep -c '^ sky130_fd_sc_hd__' $<); \
+	 test "$$instances" -gt 0 && test "$$instances" -eq "$$supplied" && test "$$instances" -eq "$$cells" || \
+	  { rm -f $@; echo "top.mk: $@ has $$instances instances, $$supplied with supplies, against $$cells cells in $<" >&2; exit 1; }
