@@ -1,6 +1,5 @@
-PRESLA supply current while powered down, sequencer at transistor level
-.include cells/presla.spice
-.include build/seq/presla_seq_cells.spice
+PRESLA hard macro supply current while powered down, the routed sequencer in transistors
+.include cells/presla_top.spice
 .param vcm=0.5
 .param rarm=3.5k
 .include benches/bridge.inc
@@ -20,9 +19,9 @@ XBCLK clk_in 0 0 vdrv vdrv clk sky130_fd_sc_hd__buf_2
 XBEN en_in 0 0 vdrv vdrv en sky130_fd_sc_hd__buf_2
 XBRST rst_in 0 0 vdrv vdrv rst_n sky130_fd_sc_hd__buf_2
 
-* MACRO
-XSEQ vdd 0 clk rst_n en bias_en clamp ready presla_seq_cells
-XDUT vdd 0 inp inn outp outn bias_en clamp presla
+* HARD MACRO
+* the routed block's port buffers, clock gate and gated tree sit on VDD with the analog macro
+XDUT vdd 0 inp inn outp outn en clk rst_n ready presla_top
 CLP outp 0 2p
 CLN outn 0 2p
 CRDY ready 0 5f
@@ -31,7 +30,7 @@ CRDY ready 0 5f
 tran 1n 6u
 meas tran pd_avg avg i(vdd) from=2u to=6u
 meas tran ready_max max v(ready) from=2u to=6u
-meas tran bias_en_max max v(bias_en) from=2u to=6u
+meas tran bias_en_max max v(xdut.bias_en) from=2u to=6u
 let pd_ua = -1e6*pd_avg
 echo "pd_ua = $&pd_ua"
 echo "ready_max_v = $&ready_max"

@@ -54,10 +54,10 @@ def noise(folder):
     }
 
 
-def macro(folder):
-    table = read_wrdata(folder / "macro.dat")
+def macro(folder, stem="macro"):
+    table = read_wrdata(folder / f"{stem}.dat")
     time, vout, supply = (table.column(name) for name in ("time", "vout", "supply"))
-    path = folder / "macro.par"
+    path = folder / f"{stem}.par"
     par = read_params(path, MACRO_KEYS)
     t_enable, t_step, t_end = par["t_enable"], par["t_step"], par["t_end"]
     require_order(path, ("t_enable", "t_step", "t_end"), (t_enable, t_step, t_end))
@@ -107,7 +107,11 @@ def startup(folder):
     }
 
 
-KINDS = {"transfer": transfer, "noise": noise, "macro": macro, "startup": startup}
+def top(folder):
+    return macro(folder, "top")
+
+
+KINDS = {"transfer": transfer, "noise": noise, "macro": macro, "top": top, "startup": startup}
 
 
 # COMMAND LINE

@@ -302,3 +302,19 @@ def test_command_line_fails(tmp_path, signoff_dir):
     assert result.returncode != 0
     assert result.stdout == ""
     assert "error" in result.stderr
+
+
+# The hard macro's bench writes the same record under its own name.
+def test_top(tmp_path, write_table, write_par, monkeypatch, capsys):
+    time, vout, supply = macro_record(2.0)
+    write_table("top.dat", ["time", "vout", "supply"], [time, vout, supply], digits=12)
+    write_par("top.par", MACRO)
+    code, figures, _ = run("top", tmp_path, monkeypatch, capsys)
+    assert code == 0
+    assert figures["gain"] == pytest.approx(2.0, rel=1e-4)
+    assert set(figures) == {"wake_us", "gain", "supply_ua"}
+
+
+def test_top_reads_no_macro_record(tmp_path, write_table, write_par, monkeypatch, capsys):
+    write_macro(write_table, write_par)
+    expect_failure("top", tmp_path, monkeypatch, capsys, "top.dat")
