@@ -23,6 +23,7 @@ SEQ_NETLIST := $(SEQ_BUILD)/presla_seq.v
 SEQ_SPICE   := $(SEQ_BUILD)/presla_seq_cells.spice
 SEQ_BENCH   := $(SEQ_BUILD)/presla_seq_tb.vvp
 SEQ_BENCH_NETLIST := $(SEQ_BUILD)/presla_seq_tb_netlist.vvp
+SEQ_LOADS   := $(SEQ_BUILD)/presla_seq_loads.svh
 
 # The sequencer bench of the sign-off sets these to its run folder.
 SEQ_TEST_LOG         := $(SEQ_BUILD)/presla_seq_tb.log
@@ -83,11 +84,17 @@ $(SEQ_BENCH): tb/presla_seq_tb.sv $(SEQ_RTL) $(SEQ_KIT_VERILOG)
 	$(IVERILOG) $(SEQ_IVERILOG_FLAGS) -s presla_seq_tb -o $@ $(filter %.sv %.v,$^)
 
 # The same bench on the Yosys netlist, with the kit's functional cell models.
-seq-test-netlist: $(SEQ_NETLIST) tb/presla_seq_tb.sv $(SEQ_KIT_VERILOG)
+seq-test-netlist: $(SEQ_NETLIST) $(SEQ_LOADS) tb/presla_seq_tb.sv $(SEQ_KIT_VERILOG)
 	@$(call seq_need,$(IVERILOG))
 	@$(call seq_need,$(VVP))
-	$(IVERILOG) $(SEQ_IVERILOG_FLAGS) -Wno-timescale -DPRESLA_SEQ_NETLIST -s presla_seq_tb \
+	$(IVERILOG) $(SEQ_IVERILOG_FLAGS) -Wno-timescale -DPRESLA_SEQ_NETLIST -I$(SEQ_BUILD) -s presla_seq_tb \
 	  -o $(SEQ_BENCH_NETLIST) tb/presla_seq_tb.sv $(SEQ_NETLIST) $(SEQ_KIT_VERILOG)
 	@$(VVP) -n $(SEQ_BENCH_NETLIST) > $(SEQ_TEST_NETLIST_LOG) 2>&1; status=$$?; \
 	 cat $(SEQ_TEST_NETLIST_LOG); \
 	 test $$status -eq 0 && grep -qx 'failures = 0' $(SEQ_TEST_NETLIST_LOG)
+
+# The power-up cases load the netlist's flops through their own pins, named here.
+$(SEQ_LOADS): $(SEQ_NETLIST) tb/register_loads.awk
+	@$(call seq_need,$(AWK))
+	$(AWK) -f tb/register_loads.awk $(SEQ_NETLIST) > $@.part || { rm -f $@.part; exit 1; }
+	mv $@.part $@

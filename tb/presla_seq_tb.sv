@@ -1,5 +1,13 @@
 `timescale 1ns / 1ps
 
+// The sequencer's registers, in the RTL and the gate netlist alike, or inside the
+// hard macro's simulation model.
+`ifdef PRESLA_TOP_MODEL
+`define SEQUENCER dut.sequencer
+`else
+`define SEQUENCER dut
+`endif
+
 module presla_seq_tb;
 
     // The product counts, which the netlist run has built in.
@@ -12,7 +20,18 @@ module presla_seq_tb;
     localparam int  HOLD_CYCLES  = 2 * N_RDY;
     localparam int  MIDDLE       = (N_REL + N_RDY) / 2;
     localparam real SETTLE       = 5.0;
-    localparam real WATCHDOG     = 80.0 * (N_RDY + 20) * PERIOD;
+    localparam int  COUNT_WIDTH  = $clog2(N_RDY + 1);
+
+    // Power-up from loaded register states: all ones, the count one short of ready with bias_en
+    // high, and RANDOM_STATES states drawn from STATE_SEED; each with en low and with en high.
+    localparam int  RANDOM_STATES   = 8;
+    localparam int  POWER_UP_STATES = RANDOM_STATES + 2;
+    localparam int  STATE_SEED      = 20261226;
+    localparam int  STATE_BITS      = COUNT_WIDTH + 5;
+    localparam int  RESET_CYCLES    = 5;
+
+    localparam real WATCHDOG     = (80.0 * (N_RDY + 20) + 4.0 * POWER_UP_STATES * (N_RDY + HOLD_CYCLES + 20))
+                                   * PERIOD;
 
     // en is raised at PHASES points across the period and EDGE_MARGIN either side of
     // both clock edges. Within APERTURE before a rising edge the clock gate's latch may
@@ -33,6 +52,37 @@ module presla_seq_tb;
     int   failures;
     int   clock_edges;
 
+    // The state that load_state puts in the registers and in the clock gate's latch.
+    logic                   state_sync_first;
+    logic                   state_bias_en;
+    logic [COUNT_WIDTH-1:0] state_count;
+    logic                   state_clamp;
+    logic                   state_ready;
+    logic                   state_latch;
+
+`ifdef PRESLA_TOP_MODEL
+    // The macro's simulation model keeps bias_en and clamp inside, so they are read there.
+    supply1 vdd;
+    supply0 vss;
+    wire    outp;
+    wire    outn;
+
+    presla_top dut (
+        .VDD   (vdd),
+        .VSS   (vss),
+        .INP   (vss),
+        .INN   (vss),
+        .OUTP  (outp),
+        .OUTN  (outn),
+        .EN    (en),
+        .CLK   (clk),
+        .RST_N (rst_n),
+        .READY (ready)
+    );
+
+    assign bias_en = dut.sequencer.bias_en;
+    assign clamp   = dut.sequencer.clamp;
+`else
     presla_seq
 `ifndef PRESLA_SEQ_NETLIST
     #(
@@ -48,6 +98,13 @@ module presla_seq_tb;
         .clamp   (clamp),
         .ready   (ready)
     );
+`endif
+
+`ifdef PRESLA_SEQ_NETLIST
+    // force_register_inputs, release_register_inputs and LOADED_REGISTERS, written by rtl.mk from
+    // the netlist, since the flops' instance names are the synthesis tool's.
+`include "presla_seq_loads.svh"
+`endif
 
     // CLOCK
     initial clk = 1'b0;
@@ -88,7 +145,7 @@ module presla_seq_tb;
             check(1'b0, $sformatf("unknown output: bias_en clamp ready = %b%b%b",
                                   bias_en, clamp, ready));
 
-    always @(posedge dut.gated_clock)
+    always @(posedge `SEQUENCER.gated_clock)
         if (reset_applied && en !== 1'b1)
             check(1'b0, "gated clock edge while en low");
 
@@ -176,7 +233,7 @@ module presla_seq_tb;
         int changes;
         int count_start;
 
-        count_start = dut.count;
+        count_start = `SEQUENCER.count;
         changes = 0;
         fork
             begin
@@ -184,15 +241,15 @@ module presla_seq_tb;
             end
             begin
                 forever begin
-                    @(bias_en or clamp or ready or dut.count);
+                    @(bias_en or clamp or ready or `SEQUENCER.count);
                     changes++;
                 end
             end
         join_any
         disable fork;
         check(changes == 0, $sformatf("%s: %0d register changes while ready", where, changes));
-        check(count_start == N_RDY && dut.count == N_RDY,
-              $sformatf("%s: count %0d, expected to hold at %0d", where, dut.count, N_RDY));
+        check(count_start == N_RDY && `SEQUENCER.count == N_RDY,
+              $sformatf("%s: count %0d, expected to hold at %0d", where, `SEQUENCER.count, N_RDY));
         check_outputs(1'b1, 1'b0, 1'b1, {where, ", holding"});
     endtask
 
@@ -232,6 +289,95 @@ module presla_seq_tb;
     task automatic restart_clock();
         #(HALF / 3.0);
         clock_run = 1'b1;
+    endtask
+
+    // POWER-UP
+    // The sequencer has no power-on clear, so its registers and its clock gate's latch come up in
+    // any state. load_state puts one there while the clock is stopped high, so that the latch holds
+    // what it is given, and while rst_n and en are high. The RTL and the kit's flop models act on a
+    // clear only at its edge, so the clear must come after the state for either to see it.
+    function automatic logic [STATE_BITS-1:0] loaded_state();
+        return {`SEQUENCER.sync_first, `SEQUENCER.bias_en, `SEQUENCER.count,
+                `SEQUENCER.clamp, `SEQUENCER.ready, `SEQUENCER.u_clock_gate.m0};
+    endfunction
+
+    task automatic load_state(input logic [STATE_BITS-1:0] state, input string where);
+        {state_sync_first, state_bias_en, state_count, state_clamp, state_ready, state_latch} = state;
+
+        // clock gate's latch, through its own pins
+        force `SEQUENCER.u_clock_gate.CLK = 1'b0;
+        if (state_latch)
+            force `SEQUENCER.u_clock_gate.GATE = 1'b1;
+        else
+            force `SEQUENCER.u_clock_gate.GATE = 1'b0;
+        #1;
+        force `SEQUENCER.u_clock_gate.CLK = 1'b1;
+        #1;
+        release `SEQUENCER.u_clock_gate.GATE;
+        release `SEQUENCER.u_clock_gate.CLK;
+
+`ifdef PRESLA_SEQ_NETLIST
+        // The kit's flops are primitives whose state no statement can set, so each one clocks
+        // its bit in through its own D and CLK pins.
+        force_register_inputs();
+        force dut.gated_clock = 1'b0;
+        #1;
+        force dut.gated_clock = 1'b1;
+        #(SETTLE);
+        release_register_inputs();
+`else
+        // The RTL's registers are variables.
+        `SEQUENCER.sync_first = state_sync_first;
+        `SEQUENCER.bias_en    = state_bias_en;
+        `SEQUENCER.count      = state_count;
+        `SEQUENCER.clamp      = state_clamp;
+        `SEQUENCER.ready      = state_ready;
+        #(SETTLE);
+`endif
+        check(loaded_state() === state,
+              $sformatf("%s: loaded %b, expected %b", where, loaded_state(), state));
+        $display("%s: loaded %b", where, loaded_state());
+    endtask
+
+    // From a loaded state with RST_N low and en at enable, the outputs must take their reset values
+    // at once and keep them with the clock running; after RST_N rises the wake-up must run as usual.
+    task automatic power_up(input logic [STATE_BITS-1:0] state, input logic enable, input string where);
+        @(posedge clk);
+        #(HALF / 4.0);
+        clock_run = 1'b0;
+        rst_n = 1'b1;
+        en = 1'b1;
+        #(SETTLE);
+        load_state(state, where);
+        rst_n = 1'b0;
+        en = enable;
+`ifdef PRESLA_SEQ_NETLIST
+        release dut.gated_clock;
+`endif
+        #(SETTLE);
+        check_off({where, ", RST_N low"});
+        check(`SEQUENCER.sync_first === 1'b0 && `SEQUENCER.count === '0,
+              $sformatf("%s, RST_N low: sync_first %b, count %b, expected 0", where,
+                        `SEQUENCER.sync_first, `SEQUENCER.count));
+
+        restart_clock();
+        for (int cycle = 1; cycle <= RESET_CYCLES; cycle++) begin
+            after_rising_edge();
+            check_off($sformatf("%s, RST_N low, cycle %0d", where, cycle));
+        end
+        @(negedge clk);
+        rst_n = 1'b1;
+        if (enable) begin
+            wake_from_reset({where, ", RST_N released"});
+        end else begin
+            wait_cycles(2);
+            check_off({where, ", RST_N released"});
+            wake(where);
+        end
+        count_to_ready(where);
+        hold_ready(where);
+        drop_enable_async(PERIOD / 3.0, {where, ", en low"});
+        wait_cycles(2);
     endtask
 
     // CASES
@@ -345,8 +491,41 @@ module presla_seq_tb;
             wait_cycles(2);
         end
 
+        // power-up from loaded states
+        begin
+            int seed;
+            logic [STATE_BITS-1:0] state;
+            string name;
+
+`ifdef PRESLA_SEQ_NETLIST
+            check(LOADED_REGISTERS == STATE_BITS - 1,
+                  $sformatf("the netlist has %0d registers to load, expected %0d",
+                            LOADED_REGISTERS, STATE_BITS - 1));
+`endif
+            seed = STATE_SEED;
+            for (int index = 0; index < POWER_UP_STATES; index++) begin
+                if (index == 0) begin
+                    state = '1;
+                    name = "all ones";
+                end else if (index == 1) begin
+                    state = {1'b1, 1'b1, COUNT_WIDTH'(N_RDY - 1), 1'b0, 1'b0, 1'b1};
+                    name = "one count short of ready";
+                end else begin
+                    state = STATE_BITS'($random(seed));
+                    name = $sformatf("random state %0d", index - 1);
+                end
+                for (int enable = 0; enable < 2; enable++)
+                    power_up(state, enable[0],
+                             $sformatf("power-up from %s %b, en %0d", name, state, enable));
+            end
+        end
+
         // power-down last
         clear_with_clock_stopped(1'b0, 1'b0, "final power-down");
+`ifdef PRESLA_TOP_MODEL
+        check(outp === 1'bz && outn === 1'bz,
+              $sformatf("the model drives OUTP OUTN = %b%b", outp, outn));
+`endif
 
         $display("failures = %0d", failures);
         if (failures > 0)
