@@ -3,7 +3,7 @@ PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all model sweep macro flow test pytest signoff plots clean
-all: seq-cosim seq-netlist top-routed layout model macro
+all: seq-cosim seq-netlist top-routed top-views layout model macro
 
 include rtl.mk
 include layout.mk
@@ -29,7 +29,7 @@ flow:
 	tclsh flow/presla_seq.tcl
 
 # TESTS
-test: pytest seq-test seq-test-netlist signoff
+test: pytest seq-test seq-test-netlist seq-test-model signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -24,10 +24,13 @@ SEQ_SPICE   := $(SEQ_BUILD)/presla_seq_cells.spice
 SEQ_BENCH   := $(SEQ_BUILD)/presla_seq_tb.vvp
 SEQ_BENCH_NETLIST := $(SEQ_BUILD)/presla_seq_tb_netlist.vvp
 SEQ_LOADS   := $(SEQ_BUILD)/presla_seq_loads.svh
+SEQ_BENCH_MODEL := $(SEQ_BUILD)/presla_seq_tb_model.vvp
+SEQ_TOP_MODEL   := build/top/presla_top_model.sv
 
 # The sequencer bench of the sign-off sets these to its run folder.
 SEQ_TEST_LOG         := $(SEQ_BUILD)/presla_seq_tb.log
 SEQ_TEST_NETLIST_LOG := $(SEQ_BUILD)/presla_seq_tb_netlist.log
+SEQ_TEST_MODEL_LOG   := $(SEQ_BUILD)/presla_seq_tb_model.log
 
 # The functional kit models need both defines. Each build names its root with
 # -s, because every unused cell of the kit library would otherwise be a root
@@ -36,7 +39,7 @@ SEQ_IVERILOG_FLAGS := -g2012 -Wall -DFUNCTIONAL -DUNIT_DELAY=\#1
 
 seq_need = command -v $(1) >/dev/null 2>&1 || { echo "rtl.mk: $(1) not found" >&2; exit 1; }
 
-.PHONY: seq-cosim seq-netlist seq-test seq-test-netlist
+.PHONY: seq-cosim seq-netlist seq-test seq-test-netlist seq-test-model
 
 # COSIMULATION MODEL
 seq-cosim: $(SEQ_COSIM)
@@ -98,3 +101,14 @@ $(SEQ_LOADS): $(SEQ_NETLIST) tb/register_loads.awk
 	@$(call seq_need,$(AWK))
 	$(AWK) -f tb/register_loads.awk $(SEQ_NETLIST) > $@.part || { rm -f $@.part; exit 1; }
 	mv $@.part $@
+
+# The same bench on the hard macro's simulation model, which top.mk assembles.
+seq-test-model: $(SEQ_TOP_MODEL) tb/presla_seq_tb.sv $(SEQ_KIT_VERILOG)
+	@$(call seq_need,$(IVERILOG))
+	@$(call seq_need,$(VVP))
+	@mkdir -p $(SEQ_BUILD)
+	$(IVERILOG) $(SEQ_IVERILOG_FLAGS) -DPRESLA_TOP_MODEL -s presla_seq_tb \
+	  -o $(SEQ_BENCH_MODEL) tb/presla_seq_tb.sv $(SEQ_TOP_MODEL) $(SEQ_KIT_VERILOG)
+	@$(VVP) -n $(SEQ_BENCH_MODEL) > $(SEQ_TEST_MODEL_LOG) 2>&1; status=$$?; \
+	 cat $(SEQ_TEST_MODEL_LOG); \
+	 test $$status -eq 0 && grep -qx 'failures = 0' $(SEQ_TEST_MODEL_LOG)

@@ -3,10 +3,13 @@ TOP_BUILD    := build/top
 FLOW_RESULTS := build/flow/results/sky130hd/presla_seq/base
 TOP_ROUTED   := $(TOP_BUILD)/presla_seq.gds $(TOP_BUILD)/presla_seq.v $(TOP_BUILD)/presla_seq.odb $(TOP_BUILD)/presla_seq.spef
 TOP_SPICE    := $(TOP_BUILD)/presla_seq_routed.spice
+TOP_VERILOG  := $(TOP_BUILD)/presla_top_stub.v $(TOP_BUILD)/presla_top_model.sv
 
-.PHONY: top-routed
+.PHONY: top-routed top-views
 
 top-routed: $(TOP_ROUTED) $(TOP_SPICE)
+
+top-views: $(TOP_VERILOG)
 
 # ROUTED SEQUENCER
 # The flow bench of the sign-off empties build/flow when it runs, so the views of the hard macro
@@ -34,3 +37,14 @@ $(TOP_SPICE): $(TOP_BUILD)/presla_seq.v synth/presla_seq_routed.ys synth/spice_c
 	 cells=$$(grep -c '^ sky130_fd_sc_hd__' $<); \
 	 test "$$instances" -gt 0 && test "$$instances" -eq "$$supplied" && test "$$instances" -eq "$$cells" || \
 	  { rm -f $@; echo "top.mk: $@ has $$instances instances, $$supplied with supplies, against $$cells cells in $<" >&2; exit 1; }
+
+# VERILOG VIEWS
+$(TOP_BUILD)/presla_top_stub.v: views/presla_top_stub.v
+	@mkdir -p $(@D)
+	cp $< $@
+
+# One file with the sequencer's RTL, which a chip's simulation compiles with the kit's cell models.
+$(TOP_BUILD)/presla_top_model.sv: views/presla_top_model.sv $(SEQ_RTL)
+	@mkdir -p $(@D)
+	{ echo "// Assembled by top.mk from views/presla_top_model.sv and $(SEQ_RTL)."; echo; \
+	  cat views/presla_top_model.sv; echo; cat $(SEQ_RTL); } > $@

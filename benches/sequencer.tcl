@@ -12,7 +12,7 @@ set run_dir [file normalize $env(SIGNOFF_DIR)]
 
 # RUNS
 # rtl.mk's own bench targets, with their images and logs in the run folder. make also rebuilds a
-# netlist older than its RTL. A target exits non-zero when the bench counts failures, so the count
+# netlist or the macro's model older than its RTL. A target exits non-zero when the bench counts failures, so the count
 # in the fresh log decides; a log without exactly one count is a broken run.
 proc run_bench {name target image_variable log_variable} {
     global run_dir
@@ -34,8 +34,10 @@ proc run_bench {name target image_variable log_variable} {
 
 set rtl_failures [run_bench rtl seq-test SEQ_BENCH SEQ_TEST_LOG]
 set netlist_failures [run_bench netlist seq-test-netlist SEQ_BENCH_NETLIST SEQ_TEST_NETLIST_LOG]
+set model_failures [run_bench model seq-test-model SEQ_BENCH_MODEL SEQ_TEST_MODEL_LOG]
 
 # FIGURES
 puts "failures_rtl = $rtl_failures"
 puts "failures_netlist = $netlist_failures"
-puts "failures = [expr {$rtl_failures + $netlist_failures}]"
+puts "failures_model = $model_failures"
+puts "failures = [expr {$rtl_failures + $netlist_failures + $model_failures}]"
