@@ -3,13 +3,19 @@ TOP_BUILD    := build/top
 FLOW_RESULTS := build/flow/results/sky130hd/presla_seq/base
 TOP_ROUTED   := $(TOP_BUILD)/presla_seq.gds $(TOP_BUILD)/presla_seq.v $(TOP_BUILD)/presla_seq.odb $(TOP_BUILD)/presla_seq.spef
 TOP_SPICE    := $(TOP_BUILD)/presla_seq_routed.spice
+TOP_LEF      := $(TOP_BUILD)/presla_top.lef
+TOP_CORNERS  := slow typical fast
+TOP_LIBERTY  := $(TOP_CORNERS:%=$(TOP_BUILD)/presla_top_%.lib)
 TOP_VERILOG  := $(TOP_BUILD)/presla_top_stub.v $(TOP_BUILD)/presla_top_model.sv
+TOP_VIEWS    := $(TOP_BUILD)/views
+TOP_CHECKS   := $(TOP_CORNERS:%=$(TOP_VIEWS)/presla_top_%_check.log)
+STA          ?= sta
 
 .PHONY: top-routed top-views
 
 top-routed: $(TOP_ROUTED) $(TOP_SPICE)
 
-top-views: $(TOP_VERILOG)
+top-views: $(TOP_LIBERTY) $(TOP_CHECKS) $(TOP_VERILOG)
 
 # ROUTED SEQUENCER
 # The flow bench of the sign-off empties build/flow when it runs, so the views of the hard macro
@@ -37,6 +43,30 @@ $(TOP_SPICE): $(TOP_BUILD)/presla_seq.v synth/presla_seq_routed.ys synth/spice_c
 	 cells=$$(grep -c '^ sky130_fd_sc_hd__' $<); \
 	 test "$$instances" -gt 0 && test "$$instances" -eq "$$supplied" && test "$$instances" -eq "$$cells" || \
 	  { rm -f $@; echo "top.mk: $@ has $$instances instances, $$supplied with supplies, against $$cells cells in $<" >&2; exit 1; }
+
+# LIBERTY VIEWS
+# OpenSTA's model of the routed block at each corner, with the macro's pins and size.
+$(TOP_BUILD)/presla_top_%.lib: $(TOP_BUILD)/presla_seq.odb $(TOP_LEF) views/liberty.tcl flow/presla_seq.sdc
+	@$(call seq_need,openroad)
+	@mkdir -p $(TOP_VIEWS)
+	rm -f $@
+	PRESLA_CORNER=$* PRESLA_ODB=$(TOP_BUILD)/presla_seq.odb PRESLA_LEF=$(TOP_LEF) PRESLA_SDC=flow/presla_seq.sdc \
+	  PRESLA_SPEF=$(TOP_VIEWS)/presla_seq_$*.spef PRESLA_MODEL=$(TOP_VIEWS)/presla_seq_$*.lib PRESLA_LIBERTY=$@ \
+	  openroad -exit -no_init -no_splash -threads 1 views/liberty.tcl > $(TOP_VIEWS)/liberty_$*.log 2>&1 || \
+	  { rm -f $@; cat $(TOP_VIEWS)/liberty_$*.log >&2; exit 1; }
+	@test -s $@ || { echo "top.mk: views/liberty.tcl wrote no $@" >&2; exit 1; }
+
+# Each view read back by OpenSTA, its pins and arcs listed and one instance timed. A warning
+# fails the step as an error does.
+$(TOP_VIEWS)/presla_top_%_check.log: $(TOP_BUILD)/presla_top_%.lib views/liberty_check.tcl views/liberty_check.v
+	@$(call seq_need,$(STA))
+	rm -f $@
+	@PRESLA_LIBERTY=$< PRESLA_NETLIST=views/liberty_check.v $(STA) -no_init -no_splash -exit views/liberty_check.tcl \
+	  > $@.part 2>&1; status=$$?; cat $@.part; \
+	 if [ $$status -ne 0 ] || grep -qi 'warning' $@.part; then \
+	   echo "top.mk: OpenSTA did not read $< cleanly" >&2; rm -f $@.part; exit 1; \
+	 fi; \
+	 mv $@.part $@
 
 # VERILOG VIEWS
 $(TOP_BUILD)/presla_top_stub.v: views/presla_top_stub.v

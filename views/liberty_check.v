@@ -1,0 +1,15 @@
+// One instance of presla_top with its digital pins at the ports, for timing its Liberty views.
+
+module presla_top_check (CLK, EN, RST_N, READY);
+    input CLK;
+    input EN;
+    input RST_N;
+    output READY;
+
+    presla_top macro (
+        .CLK   (CLK),
+        .EN    (EN),
+        .RST_N (RST_N),
+        .READY (READY)
+    );
+endmodule
