@@ -87,6 +87,7 @@ The kit's res_high_po model has no voltage coefficient in ngspice, so the INL ab
 | Edge-stress bench | benches/stress.tcl, presla/stress.py | finger-level copies of the drawn pair, tails, cascodes and tail reference, each finger with the sa and sb of its place in the drawing, which Magic's extraction does not carry; rows stress_offset, stress_ratio and stress_sensitivity at every corner |
 | Long bridge sweep | presla/sweep.py, doc/sweep.md | the model at each corner's fitted parameters through a 0.1 mV bridge ramp and a 4 s seeded noise record |
 | Sequencer layout | flow/presla_seq.tcl, flow/config.mk, flow/presla_seq.sdc, flow/README.md | the stock OpenROAD flow for sky130hd with slow and fast corners and a 5 % derate, then timing, routing and DRC counts of the final layout |
+| Views of the hard macro | views/liberty.tcl, views/liberty_check.tcl, views/presla_top_stub.v, views/presla_top_model.sv, tests/test_views.py | Liberty views of presla_top at slow, typical and fast from OpenSTA's model of the routed sequencer, read back by OpenSTA; a black box for synthesis and a simulation model with the sequencer's RTL; a test that they, the LEF and the schematic carry the same pins (views/README.md) |
 | Datasheet | doc/datasheet.md, doc/plots.py | pinout, operating conditions, every row with its worst figure and its source, and the main curves drawn from the sign-off run's own output |
 
 The planted faults of signoff/presla.toml are patches in tests/faults: the clamp's nfet gate on the inverter's output in its schematic and its drawing alike, so that LVS matches (caught by function_typical), the pair drawn in the supply well so its bodies sit at VDD (caught by model_gain), the counter without its asynchronous clear (caught by sequencer), and one tail owning the outer finger at both ends of its row, as the first drawing did (caught by stress_offset). signoff/presla_input.toml plants one R_D unit without its via, which LVS catches.
@@ -97,8 +98,9 @@ The planted faults of signoff/presla.toml are patches in tests/faults: the clamp
 make          # builds the sequencer models and netlists, every layout and the analog macro, and the model, then runs the macro bench at typical
 make model    # compiles the Verilog-A model of the input stage, model/presla.va, to build/model/presla.osdi
 make sweep    # the model bench at tt, slow and fast, then the model's slow bridge ramp and long noise record, into doc/sweep.md
-make test     # pytest, the sequencer bench in Icarus (RTL and netlist), signoff run on each configuration, the open list
+make test     # pytest, the sequencer bench in Icarus (RTL, netlist and the hard macro's model), signoff run on each configuration, the open list
 make flow     # the sequencer through the stock OpenROAD flow to GDS, then its slack at slow and fast and its violations (flow/README.md)
+make top-views  # the hard macro's Liberty views at slow, typical and fast, read back by OpenSTA, and its Verilog views (views/README.md)
 make plots    # the datasheet curves in doc/ from build/signoff/presla, or from the folders in PLOT_RUNS
 ```
 
@@ -114,7 +116,7 @@ make plots    # the datasheet curves in doc/ from build/signoff/presla, or from 
 | Python 3 with NumPy and pytest | the INL fit, noise integration and settling times, the model's parameter fit and sweep (package presla) |
 | matplotlib | the datasheet curves (doc/plots.py); CI does not draw them |
 | Magic 8.3 | draws each block from the kit's generators and assembles the analog macro with two kit cells (layout/*.tcl); its resistance extraction gives the input stage's wiring estimate (`make layout-wiring`) |
-| OpenROAD 26Q2 with OpenROAD-flow-scripts | the sequencer's layout through the stock sky130hd flow, and its timing (flow/presla_seq.tcl) |
+| OpenROAD 26Q2 with OpenROAD-flow-scripts | the sequencer's layout through the stock sky130hd flow, and its timing (flow/presla_seq.tcl); OpenSTA's timing model of the routed block for the hard macro's Liberty views, which OpenSTA alone (sta) reads back |
 | KLayout 0.30 | the layout plot (layout/plot.py, Python module), the active areas that the stress bench reads, the flow's GDS and the kit's DRC deck on the sequencer's layout |
 | GNU make | the build |
 
