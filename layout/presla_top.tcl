@@ -1,0 +1,276 @@
+# PLAN
+# The analog macro keeps its own frame, shifted so that the cell starts at
+# the origin. The sequencer stands left of the bias core, the far side from
+# the input stage, in its own substrate ring. Two supply rings run round
+# both, VSS inside and VDD outside, each with met4 sides and met5 top and
+# bottom. The controls rise and fall in the channel between the sequencer
+# and the macro on met2: bias_en over the macro's top edge, clamp under its
+# bottom edge, where it crosses INP and OUTN at right angles.
+set macro_at {374.0 135.0}
+set sequencer_at {15.0 105.0}
+set cell_size {510.0 268.0}
+set ring_width 4.0
+set ring_pitch 6.0
+
+# channel risers and the runs above and below the macro; the clamp's riser
+# is the one nearer the block, away from the bias core's SB track
+set x_up 80.0
+set x_down 78.5
+set y_top_run 255.5
+set y_bottom_run 12.5
+set wire 0.4
+
+# macro frame: rails, pins and edges
+set top_rail {114.0 118.0}
+set vss_rail {-120.0 -116.0}
+set vdd_rail {-114.0 -110.0}
+set macro_right 123.0
+set macro_bottom -120.0
+set macro_top 118.0
+set bias_enable_input -161.28
+set clamp_input 8.72
+# name, metal, centre, half width and direction of each analog pin
+set analog_pins {
+    INP m3 -116.6 1.0 input
+    INN m3 116.6 1.0 input
+    OUTP m4 21.25 0.76 output
+    OUTN m4 -21.25 0.76 output
+}
+
+# sequencer frame: ports from the flow's pins.tcl, met4 and met5 straps
+set sequencer_size 60.0
+set sequencer_pins {en 37.74 clk 31.62 rst_n 25.50 ready 19.38 bias_en 44.54 clamp 15.30}
+set vss_straps {18.24 45.44}
+set vdd_strap 31.84
+set strap_width 1.6
+set vss_columns {18.29 45.43}
+set column_ends {5.2 54.64}
+
+if {[info exists env(LAYOUT_GDS)]} {
+    set out_gds $env(LAYOUT_GDS)
+} else {
+    set out_gds build/layout/presla_top.gds
+}
+if {[info exists env(LAYOUT_LEF)]} {
+    set out_lef $env(LAYOUT_LEF)
+} else {
+    set out_lef build/top/presla_top.lef
+}
+
+snap internal
+source [file join [file dirname [info script]] paint.tcl]
+
+lassign $macro_at mx my
+lassign $sequencer_at sx sy
+lassign $cell_size width height
+
+# HELPERS
+proc stack {x y half levels} {
+    foreach level $levels {
+        via $level [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    }
+}
+
+proc substrate_ring {x0 y0 x1 y1} {
+    tap p [expr {$x0 - 0.45}] [expr {$x1 + 0.45}] $y0
+    tap p [expr {$x0 - 0.45}] [expr {$x1 + 0.45}] $y1
+    vtap $x0 [expr {$y0 - 0.45}] [expr {$y1 + 0.45}]
+    vtap $x1 [expr {$y0 - 0.45}] [expr {$y1 + 0.45}]
+}
+
+# supply ring number k from the cell's edge: met4 sides, met5 top and bottom
+proc ring_box {k} {
+    global width height ring_pitch ring_width
+    set d [expr {$k * $ring_pitch}]
+    return [list $d $d [expr {$width - $d}] [expr {$height - $d}]]
+}
+
+proc supply_ring {k} {
+    global ring_width
+    lassign [ring_box $k] x0 y0 x1 y1
+    set w $ring_width
+    rect m4 $x0 $y0 [expr {$x0 + $w}] $y1
+    rect m4 [expr {$x1 - $w}] $y0 $x1 $y1
+    rect m5 $x0 $y0 $x1 [expr {$y0 + $w}]
+    rect m5 $x0 [expr {$y1 - $w}] $x1 $y1
+    foreach x [list $x0 [expr {$x1 - $w}]] {
+        foreach y [list $y0 [expr {$y1 - $w}]] {
+            via via4 [expr {$x + 0.5}] [expr {$y + 0.5}] [expr {$x + $w - 0.5}] [expr {$y + $w - 0.5}]
+        }
+    }
+}
+
+# a met5 band from y0 to y1 joined to a ring's met4 side
+proc ring_join {k side y0 y1} {
+    global ring_width
+    lassign [ring_box $k] x0 - x1 -
+    if {$side eq "left"} {
+        set xa $x0
+    } else {
+        set xa [expr {$x1 - $ring_width}]
+    }
+    via via4 [expr {$xa + 0.5}] [expr {$y0 + 0.1}] [expr {$xa + $ring_width - 0.5}] [expr {$y1 - 0.1}]
+}
+
+proc ring_x {k side} {
+    global ring_width
+    lassign [ring_box $k] x0 - x1 -
+    if {$side eq "left"} {
+        return $x0
+    }
+    return $x1
+}
+
+# horizontal and vertical wires of the given width about a centre line
+proc hwire {layer x0 x1 y} {
+    global wire
+    rect $layer $x0 [expr {$y - $wire / 2.0}] $x1 [expr {$y + $wire / 2.0}]
+}
+
+proc vwire {layer x y0 y1} {
+    global wire
+    rect $layer [expr {$x - $wire / 2.0}] $y0 [expr {$x + $wire / 2.0}] $y1
+}
+
+# a port labelled over its whole piece of metal at the cell's edge
+proc pin {name layer x0 y0 x1 y1 class use} {
+    box values [um $x0] [um $y0] [um $x1] [um $y1]
+    label $name c $layer
+    port make
+    port class $class
+    port use $use
+}
+
+# BLOCKS
+gds read [file join [file dirname $out_gds] presla.gds]
+# The routed block is written back as the flow wrote it: Magic's own output
+# of its kit cells and vias breaks implant and metal rules where they abut.
+gds readonly true
+gds read [file join [file dirname $out_lef] presla_seq.gds]
+gds readonly false
+cellname create presla_top
+load presla_top
+
+place presla $mx $my
+place presla_seq $sx $sy
+
+# SUPPLY RINGS
+set vdd_ring 0
+set vss_ring 1
+supply_ring $vdd_ring
+supply_ring $vss_ring
+
+# MACRO RAILS
+# The top rail reaches the VDD ring on both sides over the VSS ring's sides
+# and the ground rail the VSS ring; the lower supply rail starts at the
+# input stage's left edge and reaches the VDD ring on the right only.
+lassign [lmap v $top_rail {expr {$my + $v}}] y0 y1
+rect m5 0.0 $y0 $width $y1
+ring_join $vdd_ring left $y0 $y1
+ring_join $vdd_ring right $y0 $y1
+
+lassign [lmap v $vss_rail {expr {$my + $v}}] y0 y1
+rect m5 [ring_x $vss_ring left] $y0 [ring_x $vss_ring right] $y1
+ring_join $vss_ring left $y0 $y1
+ring_join $vss_ring right $y0 $y1
+
+lassign [lmap v $vdd_rail {expr {$my + $v}}] y0 y1
+rect m5 [expr {$mx + $macro_right - 1.0}] $y0 $width $y1
+ring_join $vdd_ring right $y0 $y1
+
+# SEQUENCER SUPPLIES
+# Its met5 straps run left to the rings, so that its switching current
+# reaches the rings before it meets the macro's.
+set strap_end [expr {$sx + 6.0}]
+foreach y $vss_straps {
+    set y0 [expr {$sy + $y}]
+    set y1 [expr {$y0 + $strap_width}]
+    rect m5 [ring_x $vss_ring left] $y0 $strap_end $y1
+    ring_join $vss_ring left $y0 $y1
+}
+set y0 [expr {$sy + $vdd_strap}]
+set y1 [expr {$y0 + $strap_width}]
+rect m5 0.0 $y0 $strap_end $y1
+ring_join $vdd_ring left $y0 $y1
+
+# SUBSTRATE RING
+# p-taps 1.5 um outside the block, tied to its VSS met4 columns at top and
+# bottom
+set ring_x0 [expr {$sx - 1.5}]
+set ring_x1 [expr {$sx + $sequencer_size + 1.5}]
+set ring_y0 [expr {$sy - 1.5}]
+set ring_y1 [expr {$sy + $sequencer_size + 1.5}]
+substrate_ring $ring_x0 $ring_y0 $ring_x1 $ring_y1
+foreach column $vss_columns {
+    set x0 [expr {$sx + $column}]
+    set x1 [expr {$x0 + $strap_width}]
+    set xc [expr {$x0 + $strap_width / 2.0}]
+    rect m4 $x0 [expr {$ring_y0 - 0.26}] $x1 [expr {$sy + [lindex $column_ends 0] + 0.1}]
+    rect m4 $x0 [expr {$sy + [lindex $column_ends 1] - 0.1}] $x1 [expr {$ring_y1 + 0.26}]
+    stack $xc $ring_y0 0.2 {via1 via2 via3}
+    stack $xc $ring_y1 0.2 {via1 via2 via3}
+}
+
+# CONTROLS
+# Each leaves its pin on met3 and changes to met2 at its riser.
+proc sequencer_pin_y {name} {
+    global sequencer_pins sy
+    return [expr {$sy + [dict get $sequencer_pins $name]}]
+}
+# The stubs start past the flow's last via landing, 1.52 um inside the
+# block, so that the met3 at each pin is one rectangle with no notch.
+set x_pin_right [expr {$sx + $sequencer_size - 1.6}]
+
+# bias_en: up the channel, over the macro's top edge, down onto BIAS_EN_D
+set y [sequencer_pin_y bias_en]
+set x_input [expr {$mx + $bias_enable_input}]
+hwire m3 $x_pin_right [expr {$x_up + 0.2}] $y
+stack $x_up $y 0.2 {via2}
+vwire m2 $x_up [expr {$y - 0.2}] [expr {$y_top_run + 0.2}]
+hwire m2 [expr {$x_up - 0.2}] [expr {$x_input + 0.19}] $y_top_run
+rect m2 [expr {$x_input - 0.19}] [expr {$my + $macro_top - 0.2}] [expr {$x_input + 0.19}] [expr {$y_top_run + 0.2}]
+
+# clamp: down the channel, under the macro's bottom edge, up onto CLAMP_D
+set y [sequencer_pin_y clamp]
+set x_input [expr {$mx + $clamp_input}]
+hwire m3 $x_pin_right [expr {$x_down + 0.2}] $y
+stack $x_down $y 0.2 {via2}
+vwire m2 $x_down [expr {$y_bottom_run - 0.2}] [expr {$y + 0.2}]
+hwire m2 [expr {$x_down - 0.2}] [expr {$x_input + 0.2}] $y_bottom_run
+stack $x_input $y_bottom_run 0.2 {via2}
+rect m3 [expr {$x_input - 0.26}] [expr {$y_bottom_run - 0.26}] [expr {$x_input + 0.26}] [expr {$my + $macro_bottom + 0.2}]
+
+# chip controls in from the left edge
+foreach name {en clk rst_n ready} {
+    hwire m3 0.0 [expr {$sx + 1.0}] [sequencer_pin_y $name]
+}
+
+# ANALOG PINS
+# Straight down from the macro's pins to the cell's edge on their own
+# metals and widths.
+set y_macro [expr {$my + $macro_bottom + 0.2}]
+foreach {name layer x half class} $analog_pins {
+    rect $layer [expr {$mx + $x - $half}] 0.0 [expr {$mx + $x + $half}] $y_macro
+}
+
+# LABELS
+# VDD and VSS along the top side of their rings, the rest over the last
+# micrometre of their wires
+foreach {name ring use} [list VDD $vdd_ring power VSS $vss_ring ground] {
+    lassign [ring_box $ring] x0 - x1 y1
+    pin $name m5 $x0 [expr {$y1 - $ring_width}] $x1 $y1 inout $use
+}
+foreach {name layer x half class} $analog_pins {
+    pin $name $layer [expr {$mx + $x - $half}] 0.0 [expr {$mx + $x + $half}] 1.0 $class signal
+}
+foreach {name class} {EN input CLK input RST_N input READY output} {
+    set y [sequencer_pin_y [string tolower $name]]
+    pin $name m3 0.0 [expr {$y - $wire / 2.0}] 1.0 [expr {$y + $wire / 2.0}] $class signal
+}
+
+# OUTPUT
+file mkdir [file dirname $out_gds]
+gds write $out_gds
+file mkdir [file dirname $out_lef]
+lef write $out_lef -hide -pinonly
+quit -noprompt
