@@ -6,8 +6,8 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 all: seq-cosim seq-netlist top-routed layout model macro
 
 include rtl.mk
-include layout.mk
 include top.mk
+include layout.mk
 
 # MODEL
 model: build/model/presla.osdi
