@@ -36,7 +36,7 @@ pytest:
 
 # Every configuration runs to its verdict before make fails, and the open list is printed either way.
 # The configurations run side by side, each into its own log, which is printed whole in turn.
-signoff: seq-cosim seq-netlist layout model
+signoff: seq-cosim seq-netlist top-routed layout model
 	@mkdir -p build/logs; \
 	 for config in $(CONFIGS); do \
 	   name=$$(basename $$config .toml); \
