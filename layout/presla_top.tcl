@@ -254,8 +254,8 @@ foreach {name layer x half class} $analog_pins {
 }
 
 # LABELS
-# VDD and VSS along the top side of their rings, the rest over the last
-# micrometre of their wires
+# VDD and VSS along the top side of their rings, the rest over the first
+# micrometre of their wires in from the edge
 foreach {name ring use} [list VDD $vdd_ring power VSS $vss_ring ground] {
     lassign [ring_box $ring] x0 - x1 y1
     pin $name m5 $x0 [expr {$y1 - $ring_width}] $x1 $y1 inout $use
