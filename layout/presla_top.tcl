@@ -268,6 +268,10 @@ foreach {name class} {EN input CLK input RST_N input READY output} {
     pin $name m3 0.0 [expr {$y - $wire / 2.0}] 1.0 [expr {$y + $wire / 2.0}] $class signal
 }
 
+# the controls between the blocks, which the power-down bench probes
+tag BIAS_EN m2 $x_up [expr {$y_top_run - 20.0}]
+tag CLAMP m2 $x_down [expr {$y_bottom_run + 20.0}]
+
 # OUTPUT
 file mkdir [file dirname $out_gds]
 gds write $out_gds
