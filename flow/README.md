@@ -36,6 +36,6 @@ The worst setup slack is that of the bound on en and rst_n (to SET_B of the clam
 
 ## Not done
 
-- No LVS: the flow's `make lvs` fails as installed, and the logic has no configuration of its own in which the sign-off would run its LVS.
+- No LVS here: the flow's `make lvs` fails as installed. The routed block is compared with its netlist in the LVS of the hard macro instead (signoff/presla_top.toml), where `make top-routed` writes 6_final.v as SPICE by the rule of the synthesised netlist (synth/spice_cells.ys); tap and fill cells are in the GDS only, and the sign-off's LVS takes them as wires or empty.
 - No density rules, Magic DRC or metal fill.
 - The flow's own timing reports (6_finish.rpt) use the platform's nominal extraction rules and both corners in one session; we read only our own.
