@@ -575,3 +575,33 @@ The rest of INP–VDD's excess comes from the A pieces' outer gate straps, both 
 The redraw moved two rows that the stress does not explain. The offset's worst sample at tt went from 1.44 mV (sample 20) to 1.00 mV (sample 2), and CMRR's from 79.8 dB (fast, vcm 0.4 V, sample 21) to 83.8 dB (sample 1). The devices and their sizes are the same; extraction renumbers the fingers, so each seed's mismatch draws now land on other fingers. We read both as the same statistics on a new draw, not as a gain of the redraw.
 
 In the CI run the configurations ran side by side. signoff/presla.toml took 470 s for its rows and 141 s for its four faults, and the other five ended within 5 minutes of the start of sign-off.
+
+The hard macro
+--------------
+
+This round builds presla_top, the one cell that the specification calls PRESLA: the drawn analog macro and the sequencer's block as the stock OpenROAD flow routes it, in a VDD ring and a VSS ring, with the pins of the plan's Ports table at its edge. It answers findings T1, T3 and T4 of the plan's review. "The CI run" below is ``.ci/run`` on a clean clone with an empty HOME at 85d90a7, 2026-12-26; its sign-off runs are the source of every figure that names it, on the extracted layout unless the row says otherwise.
+
+The flow now places the sequencer's ports itself (flow/pins.tcl): EN, CLK, RST_N and READY on the block's left edge, towards the cell's edge, and bias_en and clamp on its right, towards the analog macro. ``make`` copies the flow's final GDS, netlist and database to build/top, where the sign-off's own flow bench cannot empty them, and writes 6_final.v as SPICE by the rule of the synthesised netlist (synth/spice_cells.ys, now shared by both). That netlist has the 33 cells of the routed block: the 24 of synthesis, five port buffers, three clkbuf_8 in the gated tree and a clkbuf_1 as its dummy load. Tap and fill cells are in the GDS only, and the sign-off's LVS takes them as wires or empty; it needed nothing for the dummy load's open output or the tie cell's unused one.
+
+layout/presla_top.tcl places the analog macro in its own frame and the sequencer's block left of the bias core, the far side from the input stage, inside a ring of p-taps tied to the block's VSS columns. Both rings have met4 sides and met5 tops and bottoms; the macro's met5 rails and the block's met5 straps run out to the ring of their net, the block's on its left, so its switching current meets the macro's only in the rings. Magic reads the flow's GDS read-only and writes it back unchanged, since its own rewrite of the kit cells broke implant and metal rules where they abut (note "The routed sequencer broke DRC once Magic wrote it again"). bias_en runs over the macro's top edge to BIAS_EN_D, far from the inputs. CLAMP_D lies between OUTN and OUTP below the input stage, so any wire to it crosses one input's and one output's line: the clamp wire runs under the macro's bottom edge on met2 and crosses INP and OUTN at right angles, and nowhere runs beside INP, INN, S1 or S2. In the CI run's extraction it couples 0.292 fF to INP and 0.097 fF to OUTN, and nothing to INN or OUTP; the pin totals stay matched, INP 754.8 against INN 755.7 fF and OUTP 791.0 against OUTN 788.6 fF.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 45 50
+
+   * - #
+     - What we did
+     - Run that covers it, and its figure
+   * - T1
+     - The power-down bench of signoff/presla.toml instantiates presla_top, which that configuration lists with its layout, so the row is judged on presla_top extracted as one cell, the routed sequencer with its port buffers and gated tree in transistors and the 10 MHz clock running. flow/timing.tcl, run by the flow script at each corner, lists every load of the clk net from the routed database and fails unless the clock gate's CLK pin is its only one.
+     - The CI run: powerdown 0.166, 0.148 and 0.276 uA at tt, slow and fast against 1 uA (0.187 uA at fast with the synthesised sequencer as kit cells before). The same bench on the schematic at fast (``signoff sim signoff/presla.toml powerdown --corner fast --schematic``) gives 0.189 uA with the routed netlist and 0.186 uA with the synthesised one; the rest of the rise comes with the extracted wiring of the routed block, whose clock gate sees CLK toggle while down. A scratch database with a clkbuf_4 added on clk made the timing script fail with "the clk net loads extra_clock_buffer sky130_fd_sc_hd__clkbuf_4 A, u_clock_gate sky130_fd_sc_hd__dlclkp_1 CLK".
+   * - T3
+     - Liberty views of presla_top at slow, typical and fast from OpenSTA's write_timing_model on the routed block (views/liberty.tcl), renamed to the macro's pins, with VDD and VSS as primary power and ground, INP, INN, OUTP and OUTN without arcs and the LEF's area; OpenSTA reads each back, lists its pins and arcs and times one instance, and a warning fails the step. A black box for synthesis and a simulation model with the sequencer's RTL inside, OUTP and OUTN undriven. tests/test_views.py checks that the LEF, the three Liberty views, both Verilog views and the schematic carry the same ten pins, with the same directions where a view gives them.
+     - ``make top-views`` in the CI run's build: CLK a clock pin with its insertion delay, READY from CLK at 1.682 ns (slow, rising), EN and RST_N with setup checks to CLK, none on the analog pins (views/README.md has every arc). The pin test in the CI run's pytest. The 40 ns bound on EN and RST_N is not in the views: write_timing_model keeps only the clock checks at their ends, so a chip that drives them from another clock sets its own bound.
+   * - T4
+     - The pin table, the datasheet and both Verilog views say that RST_N is held low until VDD is within range. The sequencer bench loads ten states into the nine registers and the clock gate's latch (all ones, the count one short of ready with bias_en high, and eight from a fixed seed), each with EN low and high, pulls RST_N low, checks the reset values within 5 ns without a clock edge and for five cycles with the clock running, then releases RST_N and checks the wake-up at 2, 12 and 20 cycles. It runs on the RTL, the gate netlist (each kit flop clocks its bit in through its own pins, since a primitive's state cannot be set from outside) and the hard macro's simulation model.
+     - The sequencer row of the CI run: 0 failures on each of the three. With the planted fault count_no_clear applied in a scratch copy, each of the three fails 865 checks, 252 of them in the power-up cases. The bench does not show the supply ramp itself, the least low time of RST_N, or the routed netlist (views/README.md, "Power-up").
+
+The function row on presla_top (signoff/presla_top.toml, its bench top) drives CLK, EN and RST_N through kit buffers from a bench supply and runs the wake-up with the routed sequencer acting in transistors: in the CI run the gain is 1.995, 1.991 and 1.989 V/V at tt, slow and fast against 1.88 to 2.12, the wake-up 1.376, 1.386 and 1.370 us, READY 2.111 to 2.112 us after EN, and the supply 206.1 at tt (157.7 at slow, 263.1 at fast), about 5.5 uA above the analog macro's 200.6 uA with the sequencer in cosimulation uA. The configuration judges DRC in KLayout's and Magic's rules, LVS with the routed sequencer compared with its netlist (569 devices), extraction and the LEF, and its planted fault, top_controls_swapped, swaps bias_en and clamp between the sequencer and the macro in the drawing alone; LVS catches it.
+
+In the CI run the seven configurations ran side by side, and the whole of ``.ci/run`` took 1010 s (702 s before this round). The longest part is the function row of presla_top, 681 s for three corners of the 10 us wake-up with the routed sequencer in transistors; ``make`` now also runs the flow, about a minute, before the layouts.

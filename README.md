@@ -1,6 +1,54 @@
 # PRESLA
 
-PRESLA is a bridge-sensor preamplifier, a hard macro on SKY130 that sits between a piezoresistive bridge excited at 1.0 V and the chip's ADC. It has a fixed differential gain of 2.0 V/V over a ±50 mV input, set by resistor ratios. The input pair is a pfet_01v8_lvt pair whose sources are joined by one res_high_po resistor of 2R_S and fed by two cascoded tails, so no DC current flows in 2R_S and the resistor, not the square law, sets the transfer. The drain loads R_D are res_high_po to VSS, and a constant-gm bias makes 1/gm of the pair track the same resistor type. The macro powers down to leakage and wakes into a known state under a small sequencer.
+PRESLA is a bridge-sensor preamplifier on SKY130, delivered as one hard macro, presla_top, that sits between a piezoresistive bridge excited at 1.0 V and the chip's ADC. It has a fixed differential gain of 2.0 V/V over a ±50 mV input, set by resistor ratios. The input pair is a pfet_01v8_lvt pair whose sources are joined by one res_high_po resistor of 2R_S and fed by two cascoded tails, so no DC current flows in 2R_S and the resistor, not the square law, sets the transfer. The drain loads R_D are res_high_po to VSS, and a constant-gm bias makes 1/gm of the pair track the same resistor type. The macro powers down to leakage and wakes into a known state under a small sequencer.
+
+## Hard macro
+
+presla_top holds the drawn analog macro presla and the sequencer's block as the stock OpenROAD flow routes it, inside a VDD ring and a VSS ring, with every pin on metal at its edge. It is 510.0 by 268.0 um, 136,680 um², by the LEF that `make layout` writes. The sequencer sits at the far side from the input stage, in its own substrate ring and fed from the rings by its own straps; the analog pins leave the macro as mirrored pairs straight down to the bottom edge.
+
+```
+                 presla_top, 510.0 by 268.0 um
+        ┌───────────────────────────────────────────────────────────────┐
+        │ VDD ring outside, VSS ring inside; VDD and VSS pins on top    │
+        │ ┌────────────┐           ┌──────────────────────────────────┐ │
+   EN ─►│ │ presla_seq │ bias_en ─►│ presla, the analog macro         │ │
+  CLK ─►│ │ routed     │ clamp ───►│ bias core, cascode bias, input   │ │
+RST_N ─►│ │ kit cells  │           │ stage, clamp, control buffers    │ │
+READY ◄─│ │            │           │                                  │ │
+        │ └────────────┘           └───┬─────────┬─────────┬────────┬─┘ │
+        └──────────────────────────────┼─────────┼─────────┼────────┼───┘
+                                      INP       OUTN      OUTP      INN
+```
+
+The chip holds RST_N low until VDD is within range (1.71 to 1.89 V): the sequencer runs from the analog supply and has no power-on clear, so its registers come up in any state. The pin table, with each pin's side, layer and place from the LEF, is in doc/datasheet.md.
+
+![Hard macro layout](doc/presla_top_layout.png)
+
+| View | File | Made by |
+|---|---|---|
+| Layout | build/layout/presla_top.gds | layout/presla_top.tcl in Magic, from the analog macro's GDS and the flow's final GDS of the sequencer |
+| Abstract | build/top/presla_top.lef | Magic, in the same run: pins on their own metal, the rest under OBS |
+| Timing | build/top/presla_top_slow.lib, _typical.lib, _fast.lib | OpenSTA's write_timing_model on the routed sequencer (views/liberty.tcl), read back by OpenSTA |
+| Synthesis | build/top/presla_top_stub.v | a black box with the pins (views/presla_top_stub.v) |
+| Simulation | build/top/presla_top_model.sv | the sequencer's RTL inside, OUTP and OUTN undriven (views/presla_top_model.sv) |
+| Schematic | cells/presla_top.spice | the analog macro and the routed sequencer, whose netlist make writes as SPICE from the flow's final Verilog (synth/presla_seq_routed.ys) |
+
+signoff/presla_top.toml judges the hard macro as one cell: DRC in KLayout's and Magic's rules, LVS that compares the routed sequencer's transistors with its netlist too, extraction, the LEF, and the locked function row through the bench top, which drives CLK, EN and RST_N through kit buffers from a bench supply and runs the wake-up with the whole cell extracted and the sequencer acting in transistors. The figures are from its run in CI (`.ci/run` on a clean clone at 85d90a7, 2026-12-26), where it ended in SIGNOFF PASS; the power-down row of signoff/presla.toml is judged on presla_top extracted as well.
+
+| Check or figure | Limit | tt | slow | fast |
+|---|---|---|---|---|
+| function, gain after wake-up | 1.88 to 2.12 V/V | 1.995 | 1.991 | 1.989 |
+| wake-up, EN to the output within 0.1 % of span | (≤ 10 us in the analog macro's row) | 1.376 us | 1.386 us | 1.370 us |
+| READY after EN | | 2.111 us | 2.112 us | 2.111 us |
+| supply current awake, clock running | (≤ 260 uA at tt in the analog macro's row) | 206.1 uA | 157.7 uA | 263.1 uA |
+| powerdown, EN low, clock running | ≤ 1 uA | 0.166 uA | 0.148 uA | 0.276 uA |
+| DRC, KLayout and Magic rules | none | none | | |
+| LVS | match | 569 devices and 10 ports | | |
+| LEF | true of the layout | size, pins and cover pass | | |
+
+The planted fault of signoff/presla_top.toml, tests/faults/top_controls_swapped.patch, swaps bias_en and clamp between the sequencer and the macro in the drawing alone, and LVS catches it.
+
+## Inside the hard macro
 
 ```
            en ──►┌────────────┐ bias_en ──────────────────────────┐
@@ -22,13 +70,14 @@ PRESLA is a bridge-sensor preamplifier, a hard macro on SKY130 that sits between
 | presla_input | cells/presla_input.spice, layout/presla_input.tcl | lvt pair (2000/2 um a side, bodies at their sources), 2R_S of 2.44 kohm, two cascoded pfet_01v8 tails of 78 uA, each four units of the reference's, R_D of four 4.07 kohm units a side |
 | presla_clamp | cells/presla_clamp.spice, layout/presla_clamp.tcl | transmission gate across the outputs with its own inverter |
 | presla | cells/presla.spice, layout/presla.tcl | the analog macro: the four blocks, with kit buffers on the two controls, each buffer in its own substrate ring |
-| presla_seq | rtl/presla_seq.sv | enable synchroniser, counter, clamp release at 12 cycles and ready at 20, clock gated by a kit cell while en is low |
+| presla_seq | rtl/presla_seq.sv, flow/ | enable synchroniser, counter, clamp release at 12 cycles and ready at 20, clock gated by a kit cell while en is low; routed by the stock flow with its ports fixed for the hard macro |
+| presla_top | cells/presla_top.spice, layout/presla_top.tcl | the hard macro: the analog macro and the routed sequencer in VDD and VSS rings, with the pins at its edge |
 
-Every block and the analog macro are drawn in Magic, one script each, with the painting helpers they share in layout/paint.tcl, and `make layout` writes their GDS to build/layout. The hard macro, one cell that holds the analog macro and the sequencer's routed block with EN, CLK, RST_N and READY at its edge, is not built yet; it stands in signoff/pending.
+Every block, the analog macro and the hard macro are drawn in Magic, one script each, with the painting helpers they share in layout/paint.tcl, and `make layout` writes their GDS to build/layout.
 
 ## Results
 
-Every figure below is from the sign-off run `signoff run signoff/presla.toml` that `make test` makes, and is the worst over the corners tt (1.8 V, 27 °C), slow (ss, 1.71 V, −40 °C, resistors and capacitors high) and fast (ff, 1.89 V, 85 °C, low), unless the row is set at typical only. Every bench that instantiates the macro simulates the analog macro presla extracted from its layout as one flat cell (capacitance only): all four blocks, the two control buffers and the wiring between them. The start-up bench instantiates the bias core, the cascode bias and the input stage directly and simulates each extracted from its own layout, and so does the model bench. The transfer bench sweeps the input as a slow transient ramp, since the kit's hs mode would solve every point of a .dc sweep from scratch. The sequencer's kit cells and the start-up bench's enable buffer come from the kit's SPICE netlists, which is why sign-off marks those rows "met on the schematic".
+Every figure below is from the sign-off run `signoff run signoff/presla.toml` that `make test` makes, and is the worst over the corners tt (1.8 V, 27 °C), slow (ss, 1.71 V, −40 °C, resistors and capacitors high) and fast (ff, 1.89 V, 85 °C, low), unless the row is set at typical only. Every bench that instantiates the macro simulates the analog macro presla extracted from its layout as one flat cell (capacitance only): all four blocks, the two control buffers and the wiring between them. The power-down bench instantiates the hard macro presla_top, extracted as one flat cell with the routed sequencer's kit cells as transistors. The start-up bench instantiates the bias core, the cascode bias and the input stage directly and simulates each extracted from its own layout, and so does the model bench. The transfer bench sweeps the input as a slow transient ramp, since the kit's hs mode would solve every point of a .dc sweep from scratch. The benches' own kit buffers, the synthesised sequencer's kit cells and the start-up bench's enable buffer come from the kit's SPICE netlists, which is why sign-off marks those rows "met on the schematic".
 
 | Row | Limit | Worst | Where | Range over corners | Simulated extracted |
 |---|---|---|---|---|---|
@@ -39,13 +88,13 @@ Every figure below is from the sign-off run `signoff run signoff/presla.toml` th
 | cmrr | ≥ 74 dB | 83.8 dB | fast, vcm 0.4 V, sample 1 of 30 | 83.8 to 110.5 | the macro |
 | offset (stretch) | ≤ 3 mV | 1.00 mV | tt, sample 2 of 30 | judged at tt | the macro |
 | wakeup | ≤ 10 us | 1.39 us | slow | 1.37 to 1.39 | the macro; sequencer in cosimulation |
-| powerdown | ≤ 1 uA | 0.187 uA | fast | 0.081 to 0.187 | the macro; sequencer as kit cells |
+| powerdown | ≤ 1 uA | 0.276 uA | fast | 0.148 to 0.276 | the hard macro presla_top; routed sequencer in transistors |
 | supply | ≤ 260 uA at tt | 200.6 uA | tt | | the macro; sequencer in cosimulation |
 | function_typical | 1.88 to 2.12 V/V at tt | 1.995 V/V | tt | | the macro; sequencer in cosimulation |
 | function | 1.88 to 2.12 V/V | 1.989 V/V | fast | 1.989 to 1.995 | the macro; sequencer in cosimulation |
 | startup | ≤ 10 us | 2.17 us | slow | 2.00 to 2.17 | bias core, cascode bias and input stage, each alone |
 | model_gain | ≤ 1 % | 0.056 % | fast | 0.0004 to 0.056 | bias core, cascode bias and input stage, each alone |
-| sequencer | 0 failed checks | 0 | RTL and gate netlist in Icarus | | none (logic) |
+| sequencer | 0 failed checks | 0 | RTL, gate netlist and the hard macro's simulation model in Icarus, power-up states included | | none (logic) |
 | flow_setup | ≥ 0 ns | 8.61 ns | ss Liberty, en to the clamp register | slow 8.61, fast 9.49 | none (routed sequencer) |
 | flow_hold | ≥ 0 ns | 0.106 ns | ff Liberty, sync_first to bias_en | slow 0.578, fast 0.106 | none (routed sequencer) |
 | flow_violations | 0 | 0 | router, antenna check and KLayout DRC | | none (routed sequencer) |
@@ -63,7 +112,7 @@ The project's own rows are judged in the same run and gate CI like the specifica
 
 Gain and INL are swept over vdd 1.71 and 1.89 V and vcm 0.4 and 0.6 V; noise runs from 10 Hz to 10 kHz with the bridge resistors noiseless; wake-up is from the enable edge to the output within 0.1 % of span, with the sequencer acting; power-down has en low and the 10 MHz clock running; start-up is from the start of a 2 us supply ramp.
 
-Each drawn block and the macro has its own configuration, which judges DRC in KLayout's and Magic's rules, LVS, extraction and one locked row on the drawn cell. A block's configuration lists every drawn leaf block with its layout, so its row runs with the whole macro drawn. All five end in SIGNOFF PASS in the same CI run.
+Each drawn block, the analog macro and the hard macro has its own configuration, which judges DRC in KLayout's and Magic's rules, LVS, extraction and one locked row on the drawn cell. A block's configuration lists every drawn leaf block with its layout, so its row runs with the whole macro drawn. All six end in SIGNOFF PASS in the same CI run.
 
 | Cell | Configuration | Size | Area | Locked row on the drawn cell |
 |---|---|---|---|---|
@@ -72,12 +121,13 @@ Each drawn block and the macro has its own configuration, which judges DRC in KL
 | presla_input | signoff/presla_input.toml | 236.1 by 186.9 um | 44,116 um² | gain |
 | presla_clamp | signoff/presla_clamp.toml | 6.0 by 24.2 um | 145 um² | wakeup, through the macro bench |
 | presla (analog macro) | signoff/presla_analog.toml | 414.0 by 238.0 um | 98,532 um² | function, through the macro bench |
+| presla_top (hard macro) | signoff/presla_top.toml | 510.0 by 268.0 um | 136,680 um² | function, through the top bench |
 
-The schematic figures, the crossings, the input stage's matching and wiring estimates and the macro's floorplan are in doc/design_review.rst.
+The schematic figures, the crossings, the input stage's matching and wiring estimates, the macro's floorplan and the hard macro's drawing are in doc/design_review.rst.
 
 ![Analog macro layout](doc/presla_layout.png)
 
-The kit's res_high_po model has no voltage coefficient in ngspice, so the INL above leaves out that of the resistors. Rows that are not met and parts that are not built yet are listed in signoff/pending, which `make test` prints. Every row of the specification and every row of our own is met, and all six configurations end in SIGNOFF PASS. The list holds the hard macro presla_top, which is not built yet, and the sign-off's blind spot for edge stress (a 'tool:' row that the stress bench stands in for), both under keys that no check reads.
+The kit's res_high_po model has no voltage coefficient in ngspice, so the INL above leaves out that of the resistors. Rows that are not met and parts that are not built yet are listed in signoff/pending, which `make test` prints. Every row of the specification and every row of our own is met, and all seven configurations end in SIGNOFF PASS. The list holds the sign-off's blind spot for edge stress (a 'tool:' row that the stress bench stands in for) and three finds in the plan and the tool notes, which the project does not edit, all under keys that no check reads.
 
 ## Model, sequencer layout and datasheet
 
@@ -95,7 +145,7 @@ The planted faults of signoff/presla.toml are patches in tests/faults: the clamp
 ## Commands
 
 ```
-make          # builds the sequencer models and netlists, every layout and the analog macro, and the model, then runs the macro bench at typical
+make          # builds the sequencer models and netlists, the routed sequencer, every layout, the hard macro with its LEF, Liberty and Verilog views, and the model, then runs the macro bench at typical
 make model    # compiles the Verilog-A model of the input stage, model/presla.va, to build/model/presla.osdi
 make sweep    # the model bench at tt, slow and fast, then the model's slow bridge ramp and long noise record, into doc/sweep.md
 make test     # pytest, the sequencer bench in Icarus (RTL, netlist and the hard macro's model), signoff run on each configuration, the open list
@@ -120,4 +170,4 @@ make plots    # the datasheet curves in doc/ from build/signoff/presla, or from 
 | KLayout 0.30 | the layout plot (layout/plot.py, Python module), the active areas that the stress bench reads, the flow's GDS and the kit's DRC deck on the sequencer's layout |
 | GNU make | the build |
 
-.ci/run installs the Python packages and make when they are missing, and passes with an empty HOME.
+.ci/run installs the Python packages and make when they are missing, and passes with an empty HOME. On a clean clone at 85d90a7 it took 1010 s on this machine (8 cores), the seven sign-off runs side by side.

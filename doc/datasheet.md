@@ -4,19 +4,26 @@ PRESLA is a hard macro on SKY130 that amplifies the output of a piezoresistive b
 
 ## Pins
 
-| Pin | Direction | Function |
-|---|---|---|
-| VDD, VSS | supply | one analog supply, 1.71 to 1.89 V |
-| INP, INN | input | bridge outputs, common mode 0.4 to 0.6 V, differential within ±50 mV |
-| OUTP, OUTN | output | to the ADC, 2 pF each, OUTP − OUTN = 2.0 (INP − INN) |
-| EN | input | chip enable, asynchronous, to the sequencer |
-| CLK | input | 10 MHz, to the sequencer |
-| RST_N | input | asynchronous reset of the sequencer, active low |
-| READY | output | high when the output is valid |
+presla_top is 510.0 by 268.0 um (136,680 um²). Each pin's side, layer and place are those of the LEF that `make layout` writes (build/top/presla_top.lef), in um from the cell's lower-left corner; a signal pin is the first micrometre of its wire in from the edge.
 
-While EN is low, or RST_N is asserted, the bias is off, the outputs are clamped together and READY is low. After EN rises, the sequencer synchronises it in two flip-flops and turns the bias on. It releases the clamp 12 clock cycles after the bias turns on and raises READY 8 cycles later. In the macro bench at the slow corner, with EN rising at 1 µs, the bias turned on at 1.11 µs, the clamp was released at 2.31 µs and READY rose at 3.11 µs (`signoff sim signoff/presla.toml macro --corner slow`). Its clock is gated by a kit cell while EN is low, and a low EN clears it without a clock edge.
+| Pin | Direction | Side and layer | Place (um) | Function |
+|---|---|---|---|---|
+| VDD | supply | top, met5 | outer ring's top side, x 0 to 510, y 264 to 268 | one analog supply, 1.71 to 1.89 V |
+| VSS | supply | top, met5 | inner ring's top side, x 6 to 504, y 258 to 262 | ground |
+| INP | input | bottom, met3 | x 256.4 to 258.4 | bridge output, common mode 0.4 to 0.6 V, differential within ±50 mV |
+| INN | input | bottom, met3 | x 489.6 to 491.6 | bridge output |
+| OUTN | output | bottom, met4 | x 351.99 to 353.51 | to the ADC, 2 pF |
+| OUTP | output | bottom, met4 | x 394.49 to 396.01 | to the ADC, 2 pF; OUTP − OUTN = 2.0 (INP − INN) |
+| EN | input | left, met3 | y 142.54 to 142.94 | chip enable, asynchronous, to the sequencer |
+| CLK | input | left, met3 | y 136.42 to 136.82 | 10 MHz, to the sequencer; its only load is the sequencer's clock gate |
+| RST_N | input | left, met3 | y 130.30 to 130.70 | asynchronous reset of the sequencer, active low; held low until VDD is within range |
+| READY | output | left, met3 | y 124.18 to 124.58 | high when the output is valid |
 
-The analog blocks form the drawn analog macro presla, whose controls are BIAS_EN_D and CLAMP_D, and the sequencer is joined to it in the benches. A top level that carries exactly the pins above, with the sequencer's routed block beside the analog macro, is not assembled yet.
+The sequencer runs from VDD and has no power-on clear, so its registers come up in any state. The chip holds RST_N low until VDD is within 1.71 to 1.89 V; with EN and RST_N high through the supply ramp, READY could rise about 100 ns after the ramp while the bias needs about 2 us.
+
+While EN is low, or RST_N is asserted, the bias is off, the outputs are clamped together and READY is low. After EN rises, the sequencer synchronises it in two flip-flops and turns the bias on. It releases the clamp 12 clock cycles after the bias turns on and raises READY 8 cycles later. In the macro bench at the slow corner, with EN rising at 1 µs, the bias turned on at 1.11 µs, the clamp was released at 2.31 µs and READY rose at 3.11 µs (`signoff sim signoff/presla.toml macro --corner slow`). In presla_top, extracted with the routed sequencer in transistors, READY rose 2.11 µs after EN at every corner (bench top, same run). Its clock is gated by a kit cell while EN is low, and a low EN clears it without a clock edge.
+
+Inside presla_top, the analog blocks form the drawn analog macro presla, whose controls BIAS_EN_D and CLAMP_D the routed sequencer drives over two wires between the blocks. The analog macro's own pins are these.
 
 | Analog macro pin | Layer | Edge | Function |
 |---|---|---|---|
@@ -42,7 +49,7 @@ The sign-off corners are tt (1.8 V, 27 °C), slow (ss, 1.71 V, −40 °C, resist
 
 ## Performance
 
-Every row of the specification's limit table is listed below with its worst figure over the corners and where it occurs. All figures are from one sign-off run, `signoff run signoff/presla.toml` as `make test` runs it under `.ci/run` on a clean clone (2026-12-25, build/signoff/presla). "Extracted macro" means that the analog macro is simulated as extracted from its layout as one flat cell (capacitance only): the four blocks, the two control buffers and the wiring. "Extracted blocks" means that the bench instantiates the bias core, the cascode bias and the input stage directly, each extracted from its own layout. Gain and INL are swept at 1.71 and 1.89 V and at vcm 0.4 and 0.6 V at every corner.
+Every row of the specification's limit table is listed below with its worst figure over the corners and where it occurs. All figures are from one sign-off run, `signoff run signoff/presla.toml` as `make test` runs it under `.ci/run` on a clean clone (85d90a7, 2026-12-26, build/signoff/presla). "Extracted macro" means that the analog macro is simulated as extracted from its layout as one flat cell (capacitance only): the four blocks, the two control buffers and the wiring. "Extracted blocks" means that the bench instantiates the bias core, the cascode bias and the input stage directly, each extracted from its own layout. Gain and INL are swept at 1.71 and 1.89 V and at vcm 0.4 and 0.6 V at every corner.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
@@ -51,7 +58,7 @@ Every row of the specification's limit table is listed below with its worst figu
 | noise | ≤ 6 µVrms, 10 Hz to 10 kHz | 2.91 µVrms | fast | extracted macro, .noise |
 | cmrr | ≥ 74 dB at 1 kHz | 83.8 dB | fast, vcm 0.4 V, sample 1 of 30 | extracted macro |
 | wakeup | ≤ 10 µs | 1.39 µs | slow | extracted macro, sequencer RTL by cosimulation |
-| powerdown | ≤ 1 µA | 0.187 µA | fast | extracted macro, sequencer as kit cells at transistor level |
+| powerdown | ≤ 1 µA | 0.276 µA | fast | extracted hard macro presla_top, routed sequencer in transistors, clock running |
 | supply | ≤ 260 µA at tt | 200.6 µA | tt | extracted macro, sequencer RTL by cosimulation |
 | offset (stretch) | ≤ 3 mV | 1.00 mV | tt, sample 2 of 30 | extracted macro |
 | noise_typical (stretch) | ≤ 3.5 µVrms at tt | 2.80 µVrms | tt | extracted macro, .noise |
@@ -59,12 +66,24 @@ Every row of the specification's limit table is listed below with its worst figu
 | function | 1.88 to 2.12 V/V | 1.989 V/V | fast | extracted macro, sequencer RTL by cosimulation |
 | startup | ≤ 10 µs | 2.17 µs | slow | extracted blocks, with a kit buffer on the enable |
 | model_gain | ≤ 1 % | 0.056 % | fast | model against the extracted blocks |
-| sequencer | 0 failed checks | 0 | RTL and gate netlist | sequencer in Icarus |
+| sequencer | 0 failed checks | 0 | RTL, gate netlist and the hard macro's simulation model, from reset and from loaded power-up states | sequencer in Icarus |
 | flow_setup | ≥ 0 ns | 8.61 ns | ss Liberty at 1.60 V | sequencer layout from the stock OpenROAD flow |
 | flow_hold | ≥ 0 ns | 0.106 ns | ff Liberty at 1.95 V | sequencer layout from the stock OpenROAD flow |
 | flow_violations | 0 | 0 | router, antenna check, KLayout DRC | sequencer layout from the stock OpenROAD flow |
 
-Every row is met. The project adds rows of its own to the same run, which gate CI like the specification's:
+Every row is met. The hard macro presla_top is judged on its own in `signoff run signoff/presla_top.toml` (the same CI run, build/signoff/presla_top), with the whole cell extracted and the sequencer acting as its routed kit cells in transistors, CLK, EN and RST_N driven through kit buffers from a bench supply:
+
+| Figure | Limit | tt | slow | fast | Source |
+|---|---|---|---|---|---|
+| function, gain after wake-up | 1.88 to 2.12 V/V | 1.995 | 1.991 | 1.989 | extracted hard macro, bench top |
+| wake-up, EN to the output within 0.1 % of span | | 1.376 µs | 1.386 µs | 1.370 µs | extracted hard macro, bench top |
+| READY after EN | | 2.111 µs | 2.112 µs | 2.111 µs | extracted hard macro, bench top |
+| supply current awake, clock running | | 206.1 µA | 157.7 µA | 263.1 µA | extracted hard macro, bench top |
+| powerdown, EN low, clock running | ≤ 1 µA | 0.166 µA | 0.148 µA | 0.276 µA | extracted hard macro, bench powerdown |
+
+The supply current of presla_top includes the sequencer's, with its clock tree and port buffers running at 10 MHz: 5.5 µA more than the analog macro's 200.6 µA at tt, where the specification sets the supply row.
+
+The project adds rows of its own to the same run, which gate CI like the specification's:
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
@@ -83,7 +102,7 @@ The long records of the model, a 0.1 mV bridge ramp and a 4 s noise record at ea
 
 **Noise.** ngspice has no periodic noise analysis, and the sequencer is silent in .noise. The noise figures of this clocked macro are therefore an estimate from .noise, with the analog blocks awake and the controls held. The bridge resistors are noiseless in the bench, so the figure is the macro's own.
 
-**Area.** The analog macro covers 414.0 × 238.0 µm (98,532 µm²). Of that, the input stage is 236.1 × 186.9 µm (44,116 µm²), the bias core 167.2 × 180.7 µm (30,196 µm², a T shape whose bounding box overstates it), the cascode bias 27.0 × 34.7 µm (936 µm²) and the clamp 6.0 × 24.2 µm (145 µm²); the rest is the two buffers in their rings, the supply rails and the wiring. The figures are the area_um2 of each cell's sign-off configuration. The sequencer's routed block is not yet placed beside it. Area is reported and not bound.
+**Area.** The hard macro presla_top covers 510.0 × 268.0 µm (136,680 µm²): the analog macro, the routed sequencer's 60 × 60 µm block in its substrate ring, the two supply rings and the pin wires. The analog macro covers 414.0 × 238.0 µm (98,532 µm²). Of that, the input stage is 236.1 × 186.9 µm (44,116 µm²), the bias core 167.2 × 180.7 µm (30,196 µm², a T shape whose bounding box overstates it), the cascode bias 27.0 × 34.7 µm (936 µm²) and the clamp 6.0 × 24.2 µm (145 µm²); the rest is the two buffers in their rings, the supply rails and the wiring. The figures are the area_um2 of each cell's sign-off configuration. Area is reported and not bound.
 
 ## Curves
 

@@ -24,13 +24,13 @@ After the flow, one openroad session for each corner reads 6_final.odb and first
 
 ## Results
 
-From the bench flow in the CI sign-off run (`.ci/run` on a clean clone, 2026-12-25), which gave the same figures as a first run with `signoff sim signoff/presla.toml flow --corner tt`. The script takes about a minute of wall time on this machine.
+From the bench flow in the CI sign-off run (`.ci/run` on a clean clone at 85d90a7, 2026-12-26), with the ports fixed by flow/pins.tcl; the clk net loaded the clock gate's CLK alone at both corners. The script takes about a minute of wall time on this machine.
 
 | Figure | Slow | Fast | Worst |
 |---|---|---|---|
-| setup slack (ns) | 8.612 | 9.486 | 8.612 |
+| setup slack (ns) | 8.611 | 9.486 | 8.611 |
 | hold slack (ns) | 0.578 | 0.106 | 0.106 |
-| setup slack of paths clocked at both ends (ns) | 68.08 | 69.07 | |
+| setup slack of paths clocked at both ends (ns) | 68.07 | 69.07 | |
 
 The worst setup slack is that of the bound on en and rst_n (to SET_B of the clamp register); the worst hold is from sync_first to bias_en. The router, the antenna check and the KLayout deck report 0 violations. The layout has 33 cells (the 24 of synthesis, five port buffers, three clock buffers and a dummy clock load, without tap and fill cells) on a core of 2387 um².
 
