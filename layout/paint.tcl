@@ -60,6 +60,21 @@ proc vtap {x y0 y1} {
     rect mcon [expr {$x - 0.085}] [expr {$y0 + 0.3}] [expr {$x + 0.085}] [expr {$y1 - 0.3}]
 }
 
+# square vias of the given levels, all on one centre
+proc via_stack {x y half levels} {
+    foreach level $levels {
+        via $level [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    }
+}
+
+# p-tap ring with its corners closed
+proc substrate_ring {x0 y0 x1 y1} {
+    tap p [expr {$x0 - 0.45}] [expr {$x1 + 0.45}] $y0
+    tap p [expr {$x0 - 0.45}] [expr {$x1 + 0.45}] $y1
+    vtap $x0 [expr {$y0 - 0.45}] [expr {$y1 + 0.45}]
+    vtap $x1 [expr {$y0 - 0.45}] [expr {$y1 + 0.45}]
+}
+
 # Source and drain strips of a generated device sit at (i - n/2) pitches
 # from its centre, 0.23 um wide.
 proc strip_x {xc n pitch i} {

@@ -35,20 +35,6 @@ snap internal
 source [file join [file dirname [info script]] paint.tcl]
 
 # HELPERS
-# square vias of the given levels, all on one centre
-proc stack {x y half levels} {
-    foreach level $levels {
-        via $level [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-    }
-}
-
-proc ring {x0 y0 x1 y1} {
-    tap p [expr {$x0 - 0.45}] [expr {$x1 + 0.45}] $y0
-    tap p [expr {$x0 - 0.45}] [expr {$x1 + 0.45}] $y1
-    vtap $x0 [expr {$y0 - 0.45}] [expr {$y1 + 0.45}]
-    vtap $x1 [expr {$y0 - 0.45}] [expr {$y1 + 0.45}]
-}
-
 # A buffer pin on li brought to met2 through a met1 strap, with the via
 # beside the contact; places are in the cell's own um. Keep every cut
 # region on the 0.01 um grid: Magic drops a lone cut that fits its region
@@ -101,7 +87,7 @@ foreach side {-1 1} y_bus {-9.75 -11.75} {
 set y_clamp_join -83.2
 foreach side {-1 1} {
     set xo [expr {$side * 21.25}]
-    stack $xo -71.2 0.7 {via2 via3}
+    via_stack $xo -71.2 0.7 {via2 via3}
     rect m4 [expr {$xo - 0.76}] $bottom_edge [expr {$xo + 0.76}] -70.44
     set xs [expr {$side * 1.2}]
     via via2 [expr {$xs - 0.25}] [expr {$y_clamp_join - 0.3}] [expr {$xs + 0.25}] [expr {$y_clamp_join + 0.3}]
@@ -128,7 +114,7 @@ via via2 -144.0 [expr {$y_vbt_casc - 0.2}] -143.6 [expr {$y_vbt_casc + 0.2}]
 rect m3 [expr {$x_vbt - 0.5}] [expr {$y_vbt_casc - 0.3}] -143.54 [expr {$y_vbt_casc + 0.3}]
 via via3 [expr {$x_vbt - 0.2}] [expr {$y_vbt_line - 0.2}] [expr {$x_vbt + 0.2}] [expr {$y_vbt_line + 0.2}]
 rect m4 [expr {$x_vbt - 0.5}] [expr {$y_vbt_line - 0.4}] [expr {$x_vbt_input + 0.5}] [expr {$y_vbt_line + 0.4}]
-stack $x_vbt_input $y_vbt_line 0.2 {via1 via2 via3}
+via_stack $x_vbt_input $y_vbt_line 0.2 {via1 via2 via3}
 
 # VBC: riser, met4 over the cascode bias's VBC line and on to the cascodes' gate line
 set y_vbc_line 86.95
@@ -138,12 +124,12 @@ set y_vbc_input 81.5
 rect m3 [expr {$x_icas - 0.5}] [expr {$y_icas - 0.4}] [expr {$x_icas + 0.5}] [expr {$y_vbc_line + 0.4}]
 via via3 [expr {$x_icas - 0.2}] [expr {$y_vbc_line - 0.2}] [expr {$x_icas + 0.2}] [expr {$y_vbc_line + 0.2}]
 rect m4 [expr {$x_icas - 0.5}] [expr {$y_vbc_line - 0.4}] [expr {$x_vbc_input + 0.4}] [expr {$y_vbc_line + 0.4}]
-stack $x_vbc_casc $y_vbc_line 0.2 {via2 via3}
+via_stack $x_vbc_casc $y_vbc_line 0.2 {via2 via3}
 rect m4 [expr {$x_vbc_input - 0.4}] [expr {$y_vbc_input - 0.4}] [expr {$x_vbc_input + 0.4}] [expr {$y_vbc_line + 0.4}]
-stack $x_vbc_input $y_vbc_input 0.2 {via1 via2 via3}
+via_stack $x_vbc_input $y_vbc_input 0.2 {via1 via2 via3}
 
 # BIAS ENABLE
-ring -167.0 106.0 -155.0 112.6
+substrate_ring -167.0 106.0 -155.0 112.6
 place sky130_fd_sc_hd__tapvpwrvgnd_1 [expr {[lindex $enable_buffer_at 0] - 0.46}] [lindex $enable_buffer_at 1]
 place sky130_fd_sc_hd__buf_2 {*}$enable_buffer_at
 lassign $enable_buffer_at xb yb
@@ -152,7 +138,7 @@ rect m1 -167.0 [expr {$yb - 0.24}] [expr {$xb - 0.46}] [expr {$yb + 0.24}]
 rect m1 -165.56 [expr {$yb + 2.48}] [expr {$xb - 0.46}] [expr {$yb + 2.96}]
 via via1 -165.3 [expr {$yb + 2.57}] -164.9 [expr {$yb + 2.87}]
 rect m2 -165.36 [expr {$yb + 2.51}] -164.84 [lindex $top_rail 1]
-stack -165.1 116.0 0.8 {via2 via3 via4}
+via_stack -165.1 116.0 0.8 {via2 via3 via4}
 # both rings are ground; they are joined on met1
 foreach x {-166.5 -155.5} {
     rect m1 [expr {$x - 0.3}] 103.8 [expr {$x + 0.3}] 106.0
@@ -166,13 +152,13 @@ rect m2 [expr {$xx - 0.19}] [expr {$yx - 0.19}] [expr {$x_enable + 0.2}] [expr {
 rect m2 [expr {$x_enable - 0.2}] 42.2 [expr {$x_enable + 0.2}] [expr {$yx + 0.19}]
 # bias core: its EN track carried out over its ring on met4
 rect m4 -151.6 42.0 -148.2 43.0
-stack $x_enable 42.5 0.2 {via2 via3}
+via_stack $x_enable 42.5 0.2 {via2 via3}
 # cascode bias: met2 in from the left onto its EN bar
 via via1 -144.94 80.015 -144.68 80.275
 rect m2 [expr {$x_enable - 0.2}] 79.955 -144.62 80.335
 
 # CLAMP CONTROL
-ring 5.5 -103.5 16.5 -94.5
+substrate_ring 5.5 -103.5 16.5 -94.5
 place sky130_fd_sc_hd__tapvpwrvgnd_1 [expr {[lindex $clamp_buffer_at 0] - 0.46}] [lindex $clamp_buffer_at 1]
 place sky130_fd_sc_hd__buf_2 {*}$clamp_buffer_at
 lassign $clamp_buffer_at xb yb
@@ -180,11 +166,11 @@ rect m1 5.5 [expr {$yb - 0.24}] [expr {$xb - 0.46}] [expr {$yb + 0.24}]
 rect m1 [expr {$xb + 1.84}] [expr {$yb + 2.48}] 13.56 [expr {$yb + 2.96}]
 via via1 12.9 [expr {$yb + 2.57}] 13.3 [expr {$yb + 2.87}]
 rect m2 12.84 [expr {[lindex $vdd_rail 0] + 1.0}] 13.36 [expr {$yb + 2.93}]
-stack 13.1 -112.0 0.8 {via2 via3 via4}
+via_stack 13.1 -112.0 0.8 {via2 via3 via4}
 # ring to the ground rail on met4
-stack 15.5 -103.5 0.2 {via1 via2 via3}
+via_stack 15.5 -103.5 0.2 {via1 via2 via3}
 rect m4 15.24 [expr {[lindex $vss_rail 0] + 0.5}] 15.76 -103.24
-stack 15.5 -118.6 0.8 {via4}
+via_stack 15.5 -118.6 0.8 {via4}
 # input down to the macro's edge on met3
 lassign [pin_up $clamp_buffer_at {*}$pin_a] xa ya
 via via2 [expr {$xa - 0.2}] [expr {$ya - 0.2}] [expr {$xa + 0.2}] [expr {$ya + 0.2}]
@@ -201,7 +187,7 @@ via via1 0.95 -100.8 1.45 -100.4
 rect m2 0.89 -100.86 5.8 -100.34
 via via1 5.3 -100.8 5.7 -100.4
 rect m1 -0.5 -112.0 0.5 -105.5
-stack 0.0 -112.0 0.8 {via1 via2 via3 via4}
+via_stack 0.0 -112.0 0.8 {via1 via2 via3 via4}
 
 # SUPPLY RAILS
 rect m5 $left_edge [lindex $top_rail 0] $right_edge [lindex $top_rail 1]
@@ -213,32 +199,32 @@ rect m5 $left_edge [lindex $vss_rail 0] 118.3 [lindex $vss_rail 1]
 
 # input stage supply, from its VDD bar to the top rail
 foreach x {-30.0 30.0} {
-    stack $x 100.1 0.8 {via2}
+    via_stack $x 100.1 0.8 {via2}
     rect m3 [expr {$x - 0.86}] 99.24 [expr {$x + 0.86}] 116.86
-    stack $x 116.0 0.8 {via3 via4}
+    via_stack $x 116.0 0.8 {via3 via4}
 }
 # input stage ground, from its VSS bar down to the ground rail
 foreach x {-27.25 27.25} {
     rect m3 [expr {$x - 1.25}] -118.86 [expr {$x + 1.25}] -80.3
-    stack $x -118.0 0.8 {via3 via4}
+    via_stack $x -118.0 0.8 {via3 via4}
 }
 
 # cascode bias supply and ground
-stack -134.5 101.0 0.8 {via2}
+via_stack -134.5 101.0 0.8 {via2}
 rect m3 -135.36 100.14 -133.64 116.86
-stack -134.5 116.0 0.8 {via3 via4}
+via_stack -134.5 116.0 0.8 {via3 via4}
 rect m1 -149.6 70.2 -147.2 70.8
 
 # bias core supply, its VDD track carried out to a met5 riser
 rect m4 -151.6 56.4 -149.24 57.4
-stack -150.1 56.9 0.8 {via4}
+via_stack -150.1 56.9 0.8 {via4}
 rect m5 -150.96 56.04 -149.24 [lindex $top_rail 1]
 
 # bias core ground, from the outer side of its resistors' ring down to the
 # ground rail
-stack -175.0 -75.5 0.2 {via1 via2 via3}
+via_stack -175.0 -75.5 0.2 {via1 via2 via3}
 rect m4 -175.8 -119.4 -174.2 -75.26
-stack -175.0 -118.6 0.8 {via4}
+via_stack -175.0 -118.6 0.8 {via4}
 
 # LABELS
 tag VDD m5 0.0 116.0

@@ -65,19 +65,6 @@ lassign $sequencer_at sx sy
 lassign $cell_size width height
 
 # HELPERS
-proc stack {x y half levels} {
-    foreach level $levels {
-        via $level [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-    }
-}
-
-proc substrate_ring {x0 y0 x1 y1} {
-    tap p [expr {$x0 - 0.45}] [expr {$x1 + 0.45}] $y0
-    tap p [expr {$x0 - 0.45}] [expr {$x1 + 0.45}] $y1
-    vtap $x0 [expr {$y0 - 0.45}] [expr {$y1 + 0.45}]
-    vtap $x1 [expr {$y0 - 0.45}] [expr {$y1 + 0.45}]
-}
-
 # supply ring number k from the cell's edge: met4 sides, met5 top and bottom
 proc ring_box {k} {
     global width height ring_pitch ring_width
@@ -207,8 +194,8 @@ foreach column $vss_columns {
     set xc [expr {$x0 + $strap_width / 2.0}]
     rect m4 $x0 [expr {$ring_y0 - 0.26}] $x1 [expr {$sy + [lindex $column_ends 0] + 0.1}]
     rect m4 $x0 [expr {$sy + [lindex $column_ends 1] - 0.1}] $x1 [expr {$ring_y1 + 0.26}]
-    stack $xc $ring_y0 0.2 {via1 via2 via3}
-    stack $xc $ring_y1 0.2 {via1 via2 via3}
+    via_stack $xc $ring_y0 0.2 {via1 via2 via3}
+    via_stack $xc $ring_y1 0.2 {via1 via2 via3}
 }
 
 # CONTROLS
@@ -225,7 +212,7 @@ set x_pin_right [expr {$sx + $sequencer_size - 1.6}]
 set y [sequencer_pin_y bias_en]
 set x_input [expr {$mx + $bias_enable_input}]
 hwire m3 $x_pin_right [expr {$x_up + 0.2}] $y
-stack $x_up $y 0.2 {via2}
+via_stack $x_up $y 0.2 {via2}
 vwire m2 $x_up [expr {$y - 0.2}] [expr {$y_top_run + 0.2}]
 hwire m2 [expr {$x_up - 0.2}] [expr {$x_input + 0.19}] $y_top_run
 rect m2 [expr {$x_input - 0.19}] [expr {$my + $macro_top - 0.2}] [expr {$x_input + 0.19}] [expr {$y_top_run + 0.2}]
@@ -234,10 +221,10 @@ rect m2 [expr {$x_input - 0.19}] [expr {$my + $macro_top - 0.2}] [expr {$x_input
 set y [sequencer_pin_y clamp]
 set x_input [expr {$mx + $clamp_input}]
 hwire m3 $x_pin_right [expr {$x_down + 0.2}] $y
-stack $x_down $y 0.2 {via2}
+via_stack $x_down $y 0.2 {via2}
 vwire m2 $x_down [expr {$y_bottom_run - 0.2}] [expr {$y + 0.2}]
 hwire m2 [expr {$x_down - 0.2}] [expr {$x_input + 0.2}] $y_bottom_run
-stack $x_input $y_bottom_run 0.2 {via2}
+via_stack $x_input $y_bottom_run 0.2 {via2}
 rect m3 [expr {$x_input - 0.26}] [expr {$y_bottom_run - 0.26}] [expr {$x_input + 0.26}] [expr {$my + $macro_bottom + 0.2}]
 
 # chip controls in from the left edge
