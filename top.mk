@@ -21,7 +21,7 @@ top-views: $(TOP_LIBERTY) $(TOP_CHECKS) $(TOP_VERILOG)
 # The flow bench of the sign-off empties build/flow when it runs, so the views of the hard macro
 # read copies of the flow's results.
 $(TOP_ROUTED) &: $(SEQ_RTL) flow/config.mk flow/presla_seq.sdc flow/presla_seq.tcl flow/timing.tcl \
-                 flow/pins.tcl flow/padding.tcl flow/post_cts.tcl
+                 flow/pins.tcl flow/padding.tcl flow/post_cts.tcl flow/routed_corner.tcl
 	@mkdir -p $(TOP_BUILD)
 	rm -f $(TOP_ROUTED)
 	tclsh flow/presla_seq.tcl > $(TOP_BUILD)/flow.log 2>&1 || { cat $(TOP_BUILD)/flow.log >&2; exit 1; }
@@ -46,7 +46,7 @@ $(TOP_SPICE): $(TOP_BUILD)/presla_seq.v synth/presla_seq_routed.ys synth/spice_c
 
 # LIBERTY VIEWS
 # OpenSTA's model of the routed block at each corner, with the macro's pins and size.
-$(TOP_BUILD)/presla_top_%.lib: $(TOP_BUILD)/presla_seq.odb $(TOP_LEF) views/liberty.tcl flow/presla_seq.sdc
+$(TOP_BUILD)/presla_top_%.lib: $(TOP_BUILD)/presla_seq.odb $(TOP_LEF) views/liberty.tcl flow/routed_corner.tcl flow/presla_seq.sdc
 	@$(call seq_need,openroad)
 	@mkdir -p $(TOP_VIEWS)
 	rm -f $@

@@ -3,9 +3,11 @@ proc figure {name value} {
     puts [format "%s = %.4f" $name $value]
 }
 
-# DESIGN AND CORNER
-read_db $::env(PRESLA_RESULTS)/6_final.odb
-read_liberty $::env(PRESLA_LIB)
+# DESIGN AT THE CORNER
+# max rules at slow, min at fast
+source [file join [file dirname [info script]] routed_corner.tcl]
+read_routed_corner $::env(PRESLA_RESULTS)/6_final.odb $::env(PRESLA_LIB) $::env(PRESLA_RCX) \
+    $::env(PRESLA_SPEF) $::env(PRESLA_SEQ_SDC)
 
 # CLOCK INPUT LOAD
 # A buffer ahead of the clock gate would toggle at 10 MHz while the macro is down, so the clk
@@ -20,26 +22,7 @@ if {[llength $clock_loads] != 1 || ![string match {* sky130_fd_sc_hd__dlclkp_* C
 }
 puts "clk_load = [lindex $clock_loads 0]"
 
-# PARASITICS
-# The routed nets are extracted afresh with the kit's rules for the corner (max at slow, min at
-# fast), where the flow's own 6_final.spef holds one nominal set from the platform's rules.
-define_process_corner -ext_model_index 0 X
-extract_parasitics -ext_model_file $::env(PRESLA_RCX)
-write_spef $::env(PRESLA_SPEF)
-read_spef $::env(PRESLA_SPEF)
-
-# CONSTRAINTS
-# Recovery is timed with setup and removal with hold, so the worst slacks below hold them.
-set sta_recovery_removal_checks_enabled 1
-set ::clock_tree_built 1
-source $::env(PRESLA_SEQ_SDC)
-
-# CHECKS
-# check_setup returns 1 when it finds nothing: no unclocked register, no port without its delay,
-# no unconstrained endpoint, no loop.
-if {![check_setup -verbose]} {
-    error "check_setup found untimed logic"
-}
+# REPORTS
 report_parasitic_annotation -report_unannotated
 report_checks -path_delay max -group_path_count 3 -format full_clock_expanded -digits 4 -fields {slew capacitance input_pin}
 report_checks -path_delay min -group_path_count 3 -format full_clock_expanded -digits 4 -fields {slew capacitance input_pin}

@@ -40,19 +40,9 @@ if {![regexp {\n\s*MACRO presla_top\s.*?\n\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s
 }
 
 # ROUTED BLOCK AT THE CORNER
-# As flow/timing.tcl reads it: the routed nets extracted afresh with the corner's rules, then the
-# block's own constraints with the tree built.
-read_db $::env(PRESLA_ODB)
-read_liberty $kit_liberty
-define_process_corner -ext_model_index 0 X
-extract_parasitics -ext_model_file $rules
-write_spef $::env(PRESLA_SPEF)
-read_spef $::env(PRESLA_SPEF)
-set sta_recovery_removal_checks_enabled 1
-set ::clock_tree_built 1
-source $::env(PRESLA_SDC)
-if {![check_setup -verbose]} {
-    fail "check_setup found untimed logic"
+source [file join [file dirname [info script]] .. flow routed_corner.tcl]
+if {[catch {read_routed_corner $::env(PRESLA_ODB) $kit_liberty $rules $::env(PRESLA_SPEF) $::env(PRESLA_SDC)} message]} {
+    fail $message
 }
 
 # TIMING MODEL
