@@ -10,4 +10,4 @@ The clamp's riser was the one of the two nearer the macro, so it passed beside t
 
 ## Fix
 
-The two risers changed places: clamp rises at 78.5 um, nearer the sequencer, and bias_en at 80.0 um. The extraction then gives no coupling from clamp to SB; its only couplings to signal nets of the macro are the right-angle crossings of INP (0.292 fF) and OUTN (0.097 fF) under the macro's bottom edge.
+The two risers changed places: clamp rises at 78.5 um, nearer the sequencer, and bias_en at 80.0 um. The extraction then gives no coupling from clamp to SB; its only couplings to the macro's analog signal nets are the right-angle crossings of INP (0.292 fF) and OUTN (0.097 fF) under the macro's bottom edge; the rest are its own buffers' nets and the supplies.
