@@ -20,7 +20,7 @@ We take presla_seq through the stock OpenROAD-flow-scripts flow for sky130hd, fr
 | Ports | fixed by flow/pins.tcl on met3: en, clk, rst_n and ready on the left edge, bias_en and clamp on the right, 1.0 × 0.3 um | presla_top wires them from its left edge and to the analog macro on its right |
 | Threads | NUM_CORES = 2; timing and DRC on one | shared machine |
 
-After the flow, one openroad session for each corner reads 6_final.odb and first checks that the clk net loads the clock gate's CLK pin and nothing else, and fails if it does not: a buffer ahead of the gate would toggle at 10 MHz while the macro is down. Each session then reads the corner's Liberty, extracts the routed nets with the kit's OpenRCX rules (max at slow, min at fast) and reads the SDC. Recovery counts with setup and removal with hold; the only recovery checks are those of the bound on en and rst_n, and removal is not checked, since the synchroniser takes a late en and at the first edge after a clear only sync_first, its first stage, has D unlike its reset value. The violations are the detailed router's final count, the antenna count of check_antennas after routing, and the items of the kit's KLayout deck sky130A_mr.drc (front end, back end and off-grid rules) on 6_final.gds, run on one thread.
+After the flow, one openroad session for each corner reads 6_final.odb and the corner's Liberty, extracts the routed nets with the kit's OpenRCX rules (max at slow, min at fast) and reads the SDC, as flow/routed_corner.tcl does for the hard macro's Liberty views too. It then checks that the clk net loads the clock gate's CLK pin and nothing else, and fails if it does not: a buffer ahead of the gate would toggle at 10 MHz while the macro is down. Recovery counts with setup and removal with hold; the only recovery checks are those of the bound on en and rst_n, and removal is not checked, since the synchroniser takes a late en and at the first edge after a clear only sync_first, its first stage, has D unlike its reset value. The violations are the detailed router's final count, the antenna count of check_antennas after routing, and the items of the kit's KLayout deck sky130A_mr.drc (front end, back end and off-grid rules) on 6_final.gds, run on one thread.
 
 ## Results
 
