@@ -1,6 +1,7 @@
 PRESLA common-mode rejection at 1 kHz
 .include cells/presla.spice
 .param vcm=0.5
+.param high_gain=0
 .param rarm=3.5k
 .include benches/bridge.inc
 VID vid 0 0
@@ -9,7 +10,8 @@ VID vid 0 0
 VDD vdd 0 {vdd}
 VEN en_d 0 {vdd}
 VCL clamp_d 0 0
-XDUT vdd 0 inp inn outp outn en_d clamp_d presla
+VGS gain_sel_d 0 {high_gain*vdd}
+XDUT vdd 0 inp inn outp outn en_d clamp_d gain_sel_d presla
 CLP outp 0 2p
 CLN outn 0 2p
 

@@ -9,7 +9,8 @@ VID vid 0 0
 VDD vdd 0 {vdd}
 VEN en_d 0 {vdd}
 VCL clamp_d 0 0
-XDUT vdd 0 inp inn outp outn en_d clamp_d presla
+VGS gain_sel_d 0 0
+XDUT vdd 0 inp inn outp outn en_d clamp_d gain_sel_d presla
 CLP outp 0 2p
 CLN outn 0 2p
 

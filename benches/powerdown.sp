@@ -2,6 +2,9 @@ PRESLA hard macro supply current while powered down, the routed sequencer in tra
 .include cells/presla_top.spice
 .param vcm=0.5
 .param rarm=3.5k
+* GAIN as a fraction of the drivers' supply: 0 as the chip holds it, 1 high, 0.5 a pin left
+* at mid-supply, which EN's gate must keep from conducting while down
+.param gain_level=0
 .include benches/bridge.inc
 VID vid 0 0
 
@@ -18,10 +21,11 @@ VRSTIN rst_in 0 {vdd}
 XBCLK clk_in 0 0 vdrv vdrv clk sky130_fd_sc_hd__buf_2
 XBEN en_in 0 0 vdrv vdrv en sky130_fd_sc_hd__buf_2
 XBRST rst_in 0 0 vdrv vdrv rst_n sky130_fd_sc_hd__buf_2
+VGAIN gain 0 {gain_level*vdd}
 
 * HARD MACRO
 * the routed block's port buffers, clock gate and gated tree sit on VDD with the analog macro
-XDUT vdd 0 inp inn outp outn en clk rst_n ready presla_top
+XDUT vdd 0 inp inn outp outn en clk rst_n ready gain presla_top
 CLP outp 0 2p
 CLN outn 0 2p
 CRDY ready 0 5f

@@ -21,9 +21,10 @@ VENIN en_in 0 pwl(0 0 1u 0 1.001u {vdd})
 XBCLK clk_in 0 0 vdrv vdrv clk sky130_fd_sc_hd__buf_2
 XBEN en_in 0 0 vdrv vdrv en sky130_fd_sc_hd__buf_2
 XBRST rst_in 0 0 vdrv vdrv rst_n sky130_fd_sc_hd__buf_2
+VGAIN gain 0 0
 
 * HARD MACRO
-XDUT vdd 0 inp inn outp outn en clk rst_n ready presla_top
+XDUT vdd 0 inp inn outp outn en clk rst_n ready gain presla_top
 CLP outp 0 2p
 CLN outn 0 2p
 CRDY ready 0 5f

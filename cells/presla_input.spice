@@ -1,4 +1,4 @@
-.subckt presla_input VDD VSS INP INN OUTP OUTN VBT VBC
+.subckt presla_input VDD VSS INP INN OUTP OUTN VBT VBC GAIN_SEL
 
 * TAILS
 * pfet_01v8 for its high threshold, so the stack leaks little when down, L 2 um for output resistance and low flicker noise
@@ -17,6 +17,25 @@ XMP2 OUTP INN S2 S2 sky130_fd_pr__pfet_01v8_lvt w=2000 l=2 nf=200 ad=290 as=295 
 * DEGENERATION
 * one 2R_S body of 2.44 kohm, no DC current flows in it; its length trims the gain to 2.0 at tt
 XRS S1 S2 VSS sky130_fd_pr__res_high_po w=2.85 l=20.2
+
+* HIGH-GAIN PATH
+* R_P, gate, R_P in parallel with 2R_S takes the gain to 4.0; the gate sits at the path's middle,
+* where only the sources' common mode lies. R_P is a short body at the width of R_S and R_D, so
+* about 0.14 kohm of its 0.24 kohm is the kit's head, which tracks the body within 1.5 % over the corners;
+* its length trims the high gain to 4.0 at tt
+XRP1 S1 P1 VSS sky130_fd_pr__res_high_po w=2.85 l=0.88
+XRP2 P2 S2 VSS sky130_fd_pr__res_high_po w=2.85 l=0.88
+* the nfet carries the low source levels of the fast corner, the pfets the high ones of the slow
+* corner, where the nfet is off; 16 to 40 ohm over the sources' range at every corner, under a
+* tenth of 2R_P
+XSN P1 GAIN_SEL P2 VSS sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=12
+* each pfet half in its own n-well at one end of the gate, since a body at VDD adds up to 0.15 V
+* to |V_T| at the low source levels and steepens R_on against the common mode
+XSPA P1 GAIN_SELB P2 P1 sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 nf=24
+XSPB P1 GAIN_SELB P2 P2 sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 nf=24
+* inverter sized for the pfets' 0.8 pF of gate
+XIP GAIN_SELB GAIN_SEL VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15
+XIN GAIN_SELB GAIN_SEL VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15
 
 * DRAIN LOADS
 * R_D of 4.07 kohm as two series pairs of parallel 4.07 kohm units, 392 um2 of body a side for 0.2% matching
