@@ -18,6 +18,10 @@ BIAS_TOLERANCE = 0.01
 MACRO_KEYS = ("t_enable", "t_step", "t_end", "vin_before", "vin_after", "span_v")
 STARTUP_KEYS = ("t_ramp", "t_enable", "t_end")
 STARTUP_OPTIONAL_KEYS = ("t_disable",)
+SWITCH_KEYS = ("t_enable", "t_rise", "t_fall", "t_end", "span_v")
+# The high setting doubles the output; a ratio far from it means the setting never changed,
+# and a settling time read from an output that did not move would be a false zero.
+SWITCH_RATIO_RANGE = (1.5, 2.5)
 
 
 def run_folder():
@@ -111,7 +115,41 @@ def top(folder):
     return macro(folder, "top")
 
 
-KINDS = {"transfer": transfer, "noise": noise, "macro": macro, "top": top, "startup": startup}
+def switch(folder):
+    table = read_wrdata(folder / "switch.dat")
+    time, vout = table.column("time"), table.column("vout")
+    path = folder / "switch.par"
+    par = read_params(path, SWITCH_KEYS)
+    t_enable, t_rise, t_fall, t_end = (par[key] for key in SWITCH_KEYS[:4])
+    require_order(path, SWITCH_KEYS[:4], (t_enable, t_rise, t_fall, t_end))
+    if not par["span_v"] > 0:
+        raise DataError(f"{path}: span_v must be positive")
+
+    low = tail_mean(time, vout, t_enable, t_rise)
+    high = tail_mean(time, vout, t_rise, t_fall)
+    back = tail_mean(time, vout, t_fall, t_end)
+    ratio = high / low if low != 0 else math.inf
+    if not SWITCH_RATIO_RANGE[0] <= ratio <= SWITCH_RATIO_RANGE[1]:
+        raise DataError(
+            f"switch: the output went from {low:.6g} to {high:.6g} V, a ratio of {ratio:.4g}, "
+            f"outside {SWITCH_RATIO_RANGE[0]:g} to {SWITCH_RATIO_RANGE[1]:g}: the setting did not change"
+        )
+    tolerance = WAKE_TOLERANCE * par["span_v"]
+    rise = settling_time(time, vout, t_rise, tolerance, final=high, stop=t_fall)
+    fall = settling_time(time, vout, t_fall, tolerance, final=back, stop=t_end)
+    return {
+        "switch_us": max(rise, fall) * 1e6,
+        "switch_rise_us": rise * 1e6,
+        "switch_fall_us": fall * 1e6,
+        "switch_ratio": ratio,
+        "switch_return_mv": (back - low) * 1e3,
+    }
+
+
+KINDS = {
+    "transfer": transfer, "noise": noise, "macro": macro, "top": top, "startup": startup,
+    "switch": switch,
+}
 
 
 # COMMAND LINE
