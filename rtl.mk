@@ -67,7 +67,7 @@ $(SEQ_NETLIST) $(SEQ_SPICE) &: $(SEQ_RTL) synth/presla_seq.ys synth/spice_cells.
 	$(AWK) -f synth/spice_ports.awk $(SEQ_KIT_SPICE) > $(SEQ_BUILD)/cell_ports.v
 	$(YOSYS) -q -l $(SEQ_BUILD)/yosys.log synth/presla_seq.ys || \
 	  $(call seq_netlist_fail,yosys failed; see $(SEQ_BUILD)/yosys.log)
-	@grep -q '^\.SUBCKT presla_seq_cells VPWR VGND clk rst_n en bias_en clamp ready$$' $(SEQ_SPICE) || \
+	@grep -q '^\.SUBCKT presla_seq_cells VPWR VGND clk rst_n en gain bias_en clamp gain_sel ready$$' $(SEQ_SPICE) || \
 	  $(call seq_netlist_fail,$(SEQ_SPICE) lacks the expected subckt line)
 	@instances=$$(grep -c '^X' $(SEQ_SPICE)); \
 	 supplied=$$(grep -c '^X.* VGND VGND VPWR VPWR ' $(SEQ_SPICE)); \

@@ -36,7 +36,7 @@ $(TOP_SPICE): $(TOP_BUILD)/presla_seq.v synth/presla_seq_routed.ys synth/spice_c
 	@$(call seq_need,$(YOSYS))
 	rm -f $@
 	$(YOSYS) -q -l $(TOP_BUILD)/yosys.log synth/presla_seq_routed.ys || { echo "top.mk: yosys failed; see $(TOP_BUILD)/yosys.log" >&2; exit 1; }
-	@grep -q '^\.SUBCKT presla_seq_routed VPWR VGND clk rst_n en bias_en clamp ready$$' $@ || \
+	@grep -q '^\.SUBCKT presla_seq_routed VPWR VGND clk rst_n en gain bias_en clamp gain_sel ready$$' $@ || \
 	  { rm -f $@; echo "top.mk: $@ lacks the expected subckt line" >&2; exit 1; }
 	@instances=$$(grep -c '^X' $@); \
 	 supplied=$$(grep -c '^X.* VGND VGND VPWR VPWR ' $@); \

@@ -27,15 +27,17 @@ XBRST rst_in 0 0 vdrv vdrv rst_n sky130_fd_sc_hd__buf_2
 * One threshold at half the supply, because an input between two thresholds reaches Icarus as X,
 * and 0 to X to 1 is two rising edges to the flops.
 .param vhalf={0.5*vdd}
-ASEQIN [en rst_n clk] [en_d rst_n_d clk_d] seq_in
+* The sequencer's gain input is tied to 0, so the macro stays at 2.0 V/V.
+VGAIN gain 0 0
+ASEQIN [gain en rst_n clk] [gain_d en_d rst_n_d clk_d] seq_in
 .model seq_in adc_bridge in_low={vhalf} in_high={vhalf}
-ASEQ [en_d rst_n_d clk_d] [ready_d clamp_d bias_en_d] seq
+ASEQ [gain_d en_d rst_n_d clk_d] [gain_sel_d ready_d clamp_d bias_en_d] seq
 .model seq d_cosim simulation="ivlng" sim_args=["$ROOT/build/seq/presla_seq_cosim.vvp"]
-ASEQOUT [ready_d clamp_d bias_en_d] [ready clamp_a bias_en_a] seq_out
+ASEQOUT [gain_sel_d ready_d clamp_d bias_en_d] [gain_sel_a ready clamp_a bias_en_a] seq_out
 .model seq_out dac_bridge out_low=0 out_high={vdd} t_rise=0.1n t_fall=0.1n
 
 * MACRO
-XDUT vdd 0 inp inn outp outn bias_en_a clamp_a presla
+XDUT vdd 0 inp inn outp outn bias_en_a clamp_a gain_sel_a presla
 CLP outp 0 2p
 CLN outn 0 2p
 CRDY ready 0 5f

@@ -9,8 +9,10 @@ module presla_seq #(
     input  logic clk,
     input  logic rst_n,
     input  logic en,
+    input  logic gain,
     output logic bias_en,
     output logic clamp,
+    output logic gain_sel,
     output logic ready
 );
 
@@ -24,13 +26,17 @@ module presla_seq #(
     logic                   gated_clock;
     logic                   clear_n;
     logic                   sync_first;
+    logic                   gain_first;
+    logic                   gain_synced;
+    logic                   ready_register;
     logic [COUNT_WIDTH-1:0] count;
     logic [COUNT_WIDTH-1:0] count_next;
 
     // CLOCK GATE AND CLEAR
     // The latch inside the gate samples en with no regard to clk, so the first
-    // gated edge may be a runt; only sync_first has D unlike Q at that edge, and
-    // the second synchroniser flop absorbs any metastability.
+    // gated edge may be a runt; only sync_first and gain_first can have D unlike
+    // Q at that edge, and the second stage of each synchroniser absorbs any
+    // metastability.
     sky130_fd_sc_hd__dlclkp_1 u_clock_gate (
         .CLK  (clk),
         .GATE (en),
@@ -50,10 +56,36 @@ module presla_seq #(
         end
     end
 
+    // GAIN SYNCHRONISER
+    // gain comes from the macro's pin through a gate that en closes, so it is
+    // 0 while en is low and may change at any time while en is high.
+    always_ff @(posedge gated_clock or negedge clear_n) begin
+        if (!clear_n) begin
+            gain_first  <= 1'b0;
+            gain_synced <= 1'b0;
+        end else begin
+            gain_first  <= gain;
+            gain_synced <= gain_first;
+        end
+    end
+
+    // SETTING
+    // The setting follows the synchronised gain only behind a closed clamp.
+    always_ff @(posedge gated_clock or negedge clear_n) begin
+        if (!clear_n)
+            gain_sel <= 1'b0;
+        else if (clamp)
+            gain_sel <= gain_synced;
+    end
+
     // SETTLING COUNTER
+    // A setting unlike the synchronised gain holds the count at 0, which closes
+    // the clamp; the count starts again on the edge after the setting changes.
     always_comb begin
         count_next = count;
-        if (bias_en && count != COUNT_WIDTH'(N_RDY))
+        if (gain_synced != gain_sel)
+            count_next = '0;
+        else if (bias_en && count != COUNT_WIDTH'(N_RDY))
             count_next = count + 1'b1;
     end
 
@@ -67,12 +99,16 @@ module presla_seq #(
     // CLAMP AND READY
     always_ff @(posedge gated_clock or negedge clear_n) begin
         if (!clear_n) begin
-            clamp <= 1'b1;
-            ready <= 1'b0;
+            clamp          <= 1'b1;
+            ready_register <= 1'b0;
         end else begin
-            clamp <= count_next < COUNT_WIDTH'(N_REL);
-            ready <= count_next == COUNT_WIDTH'(N_RDY);
+            clamp          <= count_next < COUNT_WIDTH'(N_REL);
+            ready_register <= count_next == COUNT_WIDTH'(N_RDY);
         end
     end
+
+    // READY is combinational from the gain port, so it falls within a gate
+    // delay of any gain edge instead of after the synchroniser.
+    assign ready = ready_register & (gain == gain_sel);
 
 endmodule
