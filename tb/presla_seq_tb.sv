@@ -23,15 +23,13 @@ module presla_seq_tb;
     localparam int  COUNT_WIDTH  = $clog2(N_RDY + 1);
 
     // Power-up from loaded register states: all ones, the count one short of ready with bias_en
-    // high, and RANDOM_STATES states drawn from STATE_SEED; each with en low and with en high.
+    // high, and RANDOM_STATES states drawn from STATE_SEED; each with en low and with en high,
+    // and GAIN high for every other state.
     localparam int  RANDOM_STATES   = 8;
     localparam int  POWER_UP_STATES = RANDOM_STATES + 2;
     localparam int  STATE_SEED      = 20261226;
-    localparam int  STATE_BITS      = COUNT_WIDTH + 5;
+    localparam int  STATE_BITS      = COUNT_WIDTH + 8;
     localparam int  RESET_CYCLES    = 5;
-
-    localparam real WATCHDOG     = (80.0 * (N_RDY + 20) + 4.0 * POWER_UP_STATES * (N_RDY + HOLD_CYCLES + 20))
-                                   * PERIOD;
 
     // en is raised at PHASES points across the period and EDGE_MARGIN either side of
     // both clock edges. Within APERTURE before a rising edge the clock gate's latch may
@@ -40,28 +38,53 @@ module presla_seq_tb;
     localparam real EDGE_MARGIN  = 0.05;
     localparam real APERTURE     = 1.0;
 
+    // GAIN edges across the period, and EDGE_MARGIN either side of both clock edges
+    localparam int  GAIN_PHASES  = 8;
+
+    // READY must fall within READY_BOUND of a GAIN edge that leaves gain unlike gain_sel. The
+    // routed path, a port buffer and two gates each way, takes about a nanosecond at the slow
+    // corner, while the synchroniser would take two to three periods. The kit's models in
+    // these runs have no gate delay, so here READY falls in the same time step.
+    localparam real READY_BOUND  = 2.0;
+
+    // every case with room to spare
+    localparam int  GAIN_CASES   = 60;
+    localparam real WATCHDOG     = (80.0 * (N_RDY + 20) + 4.0 * POWER_UP_STATES * (N_RDY + HOLD_CYCLES + 20)
+                                   + 2.0 * GAIN_CASES * (N_RDY + HOLD_CYCLES + 10)) * PERIOD;
+
     logic clk;
     logic rst_n;
     logic en;
+    logic gain_pin;
+    wire  gain;
     logic bias_en;
     logic clamp;
+    logic gain_sel;
     logic ready;
 
-    logic clock_run;
-    logic reset_applied;
-    int   failures;
-    int   clock_edges;
+    logic    clock_run;
+    logic    reset_applied;
+    logic    loading;
+    int      failures;
+    int      clock_edges;
+    int      ready_falls_timed;
+    realtime ready_fall_worst;
+    realtime clamp_closed_at;
 
     // The state that load_state puts in the registers and in the clock gate's latch.
     logic                   state_sync_first;
     logic                   state_bias_en;
     logic [COUNT_WIDTH-1:0] state_count;
     logic                   state_clamp;
-    logic                   state_ready;
+    logic                   state_ready_register;
+    logic                   state_gain_first;
+    logic                   state_gain_synced;
+    logic                   state_gain_sel;
     logic                   state_latch;
 
 `ifdef PRESLA_TOP_MODEL
-    // The macro's simulation model keeps bias_en and clamp inside, so they are read there.
+    // The macro's simulation model keeps bias_en, clamp and gain_sel inside, so they are read there,
+    // and so is its gain, the output of its gate with EN.
     supply1 vdd;
     supply0 vss;
     wire    outp;
@@ -77,12 +100,19 @@ module presla_seq_tb;
         .EN    (en),
         .CLK   (clk),
         .RST_N (rst_n),
-        .READY (ready)
+        .READY (ready),
+        .GAIN  (gain_pin)
     );
 
-    assign bias_en = dut.sequencer.bias_en;
-    assign clamp   = dut.sequencer.clamp;
+    assign bias_en  = dut.sequencer.bias_en;
+    assign clamp    = dut.sequencer.clamp;
+    assign gain_sel = dut.sequencer.gain_sel;
+    assign gain     = dut.sequencer.gain;
 `else
+    // presla_top's GAIN input: a gate that EN closes, and a pull-down while awake, so an open
+    // pin reads 0.
+    assign gain = en & (gain_pin === 1'bz ? 1'b0 : gain_pin);
+
     presla_seq
 `ifndef PRESLA_SEQ_NETLIST
     #(
@@ -91,12 +121,14 @@ module presla_seq_tb;
     )
 `endif
     dut (
-        .clk     (clk),
-        .rst_n   (rst_n),
-        .en      (en),
-        .bias_en (bias_en),
-        .clamp   (clamp),
-        .ready   (ready)
+        .clk      (clk),
+        .rst_n    (rst_n),
+        .en       (en),
+        .gain     (gain),
+        .bias_en  (bias_en),
+        .clamp    (clamp),
+        .gain_sel (gain_sel),
+        .ready    (ready)
     );
 `endif
 
@@ -127,27 +159,97 @@ module presla_seq_tb;
     endtask
 
     task automatic check_outputs(input logic bias_expected, input logic clamp_expected,
-                                 input logic ready_expected, input string where);
-        check({bias_en, clamp, ready} === {bias_expected, clamp_expected, ready_expected},
-              $sformatf("%s: bias_en clamp ready = %b%b%b, expected %b%b%b", where,
-                        bias_en, clamp, ready, bias_expected, clamp_expected, ready_expected));
+                                 input logic ready_expected, input logic setting_expected,
+                                 input string where);
+        check({bias_en, clamp, ready, gain_sel} ===
+              {bias_expected, clamp_expected, ready_expected, setting_expected},
+              $sformatf("%s: bias_en clamp ready gain_sel = %b%b%b%b, expected %b%b%b%b", where,
+                        bias_en, clamp, ready, gain_sel,
+                        bias_expected, clamp_expected, ready_expected, setting_expected));
     endtask
 
     task automatic check_off(input string where);
-        check_outputs(1'b0, 1'b1, 1'b0, where);
+        check_outputs(1'b0, 1'b1, 1'b0, 1'b0, where);
     endtask
+
+    task automatic check_count(input int expected, input string where);
+        check(`SEQUENCER.count === COUNT_WIDTH'(expected),
+              $sformatf("%s: count %0d, expected %0d", where, `SEQUENCER.count, expected));
+    endtask
+
+    // setting asked for, an open pin as 0
+    function automatic logic pin_level();
+        return gain_pin === 1'b1;
+    endfunction
 
     // Once reset has been applied, an unknown output is a failure at any time,
     // not only at the sampling points of the cases. The reduction XOR stands in
     // for $isunknown, which Icarus 13 gets wrong on a concatenation.
-    always @(bias_en or clamp or ready or reset_applied)
-        if (reset_applied && (^{bias_en, clamp, ready}) === 1'bx)
-            check(1'b0, $sformatf("unknown output: bias_en clamp ready = %b%b%b",
-                                  bias_en, clamp, ready));
+    always @(bias_en or clamp or ready or gain_sel or reset_applied)
+        if (reset_applied && (^{bias_en, clamp, ready, gain_sel}) === 1'bx)
+            check(1'b0, $sformatf("unknown output: bias_en clamp ready gain_sel = %b%b%b%b",
+                                  bias_en, clamp, ready, gain_sel));
 
     always @(posedge `SEQUENCER.gated_clock)
         if (reset_applied && en !== 1'b1)
             check(1'b0, "gated clock edge while en low");
+
+    // READY against the setting in force
+    always @(gain or gain_sel or ready)
+        if (reset_applied && !loading && ready === 1'b1 && gain !== gain_sel)
+            fork
+                begin
+                    #(READY_BOUND);
+                    if (ready === 1'b1 && gain !== gain_sel)
+                        check(1'b0, $sformatf("READY high for %.1f ns with gain %b and gain_sel %b",
+                                              READY_BOUND, gain, gain_sel));
+                end
+            join_none
+
+    // setting while en is low
+    always @(negedge en)
+        if (reset_applied && !loading)
+            fork
+                begin
+                    #(READY_BOUND);
+                    if (en === 1'b0 && gain_sel !== 1'b0)
+                        check(1'b0, $sformatf("gain_sel %b after en fell", gain_sel));
+                end
+            join_none
+
+    always @(gain_sel)
+        if (reset_applied && !loading && en === 1'b0 && gain_sel !== 1'b0)
+            check(1'b0, $sformatf("gain_sel became %b while en low", gain_sel));
+
+    // A clocked change of the setting needs the clamp closed from an earlier edge to a later
+    // one; a clear drops the setting as it closes the clamp.
+    always @(posedge clamp)
+        clamp_closed_at = $realtime;
+
+    always @(gain_sel)
+        if (reset_applied && !loading && (gain_sel === 1'b0 || gain_sel === 1'b1))
+            fork
+                setting_changed();
+            join_none
+
+    task automatic setting_changed();
+        realtime changed_at;
+
+        changed_at = $realtime;
+        if (rst_n === 1'b1 && en === 1'b1) begin
+            check(clamp === 1'b1 && changed_at - clamp_closed_at >= HALF,
+                  $sformatf("gain_sel became %b with the clamp %b, closed %.1f ns before",
+                            gain_sel, clamp, changed_at - clamp_closed_at));
+            #(HALF);
+            if (rst_n === 1'b1 && en === 1'b1)
+                check(clamp === 1'b1 && clamp_closed_at <= changed_at,
+                      $sformatf("the clamp opened within half a period of gain_sel changing at %.1f ns",
+                                changed_at));
+        end else begin
+            #(READY_BOUND);
+            check(clamp === 1'b1, $sformatf("gain_sel cleared with the clamp %b", clamp));
+        end
+    endtask
 
     // STEPS
     task automatic after_rising_edge();
@@ -166,6 +268,29 @@ module presla_seq_tb;
         en = 1'b1;
     endtask
 
+    // A GAIN edge that leaves gain unlike the setting while READY is high must take READY low
+    // within READY_BOUND; the time it takes is kept for the summary.
+    task automatic set_gain(input logic level, input string where);
+        bit      fall_expected;
+        realtime start;
+
+        fall_expected = ready === 1'b1 && en === 1'b1 && (level === 1'b1) !== gain_sel;
+        gain_pin = level;
+        if (fall_expected) begin
+            start = $realtime;
+            fork
+                wait (ready !== 1'b1);
+                #(READY_BOUND);
+            join_any
+            disable fork;
+            check(ready === 1'b0, $sformatf("%s: READY still %b %.1f ns after GAIN went %b", where,
+                                            ready, $realtime - start, level));
+            ready_falls_timed++;
+            if ($realtime - start > ready_fall_worst)
+                ready_fall_worst = $realtime - start;
+        end
+    endtask
+
     // The enable is raised in the low phase, so the clock gate passes the
     // next rising edge and bias_en rises on the second one.
     task automatic wake(input string where);
@@ -180,10 +305,11 @@ module presla_seq_tb;
             after_rising_edge();
             edges++;
             if (bias_en !== 1'b1)
-                check_outputs(1'b0, 1'b1, 1'b0, $sformatf("%s, synchroniser edge %0d", where, edges));
+                check_off($sformatf("%s, synchroniser edge %0d", where, edges));
         end
         check(edges == SYNC_EDGES,
               $sformatf("%s: bias_en rose %0d edges after enable, expected %0d", where, edges, SYNC_EDGES));
+        check_outputs(1'b1, 1'b1, 1'b0, 1'b0, {where, ", bias_en risen"});
     endtask
 
     // The enable rises OFFSET after a rising edge. Edges are counted from the enable
@@ -210,23 +336,36 @@ module presla_seq_tb;
         check(edges == SYNC_EDGES || (near_edge && edges == SYNC_EDGES + 1),
               $sformatf("%s: bias_en rose %0d edges after enable, expected %0d%s", where, edges,
                         SYNC_EDGES, near_edge ? " or one more" : ""));
-        check_outputs(1'b1, 1'b1, 1'b0, {where, ", bias_en risen"});
+        check_outputs(1'b1, 1'b1, 1'b0, 1'b0, {where, ", bias_en risen"});
     endtask
 
     task automatic wake_from_reset(input string where);
         for (int edges = 1; edges <= SYNC_EDGES; edges++) begin
             after_rising_edge();
-            check_outputs(edges >= SYNC_EDGES, 1'b1, 1'b0,
+            check_outputs(edges >= SYNC_EDGES, 1'b1, 1'b0, 1'b0,
                           $sformatf("%s, synchroniser edge %0d", where, edges));
         end
     endtask
 
+    // From the edge that leaves the count at 0 with the setting in force: the clamp opens at
+    // N_REL and READY rises at N_RDY.
     task automatic count_to_ready(input string where);
+        check_count(0, {where, ", count start"});
         for (int cycle = 1; cycle <= N_RDY; cycle++) begin
             after_rising_edge();
-            check_outputs(1'b1, cycle < N_REL, cycle >= N_RDY,
-                          $sformatf("%s, cycle %0d after bias_en", where, cycle));
+            check_outputs(1'b1, cycle < N_REL, cycle >= N_RDY, pin_level(),
+                          $sformatf("%s, cycle %0d after the count start", where, cycle));
         end
+    endtask
+
+    // With GAIN high at wake-up, the setting is taken on the edge after bias_en, which costs
+    // one clock.
+    task automatic ready_after_wake(input string where);
+        if (pin_level()) begin
+            after_rising_edge();
+            check_outputs(1'b1, 1'b1, 1'b0, 1'b1, {where, ", setting taken"});
+        end
+        count_to_ready(where);
     endtask
 
     task automatic hold_ready(input string where);
@@ -241,7 +380,8 @@ module presla_seq_tb;
             end
             begin
                 forever begin
-                    @(bias_en or clamp or ready or `SEQUENCER.count);
+                    @(bias_en or clamp or ready or gain_sel or `SEQUENCER.ready_register
+                      or `SEQUENCER.count);
                     changes++;
                 end
             end
@@ -250,7 +390,7 @@ module presla_seq_tb;
         check(changes == 0, $sformatf("%s: %0d register changes while ready", where, changes));
         check(count_start == N_RDY && `SEQUENCER.count == N_RDY,
               $sformatf("%s: count %0d, expected to hold at %0d", where, `SEQUENCER.count, N_RDY));
-        check_outputs(1'b1, 1'b0, 1'b1, {where, ", holding"});
+        check_outputs(1'b1, 1'b0, 1'b1, pin_level(), {where, ", holding"});
     endtask
 
     task automatic drop_enable_async(input real offset, input string where);
@@ -291,6 +431,97 @@ module presla_seq_tb;
         clock_run = 1'b1;
     endtask
 
+    // GAIN CHANGES
+    // GAIN goes to LEVEL OFFSET after a rising edge while the sequencer is awake past its
+    // synchroniser. The synchronised gain differs from the setting after the second rising edge,
+    // so the third restarts the count and closes the clamp; the setting changes on that edge if
+    // the clamp was already closed, else on the next, and the count runs from 0 after it.
+    task automatic change_gain(input logic level, input real offset, input int switch_edge,
+                               input string where);
+        int   edges_before;
+        int   edge_number;
+        logic clamp_before;
+        logic old_setting;
+        logic new_setting;
+        bit   switched;
+
+        @(posedge clk);
+        #(offset);
+        edges_before = clock_edges;
+        clamp_before = clamp;
+        old_setting  = gain_sel;
+        new_setting  = level === 1'b1;
+        set_gain(level, where);
+        switched = 1'b0;
+        while (!switched && clock_edges - edges_before < switch_edge + 2) begin
+            after_rising_edge();
+            edge_number = clock_edges - edges_before;
+            switched = gain_sel === new_setting;
+            if (edge_number < SYNC_EDGES + 1)
+                check_outputs(1'b1, clamp_before, 1'b0, old_setting,
+                              $sformatf("%s, edge %0d after GAIN", where, edge_number));
+            else if (!switched)
+                check_outputs(1'b1, 1'b1, 1'b0, old_setting,
+                              $sformatf("%s, restart at edge %0d after GAIN", where, edge_number));
+            else
+                check_outputs(1'b1, 1'b1, 1'b0, new_setting,
+                              $sformatf("%s, setting at edge %0d after GAIN", where, edge_number));
+            if (edge_number >= SYNC_EDGES + 1)
+                check_count(0, $sformatf("%s, edge %0d after GAIN", where, edge_number));
+        end
+        if (switched)
+            check(edge_number == switch_edge,
+                  $sformatf("%s: gain_sel changed %0d edges after GAIN, expected %0d", where,
+                            edge_number, switch_edge));
+        else
+            check(1'b0, $sformatf("%s: gain_sel unchanged %0d edges after GAIN, expected to change at %0d",
+                                  where, edge_number, switch_edge));
+    endtask
+
+    // GAIN pulses to LEVEL and back while READY is high: between two rising edges the
+    // synchroniser never sees it, and READY comes back with nothing else changed; across one
+    // rising edge the count restarts on the third edge with the setting unchanged.
+    task automatic pulse_gain(input logic level, input bit across_edge, input string where);
+        int   changes;
+        logic setting;
+
+        setting = gain_sel;
+        changes = 0;
+        @(posedge clk);
+        #(across_edge ? PERIOD - 10.0 : 20.0);
+        fork
+            begin
+                set_gain(level, {where, ", pulse"});
+                #(across_edge ? 20.0 : 40.0);
+                set_gain(setting, {where, ", pulse back"});
+                #(SETTLE);
+                check_outputs(1'b1, 1'b0, 1'b1, setting, {where, ", READY back"});
+                if (across_edge) begin
+                    after_rising_edge();
+                    check_outputs(1'b1, 1'b0, 1'b1, setting, {where, ", second edge"});
+                    after_rising_edge();
+                    check_outputs(1'b1, 1'b1, 1'b0, setting, {where, ", restart"});
+                    check_count(0, {where, ", restart"});
+                end else begin
+                    wait_cycles(4);
+                end
+            end
+            begin
+                forever begin
+                    @(bias_en or clamp or gain_sel or `SEQUENCER.ready_register or `SEQUENCER.count);
+                    changes++;
+                end
+            end
+        join_any
+        disable fork;
+        if (across_edge)
+            count_to_ready(where);
+        else
+            check(changes == 0, $sformatf("%s: %0d register changes after a pulse between edges",
+                                          where, changes));
+        check_outputs(1'b1, 1'b0, 1'b1, setting, {where, ", after the pulse"});
+    endtask
+
     // POWER-UP
     // The sequencer has no power-on clear, so its registers and its clock gate's latch come up in
     // any state. load_state puts one there while the clock is stopped high, so that the latch holds
@@ -298,11 +529,14 @@ module presla_seq_tb;
     // clear only at its edge, so the clear must come after the state for either to see it.
     function automatic logic [STATE_BITS-1:0] loaded_state();
         return {`SEQUENCER.sync_first, `SEQUENCER.bias_en, `SEQUENCER.count,
-                `SEQUENCER.clamp, `SEQUENCER.ready, `SEQUENCER.u_clock_gate.m0};
+                `SEQUENCER.clamp, `SEQUENCER.ready_register, `SEQUENCER.gain_first,
+                `SEQUENCER.gain_synced, `SEQUENCER.gain_sel, `SEQUENCER.u_clock_gate.m0};
     endfunction
 
     task automatic load_state(input logic [STATE_BITS-1:0] state, input string where);
-        {state_sync_first, state_bias_en, state_count, state_clamp, state_ready, state_latch} = state;
+        {state_sync_first, state_bias_en, state_count, state_clamp, state_ready_register,
+         state_gain_first, state_gain_synced, state_gain_sel, state_latch} = state;
+        loading = 1'b1;
 
         // clock gate's latch, through its own pins
         force `SEQUENCER.u_clock_gate.CLK = 1'b0;
@@ -327,11 +561,14 @@ module presla_seq_tb;
         release_register_inputs();
 `else
         // The RTL's registers are variables.
-        `SEQUENCER.sync_first = state_sync_first;
-        `SEQUENCER.bias_en    = state_bias_en;
-        `SEQUENCER.count      = state_count;
-        `SEQUENCER.clamp      = state_clamp;
-        `SEQUENCER.ready      = state_ready;
+        `SEQUENCER.sync_first     = state_sync_first;
+        `SEQUENCER.bias_en        = state_bias_en;
+        `SEQUENCER.count          = state_count;
+        `SEQUENCER.clamp          = state_clamp;
+        `SEQUENCER.ready_register = state_ready_register;
+        `SEQUENCER.gain_first     = state_gain_first;
+        `SEQUENCER.gain_synced    = state_gain_synced;
+        `SEQUENCER.gain_sel       = state_gain_sel;
         #(SETTLE);
 `endif
         check(loaded_state() === state,
@@ -355,10 +592,14 @@ module presla_seq_tb;
         release dut.gated_clock;
 `endif
         #(SETTLE);
+        loading = 1'b0;
         check_off({where, ", RST_N low"});
-        check(`SEQUENCER.sync_first === 1'b0 && `SEQUENCER.count === '0,
-              $sformatf("%s, RST_N low: sync_first %b, count %b, expected 0", where,
-                        `SEQUENCER.sync_first, `SEQUENCER.count));
+        check(`SEQUENCER.sync_first === 1'b0 && `SEQUENCER.count === '0 &&
+              `SEQUENCER.gain_first === 1'b0 && `SEQUENCER.gain_synced === 1'b0 &&
+              `SEQUENCER.ready_register === 1'b0,
+              $sformatf("%s, RST_N low: sync_first %b, count %b, gain_first %b, gain_synced %b, ready_register %b, expected 0",
+                        where, `SEQUENCER.sync_first, `SEQUENCER.count, `SEQUENCER.gain_first,
+                        `SEQUENCER.gain_synced, `SEQUENCER.ready_register));
 
         restart_clock();
         for (int cycle = 1; cycle <= RESET_CYCLES; cycle++) begin
@@ -374,7 +615,7 @@ module presla_seq_tb;
             check_off({where, ", RST_N released"});
             wake(where);
         end
-        count_to_ready(where);
+        ready_after_wake(where);
         hold_ready(where);
         drop_enable_async(PERIOD / 3.0, {where, ", en low"});
         wait_cycles(2);
@@ -383,12 +624,17 @@ module presla_seq_tb;
     // CASES
     initial begin
         $timeformat(-9, 1, " ns", 1);
-        failures      = 0;
-        clock_edges   = 0;
-        reset_applied = 1'b0;
-        clock_run     = 1'b1;
-        rst_n         = 1'b1;
-        en            = 1'b0;
+        failures          = 0;
+        clock_edges       = 0;
+        ready_falls_timed = 0;
+        ready_fall_worst  = 0.0;
+        clamp_closed_at   = 0.0;
+        reset_applied     = 1'b0;
+        loading           = 1'b0;
+        clock_run         = 1'b1;
+        rst_n             = 1'b1;
+        en                = 1'b0;
+        gain_pin          = 1'b0;
 
         // reset state
         #(PERIOD / 4.0);
@@ -399,9 +645,13 @@ module presla_seq_tb;
         en = 1'b1;
         wait_cycles(5);
         check_off("reset, en high");
+        gain_pin = 1'b1;
+        wait_cycles(3);
+        check_off("reset, en and GAIN high");
         en = 1'b0;
         #(SETTLE);
         check_off("reset, en low again");
+        gain_pin = 1'b0;
         wait_cycles(2);
         rst_n = 1'b1;
         wait_cycles(5);
@@ -409,7 +659,7 @@ module presla_seq_tb;
 
         // wake sequence
         wake("first wake");
-        count_to_ready("first wake");
+        ready_after_wake("first wake");
         hold_ready("first wake");
 
         // en falls when ready and mid-sequence
@@ -418,7 +668,7 @@ module presla_seq_tb;
         check_off("en low while ready, three cycles later");
         wake("second wake");
         wait_cycles(MIDDLE);
-        check_outputs(1'b1, MIDDLE < N_REL, MIDDLE >= N_RDY, "second wake, mid-sequence");
+        check_outputs(1'b1, MIDDLE < N_REL, MIDDLE >= N_RDY, 1'b0, "second wake, mid-sequence");
         drop_enable_async(PERIOD / 3.0, "en low mid-sequence");
         wait_cycles(3);
         check_off("en low mid-sequence, three cycles later");
@@ -433,13 +683,13 @@ module presla_seq_tb;
 
         // en falls as the clock stops
         wake("third wake");
-        count_to_ready("third wake");
+        ready_after_wake("third wake");
         clear_with_clock_stopped(1'b1, 1'b0, "en low, clock stopped high");
         restart_clock();
         wait_cycles(3);
         check_off("en low, clock restarted");
         wake("fourth wake");
-        count_to_ready("fourth wake");
+        ready_after_wake("fourth wake");
         clear_with_clock_stopped(1'b0, 1'b0, "en low, clock stopped low");
 
         // re-wake after a stopped clock
@@ -447,7 +697,7 @@ module presla_seq_tb;
         wait_cycles(3);
         check_off("en low, clock restarted again");
         wake("re-wake");
-        count_to_ready("re-wake");
+        ready_after_wake("re-wake");
         hold_ready("re-wake");
 
         // rst_n low while awake
@@ -460,7 +710,7 @@ module presla_seq_tb;
         @(negedge clk);
         rst_n = 1'b1;
         wake_from_reset("rst_n released");
-        count_to_ready("after rst_n");
+        ready_after_wake("after rst_n");
         hold_ready("after rst_n");
 
         // rst_n low with the clock stopped
@@ -468,7 +718,7 @@ module presla_seq_tb;
         rst_n = 1'b1;
         restart_clock();
         wake_from_reset("rst_n released after a stopped clock");
-        count_to_ready("rst_n released after a stopped clock");
+        ready_after_wake("rst_n released after a stopped clock");
 
         // enable at every phase of the clock
         drop_enable_async(PERIOD / 4.0, "en low before the phase sweep");
@@ -486,12 +736,209 @@ module presla_seq_tb;
                 offset = offset - PERIOD;
             where = $sformatf("enable %.2f ns after a rising edge", offset);
             wake_at_phase(offset, where);
-            count_to_ready(where);
+            ready_after_wake(where);
             drop_enable_async(PERIOD / 3.0, {where, ", en low"});
             wait_cycles(2);
         end
 
+        // GAIN while en is low
+        set_gain(1'b1, "GAIN high while en low");
+        wait_cycles(3);
+        check_off("GAIN high while en low, three cycles later");
+        check(gain === 1'b0, "gain follows GAIN while en low");
+        set_gain(1'b0, "GAIN low while en low");
+        #(PERIOD / 3.0);
+        set_gain(1'b1, "GAIN high again while en low");
+        wait_cycles(2);
+        check_off("GAIN toggled while en low");
+
+        // GAIN before en, then en falls with GAIN high
+        wake("GAIN before en");
+        ready_after_wake("GAIN before en");
+        hold_ready("GAIN before en");
+        drop_enable_async(PERIOD / 3.0, "en low with GAIN high");
+        wait_cycles(3);
+        check_off("en low with GAIN high, three cycles later");
+
+        // GAIN falls before en
+        set_gain(1'b0, "GAIN low before en");
+        wake("GAIN low before en");
+        ready_after_wake("GAIN low before en");
+        hold_ready("GAIN low before en");
+        drop_enable_async(PERIOD / 3.0, "en low with GAIN low");
+        wait_cycles(2);
+
+        // GAIN with en, rising and then falling
+        @(negedge clk);
+        #(HALF / 2.0);
+        en = 1'b1;
+        set_gain(1'b1, "GAIN with en");
+        wait (bias_en === 1'b1);
+        #(SETTLE);
+        check_outputs(1'b1, 1'b1, 1'b0, 1'b0, "GAIN with en, bias_en risen");
+        ready_after_wake("GAIN with en");
+        hold_ready("GAIN with en");
+        drop_enable_async(PERIOD / 3.0, "en low after GAIN with en");
+        wait_cycles(2);
+        @(negedge clk);
+        #(HALF / 2.0);
+        en = 1'b1;
+        set_gain(1'b0, "GAIN falls with en");
+        wait (bias_en === 1'b1);
+        #(SETTLE);
+        ready_after_wake("GAIN falls with en");
+        hold_ready("GAIN falls with en");
+
+        // GAIN rises after READY, falls after READY
+        change_gain(1'b1, PERIOD / 3.0, SYNC_EDGES + 2, "GAIN rises after READY");
+        count_to_ready("GAIN rises after READY");
+        hold_ready("GAIN rises after READY");
+        change_gain(1'b0, PERIOD / 3.0, SYNC_EDGES + 2, "GAIN falls after READY");
+        count_to_ready("GAIN falls after READY");
+        hold_ready("GAIN falls after READY");
+
+        // GAIN during the wake-up count, with the clamp closed and with it open
+        drop_enable_async(PERIOD / 3.0, "en low before the count cases");
+        wait_cycles(2);
+        wake("GAIN rises with the clamp closed");
+        wait_cycles(3);
+        change_gain(1'b1, PERIOD / 3.0, SYNC_EDGES + 1, "GAIN rises with the clamp closed");
+        wait_cycles(3);
+        change_gain(1'b0, PERIOD / 3.0, SYNC_EDGES + 1, "GAIN falls with the clamp closed");
+        wait_cycles(MIDDLE - 1);
+        check_outputs(1'b1, 1'b0, 1'b0, 1'b0, "GAIN rises with the clamp open, before");
+        change_gain(1'b1, PERIOD / 3.0, SYNC_EDGES + 2, "GAIN rises with the clamp open");
+        wait_cycles(MIDDLE - 1);
+        change_gain(1'b0, PERIOD / 3.0, SYNC_EDGES + 2, "GAIN falls with the clamp open");
+        count_to_ready("GAIN falls with the clamp open");
+        hold_ready("GAIN during the count");
+
+        // GAIN during the synchroniser. Rising after the first edge, it is caught one edge after
+        // en, so the count has reached 1 before the setting changes on the fourth edge. Falling
+        // there after rising with en, the setting takes the high gain on the third edge and
+        // drops it again on the fourth, both behind the clamp.
+        drop_enable_async(PERIOD / 3.0, "en low before GAIN in the synchroniser");
+        wait_cycles(2);
+        raise_enable();
+        after_rising_edge();
+        check_off("GAIN rises in the synchroniser, first edge");
+        #(PERIOD / 3.0);
+        set_gain(1'b1, "GAIN rises in the synchroniser");
+        after_rising_edge();
+        check_outputs(1'b1, 1'b1, 1'b0, 1'b0, "GAIN rises in the synchroniser, second edge");
+        check_count(0, "GAIN rises in the synchroniser, second edge");
+        after_rising_edge();
+        check_outputs(1'b1, 1'b1, 1'b0, 1'b0, "GAIN rises in the synchroniser, third edge");
+        check_count(1, "GAIN rises in the synchroniser, third edge");
+        after_rising_edge();
+        check_outputs(1'b1, 1'b1, 1'b0, 1'b1, "GAIN rises in the synchroniser, fourth edge");
+        count_to_ready("GAIN rises in the synchroniser");
+        hold_ready("GAIN rises in the synchroniser");
+        drop_enable_async(PERIOD / 3.0, "en low before GAIN falls in the synchroniser");
+        wait_cycles(2);
+        raise_enable();
+        after_rising_edge();
+        #(PERIOD / 3.0);
+        set_gain(1'b0, "GAIN falls in the synchroniser");
+        after_rising_edge();
+        check_outputs(1'b1, 1'b1, 1'b0, 1'b0, "GAIN falls in the synchroniser, second edge");
+        after_rising_edge();
+        check_outputs(1'b1, 1'b1, 1'b0, 1'b1, "GAIN falls in the synchroniser, third edge");
+        check_count(0, "GAIN falls in the synchroniser, third edge");
+        after_rising_edge();
+        check_outputs(1'b1, 1'b1, 1'b0, 1'b0, "GAIN falls in the synchroniser, fourth edge");
+        count_to_ready("GAIN falls in the synchroniser");
+        hold_ready("GAIN falls in the synchroniser");
+
+        // en falls with a change under way, and with GAIN at the same time
+        set_gain(1'b1, "en falls during a change");
+        wait_cycles(SYNC_EDGES + 1);
+        check_outputs(1'b1, 1'b1, 1'b0, 1'b0, "en falls during a change, restart");
+        drop_enable_async(PERIOD / 3.0, "en falls during a change");
+        wait_cycles(2);
+        wake("GAIN high after a change cut short");
+        ready_after_wake("GAIN high after a change cut short");
+        @(posedge clk);
+        #(PERIOD / 3.0);
+        en = 1'b0;
+        set_gain(1'b0, "en and GAIN fall together");
+        #(SETTLE);
+        check_off("en and GAIN fall together");
+        wait_cycles(2);
+        wake("en rises with GAIN low");
+        ready_after_wake("en rises with GAIN low");
+        @(posedge clk);
+        #(PERIOD / 3.0);
+        en = 1'b0;
+        set_gain(1'b1, "en falls as GAIN rises");
+        #(SETTLE);
+        check_off("en falls as GAIN rises");
+        wait_cycles(2);
+        check_off("en falls as GAIN rises, two cycles later");
+
+        // rst_n low with GAIN high
+        wake("rst_n with GAIN high");
+        ready_after_wake("rst_n with GAIN high");
+        #(PERIOD / 7.0);
+        rst_n = 1'b0;
+        #(SETTLE);
+        check_off("rst_n low with GAIN high");
+        wait_cycles(3);
+        @(negedge clk);
+        rst_n = 1'b1;
+        wake_from_reset("rst_n released with GAIN high");
+        ready_after_wake("rst_n released with GAIN high");
+        clear_with_clock_stopped(1'b1, 1'b0, "en low with GAIN high, clock stopped");
+        restart_clock();
+        wait_cycles(2);
+
+        // GAIN pulses while ready
+        wake("GAIN pulses");
+        ready_after_wake("GAIN pulses");
+        pulse_gain(1'b0, 1'b0, "GAIN low pulse between edges");
+        pulse_gain(1'b0, 1'b1, "GAIN low pulse across an edge");
+        change_gain(1'b0, PERIOD / 3.0, SYNC_EDGES + 2, "GAIN low before the pulses");
+        count_to_ready("GAIN low before the pulses");
+        pulse_gain(1'b1, 1'b0, "GAIN high pulse between edges");
+        pulse_gain(1'b1, 1'b1, "GAIN high pulse across an edge");
+
+        // an open GAIN reads 0
+        set_gain(1'bz, "GAIN open while ready");
+        #(SETTLE);
+        check_outputs(1'b1, 1'b0, 1'b1, 1'b0, "GAIN open while ready");
+        hold_ready("GAIN open while ready");
+        change_gain(1'b1, PERIOD / 3.0, SYNC_EDGES + 2, "GAIN driven high from open");
+        count_to_ready("GAIN driven high from open");
+        change_gain(1'bz, PERIOD / 3.0, SYNC_EDGES + 2, "GAIN left open from high");
+        count_to_ready("GAIN left open from high");
+        drop_enable_async(PERIOD / 3.0, "en low with GAIN open");
+        wait_cycles(2);
+        wake("wake with GAIN open");
+        ready_after_wake("wake with GAIN open");
+        hold_ready("wake with GAIN open");
+
+        // GAIN at every phase of the clock while ready
+        for (int phase = 0; phase < GAIN_PHASES + 4; phase++) begin
+            real offset;
+            string where;
+
+            if (phase < GAIN_PHASES)
+                offset = (phase + 0.5) * PERIOD / GAIN_PHASES;
+            else
+                offset = (phase - GAIN_PHASES < 2 ? HALF : PERIOD)
+                         + ((phase - GAIN_PHASES) % 2 == 0 ? -EDGE_MARGIN : EDGE_MARGIN);
+            if (offset >= PERIOD)
+                offset = offset - PERIOD;
+            where = $sformatf("GAIN to %b %.2f ns after a rising edge", !pin_level(), offset);
+            change_gain(!pin_level(), offset, SYNC_EDGES + 2, where);
+            count_to_ready(where);
+        end
+        hold_ready("after the GAIN phase sweep");
+
         // power-up from loaded states
+        drop_enable_async(PERIOD / 4.0, "en low before the power-up cases");
+        set_gain(1'b0, "GAIN low before the power-up cases");
+        wait_cycles(2);
         begin
             int seed;
             logic [STATE_BITS-1:0] state;
@@ -508,25 +955,33 @@ module presla_seq_tb;
                     state = '1;
                     name = "all ones";
                 end else if (index == 1) begin
-                    state = {1'b1, 1'b1, COUNT_WIDTH'(N_RDY - 1), 1'b0, 1'b0, 1'b1};
+                    state = {1'b1, 1'b1, COUNT_WIDTH'(N_RDY - 1), 1'b0, 1'b0, 3'b000, 1'b1};
                     name = "one count short of ready";
                 end else begin
                     state = STATE_BITS'($random(seed));
                     name = $sformatf("random state %0d", index - 1);
                 end
+                gain_pin = index[0];
                 for (int enable = 0; enable < 2; enable++)
                     power_up(state, enable[0],
-                             $sformatf("power-up from %s %b, en %0d", name, state, enable));
+                             $sformatf("power-up from %s %b, en %0d, GAIN %0d", name, state, enable,
+                                       index[0]));
             end
         end
 
         // power-down last
+        gain_pin = 1'b0;
+        wake("last wake");
+        ready_after_wake("last wake");
         clear_with_clock_stopped(1'b0, 1'b0, "final power-down");
 `ifdef PRESLA_TOP_MODEL
         check(outp === 1'bz && outn === 1'bz,
               $sformatf("the model drives OUTP OUTN = %b%b", outp, outn));
 `endif
 
+        check(ready_falls_timed > 0, "no GAIN edge was taken while READY was high");
+        $display("READY fell within %.3f ns of each of %0d GAIN edges taken while ready",
+                 ready_fall_worst, ready_falls_timed);
         $display("failures = %0d", failures);
         if (failures > 0)
             $fatal(1, "presla_seq_tb: %0d failed checks", failures);
