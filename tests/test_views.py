@@ -23,6 +23,7 @@ PORTS = {
     "CLK": "input",
     "RST_N": "input",
     "READY": "output",
+    "GAIN": "input",
 }
 
 
@@ -107,6 +108,16 @@ def liberty_pins(text):
     return pins
 
 
+def liberty_arcs(text):
+    # (pin, related pin, timing type) for each timing group of the cell
+    cell, _ = liberty_cell(text)
+    arcs = []
+    for _, name, _, whole in liberty_groups(cell, {"pin"}):
+        for _, _, attributes, _ in liberty_groups(whole, {"timing"}):
+            arcs.append((name, attributes.get("related_pin"), attributes.get("timing_type")))
+    return arcs
+
+
 # VERILOG
 def verilog_ports(text):
     text = re.sub(r"//[^\n]*|/\*.*?\*/", "", text, flags=re.S)
@@ -142,6 +153,16 @@ def test_lef_pins():
 @pytest.mark.parametrize("corner", LIBERTY)
 def test_liberty_pins(corner):
     assert liberty_pins(read(LIBERTY[corner])) == PORTS
+
+
+# GAIN is asynchronous: a setup check to CLK from the synchroniser and the combinational arc that
+# takes READY low, and no hold check, since the block's constraints set none.
+@pytest.mark.parametrize("corner", LIBERTY)
+def test_liberty_gain_arcs(corner):
+    arcs = liberty_arcs(read(LIBERTY[corner]))
+    assert ("GAIN", "CLK", "setup_rising") in arcs
+    assert ("READY", "GAIN", "combinational") in arcs
+    assert [arc for arc in arcs if "GAIN" in arc[:2] and arc[2].startswith("hold")] == []
 
 
 @pytest.mark.parametrize("corner", LIBERTY)
@@ -187,6 +208,19 @@ def test_liberty_reader_needs_the_related_supplies():
     text = 'library (x) {\n  cell ("presla_top") {\n    pin ("EN") {\n      direction : input;\n    }\n  }\n}\n'
     with pytest.raises(AssertionError, match="related power"):
         liberty_pins(text)
+
+
+def test_liberty_arc_reader_names_each_timing_group():
+    text = (
+        'library (x) {\n  cell ("presla_top") {\n'
+        '    pin ("READY") {\n      direction : output;\n      related_power_pin : "VDD";\n'
+        '      related_ground_pin : "VSS";\n      timing() {\n        related_pin : "GAIN";\n'
+        "        timing_type : combinational;\n        cell_rise(scalar) {\n"
+        '          values("1.0");\n        }\n      }\n'
+        '      timing() {\n        related_pin : "CLK";\n        timing_type : rising_edge;\n'
+        "      }\n    }\n  }\n}\n"
+    )
+    assert liberty_arcs(text) == [("READY", "GAIN", "combinational"), ("READY", "CLK", "rising_edge")]
 
 
 def test_verilog_reader_takes_the_named_module():

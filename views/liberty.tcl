@@ -50,10 +50,12 @@ write_timing_model -library_name presla_top_$corner -cell_name presla_top $::env
 set text [read_text $::env(PRESLA_MODEL)]
 
 # PINS OF THE MACRO
-# The model names the block's ports. bias_en and clamp stay inside the macro, and the block's
-# supply ports become the macro's power and ground pins.
-set renamed {clk CLK en EN rst_n RST_N ready READY}
-set dropped {bias_en clamp VDD VSS}
+# The model names the block's ports. bias_en, clamp and gain_sel stay inside the macro, and the
+# block's supply ports become the macro's power and ground pins. The macro's GAIN reaches the
+# block's gain through a kit and2 with EN outside the routed block; the view times GAIN as the
+# block's gain port and leaves that gate's delay out.
+set renamed {clk CLK en EN rst_n RST_N ready READY gain GAIN}
+set dropped {bias_en clamp gain_sel VDD VSS}
 
 if {![regexp {^(.*?\n)  cell \("presla_top"\) \{\n(.*)\n  \}\n\n?\}\s*$} $text -> head body]} {
     fail "$::env(PRESLA_MODEL) holds no cell presla_top in the expected form"
@@ -108,7 +110,7 @@ lappend cell "    pg_pin (\"VSS\") \{\n      voltage_name : \"VSS\";\n      pg_t
 foreach {pin direction} {INP input INN input OUTP output OUTN output} {
     lappend cell [signal_pin $pin $direction {}]
 }
-foreach {block pin} {en EN clk CLK rst_n RST_N ready READY} {
+foreach {block pin} {en EN clk CLK rst_n RST_N ready READY gain GAIN} {
     set lines {}
     set direction ""
     foreach line [dict get $blocks $block] {

@@ -37,7 +37,7 @@ dict for {pin direction} $pins {
 }
 set expected {
     VDD power VSS ground INP input INN input OUTP output OUTN output
-    EN input CLK {input clock} RST_N input READY output
+    EN input CLK {input clock} RST_N input READY output GAIN input
 }
 if {$pins ne [lrange $expected 0 end]} {
     fail "the pins are {$pins}, not {[lrange $expected 0 end]}"
@@ -58,7 +58,8 @@ foreach set [$cell timing_arc_sets] {
     lappend arcs [list $from [[$set to] bus_name] $role]
     puts [format "arc %-5s -> %-6s %-20s %s" $from [[$set to] bus_name] $role [join $edges " "]]
 }
-foreach arc {{CLK READY {Reg Clk to Q}} {CLK EN setup} {CLK RST_N setup}} {
+foreach arc {{CLK READY {Reg Clk to Q}} {CLK EN setup} {CLK RST_N setup} {CLK GAIN setup}
+             {GAIN READY combinational}} {
     if {$arc ni $arcs} {
         fail "no arc [lindex $arc 2] from [lindex $arc 0] to [lindex $arc 1]"
     }
@@ -75,8 +76,10 @@ foreach arc $arcs {
 read_verilog $::env(PRESLA_NETLIST)
 link_design presla_top_check
 create_clock -name clk -period 100 [get_ports CLK]
-set_input_delay 0 -clock clk [get_ports {EN RST_N}]
+set_input_delay 0 -clock clk [get_ports {EN RST_N GAIN}]
 set_output_delay 0 -clock clk [get_ports READY]
 report_checks -path_delay max -to [get_ports READY] -digits 3 -format full_clock
 report_checks -path_delay max -from [get_ports EN] -digits 3 -format full_clock
 report_checks -path_delay max -from [get_ports RST_N] -digits 3 -format full_clock
+report_checks -path_delay max -from [get_ports GAIN] -to [get_ports READY] -digits 3 -format full_clock
+report_checks -path_delay max -from [get_ports GAIN] -to [get_pins macro/GAIN] -digits 3 -format full_clock
