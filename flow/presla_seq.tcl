@@ -57,6 +57,11 @@ set sdc $root/flow/presla_seq.sdc
 # Every run starts from an empty folder, so no stage is taken over from an older netlist or SDC.
 file delete -force $work
 file mkdir $work
+# The flow's make gets no job flags from an outer make -j: its stages are not written to run side
+# by side, and under -j2 it stops at once for want of 2_1_floorplan.sdc.
+foreach name {MAKEFLAGS MFLAGS MAKELEVEL} {
+    unset -nocomplain ::env($name)
+}
 run $work/flow.log make -C $::env(FLOW_HOME) DESIGN_CONFIG=$root/flow/config.mk WORK_HOME=$work finish
 foreach name {6_final.odb 6_final.spef 6_final.gds} {
     if {![file exists $results/$name]} {
