@@ -28,9 +28,13 @@ module presla_seq #(
     logic                   sync_first;
     logic                   gain_first;
     logic                   gain_synced;
-    logic                   ready_register;
     logic [COUNT_WIDTH-1:0] count;
     logic [COUNT_WIDTH-1:0] count_next;
+
+    // Kept as a net of its own, so that the netlist bench can load and read the ready register
+    // even where synthesis joins it with ready.
+    (* keep *)
+    logic                   ready_register;
 
     // CLOCK GATE AND CLEAR
     // The latch inside the gate samples en with no regard to clk, so the first
