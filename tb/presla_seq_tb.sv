@@ -68,6 +68,7 @@ module presla_seq_tb;
     int      failures;
     int      clock_edges;
     int      ready_falls_timed;
+    int      ready_falls_missed;
     realtime ready_fall_worst;
     realtime clamp_closed_at;
 
@@ -286,7 +287,9 @@ module presla_seq_tb;
             check(ready === 1'b0, $sformatf("%s: READY still %b %.1f ns after GAIN went %b", where,
                                             ready, $realtime - start, level));
             ready_falls_timed++;
-            if ($realtime - start > ready_fall_worst)
+            if (ready !== 1'b0)
+                ready_falls_missed++;
+            else if ($realtime - start > ready_fall_worst)
                 ready_fall_worst = $realtime - start;
         end
     endtask
@@ -624,17 +627,18 @@ module presla_seq_tb;
     // CASES
     initial begin
         $timeformat(-9, 1, " ns", 1);
-        failures          = 0;
-        clock_edges       = 0;
-        ready_falls_timed = 0;
-        ready_fall_worst  = 0.0;
-        clamp_closed_at   = 0.0;
-        reset_applied     = 1'b0;
-        loading           = 1'b0;
-        clock_run         = 1'b1;
-        rst_n             = 1'b1;
-        en                = 1'b0;
-        gain_pin          = 1'b0;
+        failures           = 0;
+        clock_edges        = 0;
+        ready_falls_timed  = 0;
+        ready_falls_missed = 0;
+        ready_fall_worst   = 0.0;
+        clamp_closed_at    = 0.0;
+        reset_applied      = 1'b0;
+        loading            = 1'b0;
+        clock_run          = 1'b1;
+        rst_n              = 1'b1;
+        en                 = 1'b0;
+        gain_pin           = 1'b0;
 
         // reset state
         #(PERIOD / 4.0);
@@ -980,8 +984,8 @@ module presla_seq_tb;
 `endif
 
         check(ready_falls_timed > 0, "no GAIN edge was taken while READY was high");
-        $display("READY fell within %.3f ns of each of %0d GAIN edges taken while ready",
-                 ready_fall_worst, ready_falls_timed);
+        $display("READY fell within %.3f ns of %0d of the %0d GAIN edges taken while ready",
+                 ready_fall_worst, ready_falls_timed - ready_falls_missed, ready_falls_timed);
         $display("failures = %0d", failures);
         if (failures > 0)
             $fatal(1, "presla_seq_tb: %0d failed checks", failures);
