@@ -11,28 +11,30 @@ We take presla_seq through the stock OpenROAD-flow-scripts flow for sky130hd, fr
 | Floorplan | die 60 × 60 um, core 48.8 × 49.0 um, density 0.5 | the stock grid then has one VDD and two VSS straps on met4 and on met5 |
 | Clock | 100 ns on clk, uncertainty 0.5 ns setup and 0.1 ns hold | the chip's 10 MHz clock |
 | Derate | 0.95 early, 1.05 late | as the specification sets |
-| en, rst_n | input delay 30 ns max, 1 ns min; set_max_delay 40 -ignore_clock_latency, no hold or removal check | asynchronous; 10 ns left inside the macro |
-| bias_en, clamp, ready | output delay 30 ns max, 0 ns min, 20 fF | kit buffers in the macro and the chip's logic |
+| en, rst_n, gain | input delay 30 ns max, 1 ns min; set_max_delay 40 -ignore_clock_latency, no hold or removal check | asynchronous; 10 ns left inside the macro |
+| gain to ready | set_max_delay 70 -ignore_clock_latency | ready falls through gates alone on a gain edge; 30 ns in, 10 ns inside the macro and 30 ns out, so READY is low before the chip's next edge |
+| Input drive | buf_4 on clk, en and rst_n; and2_1 on gain | gain comes from presla_top's kit and2 with EN, beside the block |
+| bias_en, clamp, gain_sel, ready | output delay 30 ns max, 0 ns min, 20 fF | kit buffers in the macro and the chip's logic |
 | Port delays | from the registers' mean clock arrival (at_mean_arrival of the sign-off's sdc.tcl) | the SDC is read again after the tree |
 | Repair after CTS | SKIP_CTS_REPAIR_TIMING = 1; flow/post_cts.tcl sets ::clock_tree_built, reads the SDC through PRESLA_SEQ_SDC, runs repair_timing_helper and detailed_placement | port budgets follow the tree |
 | conb_1 | one free site each side (flow/padding.tcl, before every legalisation) | npc.2 beside some cells |
 | Port buffers | buf_2 | buffer_ports takes the delay cell clkdlybuf4s15_1 by itself |
-| Ports | fixed by flow/pins.tcl on met3: en, clk, rst_n and ready on the left edge, bias_en and clamp on the right, 1.0 × 0.3 um | presla_top wires them from its left edge and to the analog macro on its right |
-| Threads | NUM_CORES = 2; timing and DRC on one | shared machine |
+| Ports | fixed by flow/pins.tcl on met3, 1.0 × 0.3 um: gain, en, clk, rst_n and ready on the left edge (y 43.86, 37.74, 31.62, 25.50, 19.38 um), bias_en, gain_sel and clamp on the right (y 44.54, 29.58, 15.30 um) | presla_top wires them from its left edge and to the analog macro on its right |
+| Threads | NUM_CORES = 2; timing and DRC on one; the job flags of an outer make are cleared before the flow's make | shared machine; the flow's stages do not run side by side (note "The flow stopped at once under make -j2") |
 
-After the flow, one openroad session for each corner reads 6_final.odb and the corner's Liberty, extracts the routed nets with the kit's OpenRCX rules (max at slow, min at fast) and reads the SDC, as flow/routed_corner.tcl does for the hard macro's Liberty views too. It then checks that the clk net loads the clock gate's CLK pin and nothing else, and fails if it does not: a buffer ahead of the gate would toggle at 10 MHz while the macro is down. Recovery counts with setup and removal with hold; the only recovery checks are those of the bound on en and rst_n, and removal is not checked, since the synchroniser takes a late en and at the first edge after a clear only sync_first, its first stage, has D unlike its reset value. The violations are the detailed router's final count, the antenna count of check_antennas after routing, and the items of the kit's KLayout deck sky130A_mr.drc (front end, back end and off-grid rules) on 6_final.gds, run on one thread.
+After the flow, one openroad session for each corner reads 6_final.odb and the corner's Liberty, extracts the routed nets with the kit's OpenRCX rules (max at slow, min at fast) and reads the SDC, as flow/routed_corner.tcl does for the hard macro's Liberty views too. It then checks that the clk net loads the clock gate's CLK pin and nothing else, and fails if it does not: a buffer ahead of the gate would toggle at 10 MHz while the macro is down. Recovery counts with setup and removal with hold; the only recovery checks are those of the bound on en and rst_n, and removal is not checked, since the synchronisers take a late en or gain and at the first edge after a clear only sync_first and gain_first, their first stages, can have D unlike their reset value. The violations are the detailed router's final count, the antenna count of check_antennas after routing, and the items of the kit's KLayout deck sky130A_mr.drc (front end, back end and off-grid rules) on 6_final.gds, run on one thread.
 
 ## Results
 
-From the bench flow in the CI sign-off run (`.ci/run` on a clean clone at 85d90a7, 2026-12-26), with the ports fixed by flow/pins.tcl; the clk net loaded the clock gate's CLK alone at both corners. The script takes about a minute of wall time on this machine.
+From the bench flow, `signoff sim signoff/presla.toml flow --corner tt`, on the sequencer with its GAIN input at 39a25eb (2026-12-26), with the ports fixed by flow/pins.tcl; the clk net loaded the clock gate's CLK alone at both corners. The script takes about a minute of wall time on this machine.
 
 | Figure | Slow | Fast | Worst |
 |---|---|---|---|
-| setup slack (ns) | 8.611 | 9.486 | 8.611 |
-| hold slack (ns) | 0.578 | 0.106 | 0.106 |
-| setup slack of paths clocked at both ends (ns) | 68.07 | 69.07 | |
+| setup slack (ns) | 8.042 | 9.339 | 8.042 |
+| hold slack (ns) | 0.574 | 0.105 | 0.105 |
+| setup slack of paths clocked at both ends (ns) | 67.57 | 68.88 | |
 
-The worst setup slack is that of the bound on en and rst_n (to SET_B of the clamp register); the worst hold is from sync_first to bias_en. The router, the antenna check and the KLayout deck report 0 violations. The layout has 33 cells (the 24 of synthesis, five port buffers, three clock buffers and a dummy clock load, without tap and fill cells) on a core of 2387 um².
+The worst setup slack is that of the bound on gain to ready: the path, a port buffer, an xnor2, an and2 and the output buffer, takes 1.15 ns of its 10 ns at the slow corner and 0.37 ns at the fast. The bound on en and rst_n leaves 8.34 ns (to SET_B of the clamp register) and that on gain to gain_first 8.62 ns, both at the slow corner. The worst hold is from sync_first to bias_en. The router, the antenna check and the KLayout deck report 0 violations. The layout has 58 cells (the 47 of synthesis, seven port buffers, three clock buffers and a dummy clock load, without tap and fill cells) on a core of 2387 um².
 
 ## Not done
 

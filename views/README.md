@@ -1,6 +1,8 @@
 # Views of the hard macro
 
-A chip's flow needs more of presla_top than its GDS: the LEF that Magic writes from the drawing, Liberty timing at the digital pins, a black box for synthesis and a model for simulation. `make top-views` writes the Liberty and Verilog views to build/top/ and reads each Liberty view back with OpenSTA, and tests/test_views.py checks that the LEF, the three Liberty views, both Verilog views and the schematic cells/presla_top.spice carry the same pins, in the same directions where a view gives them.
+A chip's flow needs more of presla_top than its GDS: the LEF that Magic writes from the drawing, Liberty timing at the digital pins, a black box for synthesis and a model for simulation. `make top-views` writes the Liberty and Verilog views to build/top/ and reads each Liberty view back with OpenSTA, and tests/test_views.py checks that the LEF, the three Liberty views, both Verilog views and the schematic cells/presla_top.spice carry the same pins, in the same directions where a view gives them, and that the Liberty views give GAIN its setup check and its arc to READY.
+
+GAIN is in every view but the LEF, which Magic writes from the drawing; until the drawing has the pin, test_lef_pins fails on the missing GAIN, as we expect.
 
 | View | File in build/top/ | Made from |
 |---|---|---|
@@ -12,31 +14,49 @@ A chip's flow needs more of presla_top than its GDS: the LEF that Magic writes f
 
 ## Liberty views
 
-views/liberty.tcl reads the routed sequencer as flow/timing.tcl does: the flow's final database, the kit's Liberty for the corner, the routed nets extracted afresh with the corner's OpenRCX rules, and flow/presla_seq.sdc with the clock tree built. OpenSTA's write_timing_model then writes the block's model, and the same script turns it into the macro's: the pins take the macro's names, bias_en and clamp are dropped, VDD and VSS become the primary power and ground pins, every signal pin names them as its related supplies, INP, INN, OUTP and OUTN are added without arcs, and the area is the LEF's SIZE. The kit corners' 1.60 and 1.95 V lie outside the macro's 1.71 to 1.89 V, as for the flow.
+views/liberty.tcl reads the routed sequencer as flow/timing.tcl does: the flow's final database, the kit's Liberty for the corner, the routed nets extracted afresh with the corner's OpenRCX rules, and flow/presla_seq.sdc with the clock tree built. OpenSTA's write_timing_model then writes the block's model, and the same script turns it into the macro's: the pins take the macro's names, bias_en, clamp and gain_sel are dropped, VDD and VSS become the primary power and ground pins, every signal pin names them as its related supplies, INP, INN, OUTP and OUTN are added without arcs, and the area is the LEF's SIZE. The kit corners' 1.60 and 1.95 V lie outside the macro's 1.71 to 1.89 V, as for the flow.
 
 | Pin | Arc in the view | Slow | Typical | Fast |
 |---|---|---|---|---|
-| CLK | clock pin; insertion delay to the registers (clock tree path) | 0.748 ns | 0.400 ns | 0.263 to 0.266 ns |
-| READY | from the rising edge of CLK, at 0.5 fF, rise and fall | 1.682, 1.801 ns | 0.878, 0.912 ns | 0.571, 0.588 ns |
-| EN | setup to the rising edge of CLK, rise and fall | 0.385, 0.499 ns | 0.190, 0.231 ns | 0.116, 0.143 ns |
-| RST_N | setup to the rising edge of CLK, rise only | −0.225 ns | −0.074 ns | −0.055 ns |
+| CLK | clock pin; insertion delay to the registers (clock tree path) | 0.762 to 0.772 ns | 0.409 to 0.414 ns | 0.271 to 0.274 ns |
+| READY | from the rising edge of CLK, at 0.5 fF, rise and fall | 2.522, 2.600 ns | 1.314, 1.320 ns | 0.856, 0.854 ns |
+| READY | from GAIN, combinational and non-unate, at 0.5 fF, rise and fall | 0.997, 1.085 ns | 0.531, 0.548 ns | 0.348, 0.354 ns |
+| EN | setup to the rising edge of CLK, rise and fall | 0.386, 0.496 ns | 0.192, 0.230 ns | 0.117, 0.143 ns |
+| RST_N | setup to the rising edge of CLK, rise only | −0.034 ns | 0.037 ns | 0.038 ns |
+| GAIN | setup to the rising edge of CLK, rise and fall | −0.390, −0.218 ns | −0.218, −0.164 ns | −0.149, −0.112 ns |
 
-The figures come from `make top-views` on the sequencer as the flow routes it at commit ab99166, extracted by OpenRCX; build/top/views/presla_top_CORNER_check.log lists each view's pins and arcs and times one instance of it.
+The figures come from `make top-views` on the sequencer with its GAIN input as the flow routes it at commit 39a25eb, extracted by OpenRCX; build/top/views/presla_top_CORNER_check.log lists each view's pins and arcs and times one instance of it.
 
-EN's check is the setup of the clock gate's GATE, the largest of its ends; RST_N's is the recovery of the clamp register's SET_B as the clear is released, and write_timing_model writes both as setup checks. Neither has a hold or removal check, because the block's constraints set no hold check from either: the synchroniser takes a late EN, and at the first edge after a clear only its first stage has D unlike its reset value. A falling RST_N clears the block without a clock, so it has no check.
+EN's check is the setup of the clock gate's GATE, the largest of its ends; RST_N's is the recovery of the clamp register's SET_B as the clear is released; GAIN's is the setup of gain_first, the first stage of its synchroniser, and is negative because the clock tree inside the block is longer than GAIN's port buffer. write_timing_model writes all three as setup checks. None has a hold or removal check, because the block's constraints set no hold check from them: the synchronisers take a late EN or GAIN, and at the first edge after a clear only their first stages can have D unlike their reset value. A falling RST_N clears the block without a clock, so it has no check.
 
-The block's constraints bound EN and RST_N by 40 ns from their input delay instead of by the period (set_max_delay -ignore_clock_latency). write_timing_model keeps only the clock checks at their ends, so that bound is not in the views: a chip that drives EN or RST_N from another clock, or from none, sets its own bound or false path on them. The views carry no derate, since write_timing_model sets the block's 5 % aside; the chip applies its own.
+READY is the ready register AND (gain equal to gain_sel), so the view has a combinational arc from GAIN to READY in both senses, and READY's arc from CLK is now the longer path through gain_sel and the two gates. The block's constraints bound EN, RST_N and GAIN by 40 ns from their input delay instead of by the period, and GAIN to READY by 70 ns from GAIN's input delay to READY's output delay (set_max_delay -ignore_clock_latency). write_timing_model keeps only the clock checks at their ends and the arcs' delays, so those bounds are not in the views: a chip that drives EN, RST_N or GAIN from another clock, or from none, sets its own bound or false path on them. The views carry no derate, since write_timing_model sets the block's 5 % aside; the chip applies its own.
 
-The arcs from CLK include the clock tree inside the block. With an ideal clock, OpenSTA takes the insertion delay off the pin's arrival, so one instance times READY at 1.056 ns after CLK at the slow corner with no load. OpenSTA's report_lib_cell crashes (signal 11) on the clock tree path arcs, which have no related pin, so views/liberty_check.tcl lists the pins and arcs itself.
+The macro's GAIN reaches the block's gain port through presla_top's kit and2_1 with EN and its pull-down, which we draw beside the routed block, not in it. The views time GAIN as the block's port and leave the gate out. We state its share instead of folding an estimate into the tables: the and2_1 from A to X takes 0.225 and 0.286 ns at the slow corner, 0.127 and 0.155 ns at typical and 0.082 and 0.109 ns at fast (rise and fall, from OpenSTA on the kit's Liberty with the gate alone, 2.6 fF of load and 0.1 ns at its input), which adds to GAIN's setup and to its arc to READY; its A pin, 1.42 to 1.59 fF over the corners, loads the chip's driver less than the 2.6 fF of the block's port that the views give GAIN.
+
+The arcs from CLK include the clock tree inside the block. With an ideal clock, OpenSTA takes the insertion delay off the pin's arrival, so one instance times READY at 1.836 ns after CLK at the slow corner with no load, and at 1.092 ns after GAIN. OpenSTA's report_lib_cell crashes (signal 11) on the clock tree path arcs, which have no related pin, so views/liberty_check.tcl lists the pins and arcs itself.
 
 ## Verilog views
 
-The black box has the pins and nothing else, marked as a black box, so that synthesising a chip builds no second sequencer. The simulation model instantiates presla_seq as sequencer, keeps bias_en and clamp inside, leaves OUTP and OUTN undriven and INP, INN, VDD and VSS unused; a chip's simulation compiles it with the kit's primitives and cell models under FUNCTIONAL, for the clock gate. Both views say that RST_N must be held low until VDD is within range (1.71 to 1.89 V).
+The black box has the pins and nothing else, marked as a black box, so that synthesising a chip builds no second sequencer. The simulation model instantiates presla_seq as sequencer, keeps bias_en, clamp and gain_sel inside, leaves OUTP and OUTN undriven and INP, INN, VDD and VSS unused; a chip's simulation compiles it with the kit's primitives and cell models under FUNCTIONAL, for the clock gate. GAIN enters the model as it enters the macro: an and gate with EN, and a weak pull-down on a copy of the pin that is on only while EN is high, so an open GAIN reads 0 while awake and the sequencer sees 0 while down. Both views say that RST_N must be held low until VDD is within range (1.71 to 1.89 V) and that an open GAIN means 2.0 V/V.
 
 ## Power-up
 
-The sequencer runs from the analog VDD and has no power-on clear, so its registers come up in any state. The sequencer bench (tb/presla_seq_tb.sv) runs on the RTL, on the synthesised gate netlist and on the simulation model, the last through the macro's pins. In each it loads 10 states into the nine registers and the clock gate's latch (all ones, the count one short of ready with bias_en high, and 8 states drawn from a fixed seed), each with EN low and with EN high, and then pulls RST_N low. bias_en, clamp and ready must take their reset values within 5 ns, without a clock edge, and keep them for 5 cycles with the clock running; after RST_N rises the wake-up must run as it does from reset, 2, 12 and 20 cycles, and hold.
+The sequencer runs from the analog VDD and has no power-on clear, so its registers come up in any state. The sequencer bench (tb/presla_seq_tb.sv) runs on the RTL, on the synthesised gate netlist and on the simulation model, the last through the macro's pins. In each it loads 10 states into the twelve registers and the clock gate's latch (all ones, the count one short of ready with bias_en high, and 8 states drawn from a fixed seed), each with EN low and with EN high, GAIN high for every other state, and then pulls RST_N low. bias_en, clamp, gain_sel and READY must take their reset values within 5 ns, without a clock edge, and keep them for 5 cycles with the clock running; after RST_N rises the wake-up must run as it does from reset, 2, 12 and 20 cycles with GAIN low and 2, 13 and 21 with GAIN high, and hold.
 
-The states are set in three ways. The RTL's registers are variables, which the bench assigns. The kit's flops in the netlist are primitives whose state no statement can reach, so each one clocks its bit in through its own pins: its D is forced, the gated clock net is forced through a rising edge, and the forces are released; rtl.mk names the flops from the netlist (tb/register_loads.awk). The latch is loaded likewise through the clock gate's GATE and CLK pins. The bench reads every loaded bit back before the clear, and a state that did not load counts as a failure.
+The states are set in three ways. The RTL's registers are variables, which the bench assigns. The kit's flops in the netlist are primitives whose state no statement can reach, so each one clocks its bit in through its own pins: its D is forced, the gated clock net is forced through a rising edge, and the forces are released; rtl.mk names the flops from the netlist (tb/register_loads.awk), and a flop that synthesis joined with an output port by the name that the netlist keeps for its register (the RTL marks the ready register keep). The latch is loaded likewise through the clock gate's GATE and CLK pins. The bench reads every loaded bit back before the clear, and a state that did not load counts as a failure.
 
-What this shows: from each of these states, including counts above 20 that normal operation never reaches, RST_N clears every register of the RTL and of the netlist's functional models, the clear reaches every flop with its polarity (the clamp register is preset), and nothing of the old state survives its release. What it does not show: the supply ramp itself, the states real flops take, and a clear held from the first instant, since the RTL and the kit's models act on a clear only at its edge and the bench therefore loads the state with RST_N high and then lowers it; the least time RST_N must stay low once VDD is in range; the release of RST_N against CLK, which the Liberty views' recovery check covers; and the routed netlist, with its port buffers and clock tree, which the bench does not simulate.
+What this shows: from each of these states, including counts above 20 that normal operation never reaches and a setting unlike GAIN, RST_N clears every register of the RTL and of the netlist's functional models, the clear reaches every flop with its polarity (the clamp register is preset), and nothing of the old state survives its release. What it does not show: the supply ramp itself, the states real flops take, and a clear held from the first instant, since the RTL and the kit's models act on a clear only at its edge and the bench therefore loads the state with RST_N high and then lowers it; the least time RST_N must stay low once VDD is in range; the release of RST_N against CLK, which the Liberty views' recovery check covers; and the routed netlist, with its port buffers and clock tree, which the bench does not simulate.
+
+## Changing setting
+
+The same bench drives GAIN through the macro's gate with EN: the model has the gate inside, and the RTL and netlist runs model it in the bench. With GAIN high at wake-up the setting is taken on the edge after bias_en, so the clamp opens and READY rises one clock later than with GAIN low. A GAIN edge while awake reaches the synchronised gain on the second rising edge; the third restarts the count and closes the clamp, the setting changes on that edge if the clamp was already closed and on the fourth if not, and from the edge that changes it the clamp opens after 12 counts and READY rises after 20, as at wake-up.
+
+| Case | What the bench checks |
+|---|---|
+| GAIN while EN is low, GAIN before EN, with EN, and EN falling with GAIN high, low, rising or falling | no gated clock edge, the off state and gain_sel 0 while EN is low; the wake-up at the level GAIN has when EN rises |
+| GAIN rising and falling in the synchroniser, during the count with the clamp closed and with it open, and after READY | each edge's outputs and count, the edge where gain_sel changes, and READY exactly 20 counts after the count last restarts |
+| GAIN at 8 phases of the clock and 0.05 ns either side of both edges, while ready | the same, with the setting toggled each time |
+| GAIN pulses between two edges and across one | READY falls and comes back with the setting unchanged; across an edge the count restarts once |
+| GAIN open while ready and at wake-up, RST_N low with GAIN high, EN falling during a change | an open pin reads 0; the clear drops gain_sel with the clamp |
+
+Throughout every case, READY high with gain unlike gain_sel for longer than 2 ns is a failure, and so is gain_sel changing with the clamp open, a clocked change without the clamp closed from an earlier edge to a later one, or gain_sel above 0 while EN is low. We take 2 ns as the gate delay: the routed path from the gain port to READY takes 1.15 ns at the slow corner, and presla_top's and2 adds about 0.3 ns. The kit's cell models in these runs have no gate delay, so READY falls in the same time step of each GAIN edge, which the bench prints: 22 edges taken while ready, in each of the three runs of `signoff sim signoff/presla.toml sequencer --corner tt` at 39a25eb, with 0 failed checks. In a copy with the planted fault ready_without_gain applied, READY as the ready register alone, the same command counted 77 failed checks in each run.
