@@ -112,7 +112,10 @@ module presla_seq #(
     end
 
     // READY is combinational from the gain port, so it falls within a gate
-    // delay of any gain edge instead of after the synchroniser.
+    // delay of any gain edge instead of after the synchroniser. When en falls
+    // with gain high, gain falls first and the clear of gain_sel makes the two
+    // equal again, so READY stays low only if the ready register clears no
+    // later than gain_sel; the routed block's timing shows that it does.
     assign ready = ready_register & (gain == gain_sel);
 
 endmodule

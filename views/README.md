@@ -59,4 +59,6 @@ The same bench drives GAIN through the macro's gate with EN: the model has the g
 | GAIN pulses between two edges and across one | READY falls and comes back with the setting unchanged; across an edge the count restarts once |
 | GAIN open while ready and at wake-up, RST_N low with GAIN high, EN falling during a change | an open pin reads 0; the clear drops gain_sel with the clamp |
 
-Throughout every case, READY high with gain unlike gain_sel for longer than 2 ns is a failure, and so is gain_sel changing with the clamp open, a clocked change without the clamp closed from an earlier edge to a later one, or gain_sel above 0 while EN is low. We take 2 ns as the gate delay: the routed path from the gain port to READY takes 1.15 ns at the slow corner, and presla_top's and2 adds about 0.3 ns. The kit's cell models in these runs have no gate delay, so READY falls in the same time step of each GAIN edge, which the bench prints: 22 edges taken while ready, in each of the three runs of `signoff sim signoff/presla.toml sequencer --corner tt` at 39a25eb, with 0 failed checks. In a copy with the planted fault ready_without_gain applied, READY as the ready register alone, the same command counted 77 failed checks in each run.
+Throughout every case, READY high with gain unlike gain_sel for longer than 2 ns is a failure, and so is gain_sel changing with the clamp open, a clocked change without the clamp closed from an earlier edge to a later one, or gain_sel above 0 while EN is low. One hazard lies outside what the bench can see. When EN falls with GAIN high, gain falls first through the gate and the clear of gain_sel makes the two equal again, so READY stays low only if the ready register clears no later than gain_sel. In the routed block it clears 0.20 ns earlier at the slow corner and 0.07 ns earlier at the fast (late arrivals from a falling en through the clear to each register's Q, in an OpenSTA session on the routed block at 39a25eb with the clear arcs enabled); the bench's models clear both at once.
+
+We take 2 ns as the gate delay: the routed path from the gain port to READY takes 1.15 ns at the slow corner, and presla_top's and2 adds about 0.3 ns. The kit's cell models in these runs have no gate delay, so READY falls in the same time step of each GAIN edge, which the bench prints: 22 edges taken while ready, in each of the three runs of `signoff sim signoff/presla.toml sequencer --corner tt` at 39a25eb, with 0 failed checks. In a copy with the planted fault ready_without_gain applied, READY as the ready register alone, the same command counted 77 failed checks in each run.
