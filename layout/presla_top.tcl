@@ -4,8 +4,10 @@
 # the input stage, in its own substrate ring. Two supply rings run round
 # both, VSS inside and VDD outside, each with met4 sides and met5 top and
 # bottom. The controls rise and fall in the channel between the sequencer
-# and the macro on met2: bias_en over the macro's top edge, clamp under its
-# bottom edge, where it crosses INP and OUTN at right angles.
+# and the macro on met2: bias_en over the macro's top edge, clamp and
+# gain_sel under its bottom edge, where they cross INP at right angles and
+# clamp crosses OUTN too. GAIN comes in above the sequencer through a kit
+# and2 with EN and a long nfet pull-down, both in their own substrate ring.
 set macro_at {374.0 135.0}
 set sequencer_at {15.0 105.0}
 set cell_size {510.0 268.0}
@@ -16,8 +18,10 @@ set ring_pitch 6.0
 # is the one nearer the block, away from the bias core's SB track
 set x_up 80.0
 set x_down 78.5
+set x_select 77.0
 set y_top_run 255.5
 set y_bottom_run 12.5
+set y_select_run 11.0
 set wire 0.4
 
 # macro frame: rails, pins and edges
@@ -29,6 +33,7 @@ set macro_bottom -120.0
 set macro_top 118.0
 set bias_enable_input -161.28
 set clamp_input 8.72
+set select_input -41.28
 # name, metal, centre, half width and direction of each analog pin
 set analog_pins {
     INP m3 -116.6 1.0 input
@@ -39,12 +44,28 @@ set analog_pins {
 
 # sequencer frame: ports from the flow's pins.tcl, met4 and met5 straps
 set sequencer_size 60.0
-set sequencer_pins {en 37.74 clk 31.62 rst_n 25.50 ready 19.38 bias_en 44.54 clamp 15.30}
+set sequencer_pins {
+    gain 43.86 en 37.74 clk 31.62 rst_n 25.50 ready 19.38
+    bias_en 44.54 gain_sel 29.58 clamp 15.30
+}
 set vss_straps {18.24 45.44}
 set vdd_strap 31.84
 set strap_width 1.6
 set vss_columns {18.29 45.43}
 set column_ends {5.2 54.64}
+
+# gain input: the and2's origin, the pull-down's centre, their ring, the pin
+# and the runs that take EN in and the gated GAIN down to the sequencer
+set gate_at {22.0 172.0}
+set pull_at {40.0 173.36}
+set gate_ring {17.0 169.5 53.5 178.0}
+set y_gain_pin 180.0
+set y_enable_run 175.5
+set y_gated_run 170.8
+set x_enable_riser 11.5
+set x_gated_riser 12.5
+set x_ground_stack 8.0
+set x_supply_stack 2.0
 
 if {[info exists env(LAYOUT_GDS)]} {
     set out_gds $env(LAYOUT_GDS)
@@ -227,10 +248,94 @@ hwire m2 [expr {$x_down - 0.2}] [expr {$x_input + 0.2}] $y_bottom_run
 via_stack $x_input $y_bottom_run 0.2 {via2}
 rect m3 [expr {$x_input - 0.26}] [expr {$y_bottom_run - 0.26}] [expr {$x_input + 0.26}] [expr {$my + $macro_bottom + 0.2}]
 
+# gain_sel: down the channel beside the clamp, under the macro's bottom edge
+# below the clamp's run, up onto GAIN_SEL_D
+set y [sequencer_pin_y gain_sel]
+set x_input [expr {$mx + $select_input}]
+hwire m3 $x_pin_right [expr {$x_select + 0.2}] $y
+via_stack $x_select $y 0.2 {via2}
+vwire m2 $x_select [expr {$y_select_run - 0.2}] [expr {$y + 0.2}]
+hwire m2 [expr {$x_select - 0.2}] [expr {$x_input + 0.2}] $y_select_run
+via_stack $x_input $y_select_run 0.2 {via2}
+rect m3 [expr {$x_input - 0.26}] [expr {$y_select_run - 0.26}] [expr {$x_input + 0.26}] [expr {$my + $macro_bottom + 0.2}]
+
 # chip controls in from the left edge
 foreach name {en clk rst_n ready} {
     hwire m3 0.0 [expr {$sx + 1.0}] [sequencer_pin_y $name]
 }
+
+# GAIN INPUT
+# EN closes the and2 and turns on the pull-down, so an open pin reads 0
+# while awake and nothing conducts while down.
+lassign $gate_at ax ay
+lassign $pull_at px py
+substrate_ring {*}$gate_ring
+place sky130_fd_sc_hd__tapvpwrvgnd_1 [expr {$ax - 0.46}] $ay
+place sky130_fd_sc_hd__and2_1 $ax $ay
+place [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 0.42 l 20 nf 1 guard 0] $px $py
+
+# and2 pins: li contact and via landing, in the cell's own um
+proc gate_pin {contact landing} {
+    global ax ay
+    lassign $contact xc yc
+    lassign $landing xl yl
+    set xc [expr {$ax + $xc}]
+    set yc [expr {$ay + $yc}]
+    set xl [expr {$ax + $xl}]
+    set yl [expr {$ay + $yl}]
+    rect mcon [expr {$xc - 0.085}] [expr {$yc - 0.085}] [expr {$xc + 0.085}] [expr {$yc + 0.085}]
+    rect m1 [expr {min($xc, $xl) - 0.19}] [expr {min($yc, $yl) - 0.19}] [expr {max($xc, $xl) + 0.19}] [expr {max($yc, $yl) + 0.19}]
+    via via1 [expr {$xl - 0.13}] [expr {$yl - 0.13}] [expr {$xl + 0.13}] [expr {$yl + 0.13}]
+    return [list $xl $yl]
+}
+lassign [gate_pin {0.44 1.2} {0.44 1.75}] xa ya
+lassign [gate_pin {1.165 1.2} {1.165 0.65}] xb yb
+lassign [gate_pin {2.09 1.2} {2.09 0.65}] xx yx
+
+# supplies: ground along the rail to the ring and on to the VSS ring;
+# supply up to met2 inside the ring and across to the VDD ring
+rect m1 $x_ground_stack [expr {$ay - 0.24}] $ax [expr {$ay + 0.24}]
+via_stack $x_ground_stack $ay 0.2 {via1 via2 via3}
+set y_supply [expr {$ay + 2.72}]
+via via1 [expr {$ax - 0.33}] [expr {$y_supply - 0.13}] [expr {$ax - 0.07}] [expr {$y_supply + 0.13}]
+hwire m2 [expr {$x_supply_stack - 0.2}] [expr {$ax - 0.01}] $y_supply
+via_stack $x_supply_stack $y_supply 0.2 {via2 via3}
+
+# pull-down: source to the and2's ground rail, drain to GAIN, gate to EN
+set x_source [expr {$px - 11.5}]
+set x_drain [expr {$px + 11.5}]
+rect m1 $x_source [expr {$py - 0.15}] [expr {$px - 10.1}] [expr {$py + 0.15}]
+rect m1 $x_source [expr {$ay - 0.24}] [expr {$x_source + 0.5}] [expr {$py + 0.15}]
+rect m1 [expr {$ax + 2.3}] [expr {$ay - 0.24}] [expr {$x_source + 0.5}] [expr {$ay + 0.24}]
+rect m1 [expr {$px + 10.1}] [expr {$py - 0.15}] $x_drain [expr {$py + 0.15}]
+via via1 [expr {$x_drain - 0.43}] [expr {$py - 0.13}] [expr {$x_drain - 0.17}] [expr {$py + 0.13}]
+set x_drain_via [expr {$x_drain - 0.3}]
+set y_pad [expr {$py + 0.485}]
+via via1 [expr {$px - 5.13}] [expr {$y_pad - 0.13}] [expr {$px - 4.87}] [expr {$y_pad + 0.13}]
+
+# GAIN: the pin's run on met3, down on met2 to A and to the drain
+hwire m3 0.0 [expr {$x_drain_via + 0.2}] $y_gain_pin
+foreach x [list $xa $x_drain_via] y [list $ya $py] {
+    via_stack $x $y_gain_pin 0.2 {via2}
+    vwire m2 $x [expr {$y - 0.2}] [expr {$y_gain_pin + 0.2}]
+}
+
+# EN: a met3 riser from its run, across to B and on to the pull-down's gate
+set y_en [sequencer_pin_y en]
+vwire m3 $x_enable_riser [expr {$y_en - 0.2}] [expr {$y_enable_run + 0.2}]
+hwire m3 [expr {$x_enable_riser - 0.2}] [expr {$px - 4.8}] $y_enable_run
+foreach x [list $xb [expr {$px - 5.0}]] y [list $yb $y_pad] {
+    via_stack $x $y_enable_run 0.2 {via2}
+    vwire m2 $x [expr {$y - 0.2}] [expr {$y_enable_run + 0.2}]
+}
+
+# gated GAIN: down below the ring, left to the riser, down to the port
+vwire m2 $xx [expr {$y_gated_run - 0.2}] [expr {$yx + 0.2}]
+via_stack $xx $y_gated_run 0.2 {via2}
+hwire m3 [expr {$x_gated_riser - 0.2}] [expr {$xx + 0.2}] $y_gated_run
+set y_gain [sequencer_pin_y gain]
+vwire m3 $x_gated_riser [expr {$y_gain - 0.2}] [expr {$y_gated_run + 0.2}]
+hwire m3 [expr {$x_gated_riser - 0.2}] [expr {$sx + 1.0}] $y_gain
 
 # ANALOG PINS
 # Straight down from the macro's pins to the cell's edge on their own
@@ -254,10 +359,13 @@ foreach {name class} {EN input CLK input RST_N input READY output} {
     set y [sequencer_pin_y [string tolower $name]]
     pin $name m3 0.0 [expr {$y - $wire / 2.0}] 1.0 [expr {$y + $wire / 2.0}] $class signal
 }
+pin GAIN m3 0.0 [expr {$y_gain_pin - $wire / 2.0}] 1.0 [expr {$y_gain_pin + $wire / 2.0}] input signal
 
 # the controls between the blocks, which the power-down bench probes
 tag BIAS_EN m2 $x_up [expr {$y_top_run - 20.0}]
 tag CLAMP m2 $x_down [expr {$y_bottom_run + 20.0}]
+tag GAIN_SEL m2 $x_select [expr {$y_select_run + 20.0}]
+tag GAIN_IN m3 $x_gated_riser [expr {$y_gain + 5.0}]
 
 # OUTPUT
 file mkdir [file dirname $out_gds]
