@@ -1,9 +1,10 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module presla(vdd, vss, inp, inn, outp, outn);
+module presla(vdd, vss, inp, inn, outp, outn, gain);
     inout vdd, vss, inp, inn, outp, outn;
-    electrical vdd, vss, inp, inn, outp, outn;
+    input gain;
+    electrical vdd, vss, inp, inn, outp, outn, gain;
     electrical s1, s2, gate;
 
     // PARAMETERS FITTED PER CORNER
@@ -20,6 +21,16 @@ module presla(vdd, vss, inp, inn, outp, outn);
     parameter real flicker = 0.0 from [0:inf);
     parameter real gleak = 1e-9 from [0:inf);
 
+    // HIGH-GAIN PATH, MEASURED APART
+    parameter real rp = 240 from (0:inf);
+    parameter real ron = 30 from (0:inf);
+    parameter real conductance_slope = 0.0;
+    parameter real conductance_curvature = 0.0;
+    parameter real vsource = 1.0;
+    parameter real vsource_span = 0.1 from [0:inf);
+    parameter real white_high = 0.0 from [0:inf);
+    parameter real flicker_high = 0.0 from [0:inf);
+
     // CAPACITANCES MEASURED ON THE EXTRACTED STAGE
     // cout: each output to ground, the stage's own (drain junctions, R_D bodies, wiring)
     parameter real cout = 0.0 from [0:inf);
@@ -28,7 +39,7 @@ module presla(vdd, vss, inp, inn, outp, outn);
     // ccross: each input to the opposite output, the pair's gate-drain coupling
     parameter real ccross = 0.0 from [0:inf);
 
-    real ut, itail, id1, id2;
+    real ut, itail, id1, id2, high, offset, conductance;
 
     // EKV interpolation from weak to strong inversion, I = IS ln^2(1 + exp((VSG - VT)/(2 n UT)))
     analog function real ekv;
@@ -48,6 +59,7 @@ module presla(vdd, vss, inp, inn, outp, outn);
     // v_id = 2 R_S i + V_SG(I_t + i) - V_SG(I_t - i), with g_ds of each device loading its R_D.
     analog begin
         ut = $vt;
+        high = V(gain, vss) > V(vdd, vss) / 2;
 
         // TAILS
         // All tail current reaches R_D at DC, so a tail term of acm/R_D per volt gives the common-mode gain.
@@ -57,6 +69,17 @@ module presla(vdd, vss, inp, inn, outp, outn);
 
         // DEGENERATION
         I(s1, s2) <+ V(s1, s2) / (2 * rs);
+
+        // HIGH-GAIN PATH
+        // The gate sits at the path's middle, at the sources' common mode. Its conductance, the sum
+        // of an nfet's and a pfet's, is close to a quadratic in that level; beyond the measured
+        // range it is held at the range's ends, where the quadratic would run off and could turn
+        // negative at the zero start.
+        if (high) begin
+            offset = min(max((V(s1, vss) + V(s2, vss)) / 2 - vsource, -vsource_span), vsource_span);
+            conductance = (1 + conductance_slope * offset + conductance_curvature * offset * offset / 2) / ron;
+            I(s1, s2) <+ V(s1, s2) / (2 * rp + 1 / conductance);
+        end
 
         // PAIR
         id1 = ekv(V(s1, gate), is, vth, 2 * n * ut) * (1 + lambda * V(s1, outn));
@@ -85,6 +108,10 @@ module presla(vdd, vss, inp, inn, outp, outn);
 
         // INPUT NOISE
         // The stage's whole input-referred noise sits in series with INP, so the resistors above are noiseless.
-        V(gate, inp) <+ white_noise(white, "white") + flicker_noise(flicker, 1, "flicker");
+        // The high setting has its own densities, since R_S2 and the gain refer the tails and loads anew.
+        if (high)
+            V(gate, inp) <+ white_noise(white_high, "white") + flicker_noise(flicker_high, 1, "flicker");
+        else
+            V(gate, inp) <+ white_noise(white, "white") + flicker_noise(flicker, 1, "flicker");
     end
 endmodule

@@ -1,6 +1,7 @@
 import math
 import re
 import sys
+from collections import namedtuple
 from pathlib import Path
 
 import numpy as np
@@ -17,6 +18,7 @@ from presla.fit import (
 from presla.inl import best_fit
 from presla.noise import integrated_noise_uv
 from presla.post import print_figures
+from presla.series import pair
 from presla.spice import BRIDGE, environment, existing_file, model_card, osdi_path, run
 from presla.wrdata import DataError, parse_number, read_wrdata
 
@@ -24,6 +26,23 @@ VCM = 0.5
 RD_TEST_CURRENT = 80e-6
 RS_TEST_CURRENT = 20e-6
 RS_TEST_VOLTAGE = 0.9
+
+# SETTINGS
+# The high setting is swept as the transfer bench sweeps it, over +-25 mV at 0.5 mV a point.
+Setting = namedtuple("Setting", "name suffix high span step")
+NORMAL = Setting("normal", "", False, 0.05, 0.001)
+HIGH = Setting("high", "_high", True, 0.025, 0.0005)
+SETTINGS = (NORMAL, HIGH)
+
+# HIGH-GAIN PATH
+# The gate is measured over the sources' range that the specification's input common mode gives,
+# and a little beyond it for the differential input's share and the model's own source level.
+COMMON_MODE_RANGE = (0.4, 0.6)
+SOURCE_MARGIN = 0.02
+SOURCE_POINTS = 25
+GATE_TEST_VOLTAGE = 1e-3
+MINIMUM_GATE_POINTS = 5
+RP_TEST_VOLTAGE = 10e-3
 
 # The pair is fitted over the tail currents that the full-scale input reaches and some more.
 TAIL_SWEEP = (20e-6, 160e-6, 1e-6)
@@ -53,15 +72,25 @@ POLE_FIGURES = tuple(
     f"pole_{round(load * 1e12)}pf_{kind}" for load in POLE_LOADS
     for kind in ("transistor_mhz", "model_mhz", "error_pct")
 )
+HIGH_FIGURES = (
+    "gain_error_hi_pct", "gain_transistor_hi", "gain_model_hi", "inl_transistor_hi_pct",
+    "inl_model_hi_pct", "rp_ohm", "ron_ohm", "ron_slope_ohm_per_v", "ron_spread_pct",
+    "ron_fit_worst_pct", "vsource_v", "vsource_model_v", "vsource_low_v", "vsource_high_v",
+    "noise_white_hi_nv",
+    "noise_flicker_1hz_hi_nv", "noise_transistor_hi_uv", "noise_model_hi_uv",
+)
 FIGURES = (
     "gain_error_pct", "gain_transistor", "gain_model", "inl_transistor_pct", "inl_model_pct",
     "it_ua", "rs_ohm", "rd_ohm", "gds_us", "vth_v", "slope_factor", "is_ua", "vsg_fit_rms_mv",
     "acm", "noise_white_nv", "noise_flicker_1hz_nv", "noise_fit_worst_pct",
     "noise_transistor_uv", "noise_model_uv", "cout_ff", "cin_ff", "ccross_ff", "ccross_wiring_ff",
-) + POLE_FIGURES
+) + POLE_FIGURES + HIGH_FIGURES
+# Only an extraction has wiring capacitors, so a run on the schematic leaves this one out.
+OPTIONAL_FIGURES = ("ccross_wiring_ff",)
 PARAMETER_KEYS = (
     "it", "rs", "rd", "is", "vth", "n", "lambda", "acm", "vcm0", "white", "flicker",
-    "cout", "cin", "ccross",
+    "cout", "cin", "ccross", "rp", "ron", "conductance_slope", "conductance_curvature", "vsource",
+    "vsource_span", "white_high", "flicker_high",
 )
 
 # DECKS
@@ -73,7 +102,8 @@ VBT vbt 0 {{vdd}}
 VBC vbc 0 {{vdd}}
 VGP inp 0 {{vdd}}
 VGN inn 0 {{vdd}}
-XIN vdd 0 inp inn outp outn vbt vbc presla_input
+VGS gain_sel 0 0
+XIN vdd 0 inp inn outp outn vbt vbc gain_sel presla_input
 
 * TEST CURRENTS
 * the gates sit at the supply, so the pair is off and each test current has one path
@@ -102,7 +132,8 @@ VBT vbt 0 {{vdd}}
 VBC vbc 0 {{vdd}}
 VGP inp 0 {vcm}
 VGN inn 0 {vcm}
-XIN vdd 0 inp inn outp outn vbt vbc presla_input
+VGS gain_sel 0 0
+XIN vdd 0 inp inn outp outn vbt vbc gain_sel presla_input
 
 * TAILS
 * the kit tails are off, and two equal ideal currents feed the sources, so 2R_S carries nothing
@@ -146,15 +177,17 @@ BRIDGE_STAGE = """.param vcm={vcm}
 VDD vdd 0 {{vdd}}
 {loads}"""
 
-STAGE = """PRESLA model bench, transistor stage on the transfer sweep
+STAGE = """PRESLA model bench, transistor stage on the transfer sweep, {setting} setting
 .include {header}
 .include {netlist}
 {bridge}
 * STAGE
-* the enables are tied to the supply, since the clamp and the kit buffers are not simulated here
+* the enables and GAIN_SEL are driven by ideal sources, since the clamp and the kit buffers are
+* not simulated here
+VGS gain_sel 0 {gain_level}
 XBIAS vdd 0 vdd vbt vbc presla_bias
 XCASC vdd 0 vdd vbt vbc presla_casc
-XIN vdd 0 inp inn outp outn vbt vbc presla_input
+XIN vdd 0 inp inn outp outn vbt vbc gain_sel presla_input
 
 {solver}
 
@@ -165,28 +198,100 @@ op
 let voutp = v(outp)
 let voutn = v(outn)
 let vsd = v(xin.s1) - v(outn)
-wrdata operating.dat voutp voutn vsd
+let vsource = (v(xin.s1) + v(xin.s2)) / 2
+wrdata operating{suffix}.dat voutp voutn vsd vsource
 alter vid acmag=1
 noise v(outp,outn) vid dec 20 1 20k 1
 setplot previous
-wrdata noise.dat inoise_spectrum
+wrdata noise{suffix}.dat inoise_spectrum
 {responses}
 alter vid acmag=0
 
 * RAMPS
-save vid cm outp outn
+save vid cm outp outn xin.s1 xin.s2
 {transfer_tran}
 linearize
 let vin = v(vid)
 let vout = v(outp) - v(outn)
-wrdata transfer.dat vin vout
-alter @vid[pwl] = [ 0 0 1 0 ]
+wrdata transfer{suffix}.dat vin vout
+{common}
+.endc
+.end
+"""
+
+STAGE_COMMON = """alter @vid[pwl] = [ 0 0 1 0 ]
 alter @vcm[pwl] = [ {common_pwl} ]
 {common_tran}
 linearize
 let vicm = v(cm)
 let vocm = (v(outp) + v(outn)) / 2
-wrdata common.dat vicm vocm
+let vscm = (v(xin.s1) + v(xin.s2)) / 2
+wrdata common.dat vicm vocm vscm"""
+
+PATH_RESISTORS = """PRESLA model bench, R_P with the gate off and the tails off
+.include {header}
+.include {netlist}
+VDD vdd 0 {{vdd}}
+VBT vbt 0 {{vdd}}
+VBC vbc 0 {{vdd}}
+VGP inp 0 {{vdd}}
+VGN inn 0 {{vdd}}
+VGS gain_sel 0 0
+XIN vdd 0 inp inn outp outn vbt vbc gain_sel presla_input
+
+* ENDS
+* S1 and S2 sit a test voltage above P1 and P2, which are held at the stage's source level, so
+* each R_P carries its own current and 2R_S and the gate carry none
+VS1 xin.s1 0 {source_voltage:.12g}
+VS2 xin.s2 0 {source_voltage:.12g}
+VP1 xin.p1 0 {gate_voltage:.12g}
+VP2 xin.p2 0 {gate_voltage:.12g}
+
+.control
+set wr_singlescale
+set wr_vecnames
+op
+let rp1 = {test_voltage:.12g} / -i(vs1)
+let rp2 = {test_voltage:.12g} / -i(vs2)
+wrdata path_resistors.dat rp1 rp2
+.endc
+.end
+"""
+
+GATE = """PRESLA model bench, the high-gain gate over the sources' range with the tails off
+.include {header}
+.include {netlist}
+VDD vdd 0 {{vdd}}
+VBT vbt 0 {{vdd}}
+VBC vbc 0 {{vdd}}
+VGP inp 0 {{vdd}}
+VGN inn 0 {{vdd}}
+VGS gain_sel 0 {{vdd}}
+XIN vdd 0 inp inn outp outn vbt vbc gain_sel presla_input
+
+* ENDS
+* each source is held with the gate's end beside it, so R_P carries nothing and the gate's
+* current is the only one between P1 and P2; the ends ramp together across the sources' range
+VCENTRE centre 0 PWL({centre_pwl})
+BEND1 end1 0 v = v(centre) + {half:.12g}
+BEND2 end2 0 v = v(centre) - {half:.12g}
+VP1 end1 xin.p1 0
+VP2 end2 xin.p2 0
+VS1 end1 xin.s1 0
+VS2 end2 xin.s2 0
+
+{solver}
+
+.control
+set wr_singlescale
+set wr_vecnames
+set numdgt=15
+save centre vp1#branch vp2#branch
+{tran}
+linearize
+let vsource = v(centre)
+let current = (i(vp1) - i(vp2)) / 2
+wrdata gate.dat vsource current
 .endc
 .end
 """
@@ -203,7 +308,8 @@ COUPLINGS = """PRESLA model bench, stage capacitances with its ports held or dri
 VDD vdd 0 {{vdd}}
 XBIAS vdd 0 vdd vbt vbc presla_bias
 XCASC vdd 0 vdd vbt vbc presla_casc
-XIN vdd 0 inp inn outp outn vbt vbc presla_input
+VGS gain_sel 0 0
+XIN vdd 0 inp inn outp outn vbt vbc gain_sel presla_input
 
 * PORTS
 * each port is held at its operating level by a source of its own, which sets its AC voltage
@@ -247,7 +353,8 @@ wrdata inputs.dat input_p input_n
 MODEL = """PRESLA model, {title}
 .include {header}
 {bridge}
-N1 vdd 0 inp inn outp outn presla_model
+VGAIN gain 0 {gain_level}
+N1 vdd 0 inp inn outp outn gain presla_model
 {card}
 
 .control
@@ -259,14 +366,17 @@ set wr_vecnames
 .end
 """
 
-MODEL_SWEEP = """dc vid -0.05 0.05 0.001
+MODEL_SWEEP = """op
+let vsource = (v(n1#s1) + v(n1#s2)) / 2
+wrdata model_operating{suffix}.dat vsource
+dc vid {start:.12g} {stop:.12g} {step:.12g}
 let vin = v(vid)
 let vout = v(outp) - v(outn)
-wrdata model_transfer.dat vin vout
+wrdata model_transfer{suffix}.dat vin vout
 alter vid acmag=1
 noise v(outp,outn) vid dec 20 1 20k 1
 setplot previous
-wrdata model_noise.dat inoise_spectrum onoise_spectrum"""
+wrdata model_noise{suffix}.dat inoise_spectrum onoise_spectrum"""
 
 
 def bridge(vcm=VCM, source="VID vid 0 0", load=LOAD):
@@ -331,30 +441,113 @@ def resistors(folder, files):
     return rs, (rdn + rdp) / 2
 
 
-def stage(folder, files):
-    transfer_pwl, transfer_tran, transfer_points = ramp(-0.05, 0.05, 0.001)
+def gain_level(setting):
+    return "{vdd}" if setting.high else "0"
+
+
+def stage(folder, files, setting=NORMAL):
+    # The normal setting also gives the common-mode gain, the sources' slope with the input common
+    # mode and the poles; the high setting its transfer, noise and source level.
+    transfer_pwl, transfer_tran, transfer_points = ramp(-setting.span, setting.span, setting.step)
     common_pwl, common_tran, common_points = ramp(
         VCM - COMMON_MODE_SPAN, VCM + COMMON_MODE_SPAN, COMMON_MODE_SPAN / 5
     )
-    run(folder, "stage", STAGE.format(
-        **files, bridge=bridge(source=f"VID vid 0 dc 0 ac 0 PWL({transfer_pwl})"),
-        solver=SOLVER, responses=response_runs(POLE_LOADS, "stage_ac"),
-        transfer_tran=transfer_tran, common_pwl=common_pwl, common_tran=common_tran,
+    normal = setting == NORMAL
+    common = STAGE_COMMON.format(common_pwl=common_pwl, common_tran=common_tran) if normal else ""
+    responses = response_runs(POLE_LOADS, "stage_ac") if normal else ""
+    run(folder, "stage" + setting.suffix, STAGE.format(
+        **files, setting=setting.name, gain_level=gain_level(setting), suffix=setting.suffix,
+        bridge=bridge(source=f"VID vid 0 dc 0 ac 0 PWL({transfer_pwl})"),
+        solver=SOLVER, responses=responses, transfer_tran=transfer_tran, common=common,
     ))
-    voutp, voutn, vsd = single_row(read_wrdata(folder / "operating.dat"), ("voutp", "voutn", "vsd"))
-    transfer = read_wrdata(folder / "transfer.dat")
-    common = read_wrdata(folder / "common.dat")
-    noise = read_wrdata(folder / "noise.dat")
+    voutp, voutn, vsd, vsource = single_row(
+        read_wrdata(folder / f"operating{setting.suffix}.dat"), ("voutp", "voutn", "vsd", "vsource")
+    )
+    transfer = read_wrdata(folder / f"transfer{setting.suffix}.dat")
+    noise = read_wrdata(folder / f"noise{setting.suffix}.dat")
     vin = ramp_points(transfer, "vin", transfer_points)
-    vicm = ramp_points(common, "vicm", common_points)
-    return {
+    result = {
         "voutp": voutp,
         "voutn": voutn,
         "vsd": vsd,
+        "vsource": vsource,
         "transfer": best_fit(vin, transfer.column("vout")),
-        "acm": slope_at(vicm, common.column("vocm"), VCM, COMMON_MODE_SPAN),
         "noise": (noise.column("frequency"), noise.column("inoise_spectrum")),
-        "poles": poles(folder, "stage_ac"),
+    }
+    if normal:
+        common = read_wrdata(folder / "common.dat")
+        vicm = ramp_points(common, "vicm", common_points)
+        result["acm"] = slope_at(vicm, common.column("vocm"), VCM, COMMON_MODE_SPAN)
+        result["source_follow"] = slope_at(vicm, common.column("vscm"), VCM, COMMON_MODE_SPAN)
+        result["poles"] = poles(folder, "stage_ac")
+    return result
+
+
+# HIGH-GAIN PATH
+def source_range(vsource, follow, vcm=VCM, common_mode=COMMON_MODE_RANGE):
+    if not 0 < follow < 2:
+        raise DataError(f"stage: the sources follow the input common mode by {follow:g}")
+    low, high = (vsource + follow * (level - vcm) for level in common_mode)
+    return low, high
+
+
+def path_resistors(folder, files, vsource):
+    run(folder, "path_resistors", PATH_RESISTORS.format(
+        **files, source_voltage=vsource + RP_TEST_VOLTAGE, gate_voltage=vsource,
+        test_voltage=RP_TEST_VOLTAGE,
+    ))
+    rp1, rp2 = single_row(read_wrdata(folder / "path_resistors.dat"), ("rp1", "rp2"))
+    for name, value in (("R_P of S1", rp1), ("R_P of S2", rp2)):
+        if not value > 0:
+            raise DataError(f"path_resistors: {name} = {value:g} ohm")
+    return (rp1 + rp2) / 2
+
+
+def gate(folder, files, vsource, low, high):
+    half_width = max(vsource - low, high - vsource) + SOURCE_MARGIN
+    step = 2 * half_width / (SOURCE_POINTS - 1)
+    centre_pwl, tran, points = ramp(vsource - half_width, vsource + half_width, step)
+    run(folder, "gate", GATE.format(
+        **files, centre_pwl=centre_pwl, half=GATE_TEST_VOLTAGE / 2, solver=SOLVER, tran=tran,
+    ))
+    table = read_wrdata(folder / "gate.dat")
+    level = ramp_points(table, "vsource", points)
+    current = table.column("current")
+    if not np.all(current > 0):
+        raise DataError("gate: no current through the gate at some source levels")
+    return level, GATE_TEST_VOLTAGE / current, half_width
+
+
+def fit_gate(level, resistance, vsource, low, high):
+    level, resistance = pair("vsource", level, "resistance", resistance, MINIMUM_GATE_POINTS)
+    if np.any(np.diff(level) <= 0):
+        raise DataError("gate: source levels must rise")
+    if not level[0] <= low < vsource < high <= level[-1]:
+        raise DataError(
+            f"gate: sweep {level[0]:g} .. {level[-1]:g} V misses the sources' range "
+            f"{low:g} .. {high:g} V"
+        )
+    if np.any(resistance <= 0):
+        raise DataError("gate: R_on is not positive")
+    # The gate's conductance is the sum of an nfet's and a pfet's, each close to linear in its
+    # overdrive, so a quadratic in conductance follows it better than one in R_on.
+    curvature, slope, centre = np.polyfit(level - vsource, 1 / resistance, 2)
+    fitted = np.polyval((curvature, slope, centre), level - vsource)
+    if not np.all(fitted > 0):
+        raise DataError("gate: the fitted conductance is not positive over the sweep")
+    inside = (level > low) & (level < high)
+    span = np.concatenate(([low], level[inside], [high]))
+    conductance = 1 / np.interp(span, level, resistance)
+    mean = float(np.sum((conductance[1:] + conductance[:-1]) * np.diff(span)) / 2 / (high - low))
+    direction = np.sign(conductance[-1] - conductance[0])
+    spread = (np.max(conductance) - np.min(conductance)) / 2 / mean * direction
+    return {
+        "ron": float(1 / centre),
+        "ron_slope": float(-slope / centre**2),
+        "conductance_slope": float(slope / centre),
+        "conductance_curvature": float(2 * curvature / centre),
+        "spread_pct": float(spread * 100),
+        "fit_worst_pct": float(np.max(np.abs(resistance * fitted - 1)) * 100),
     }
 
 
@@ -397,13 +590,18 @@ def extracted_coupling(netlist, cell="presla_input", pairs=(("INN", "OUTP"), ("I
     if match is None:
         raise DataError(f"{netlist}: no subcircuit {cell}")
     totals = {frozenset(pair): 0.0 for pair in pairs}
+    capacitors = 0
     for line in match.group(0).splitlines():
         fields = line.split()
         if len(fields) < 4 or not fields[0][0] in "cC":
             continue
+        capacitors += 1
         key = frozenset((fields[1].upper(), fields[2].upper()))
         if key in totals:
             totals[key] += spice_number(fields[3], f"{netlist}: {fields[0]}")
+    # A schematic holds no capacitor at all, and then there is no wiring to report.
+    if capacitors == 0:
+        return None
     if not all(value > 0 for value in totals.values()):
         raise DataError(f"{netlist}: {cell} has no capacitor between " + " or ".join(
             " and ".join(pair) for pair in pairs
@@ -467,21 +665,33 @@ def pair_fit(folder, files, it, rd, vsd_operating, ut):
     return gds, lam, ekv
 
 
-def model_deck(header, params, title, analysis, source="VID vid 0 0"):
+def model_deck(header, params, title, analysis, source="VID vid 0 0", setting=NORMAL):
     return MODEL.format(
-        title=title, header=header, bridge=bridge(params["vcm0"], source), card=model_card(params),
-        osdi=osdi_path(), analysis=analysis,
+        title=f"{title}, {setting.name} setting", header=header,
+        bridge=bridge(params["vcm0"], source), gain_level=gain_level(setting),
+        card=model_card(params), osdi=osdi_path(), analysis=analysis,
     )
 
 
-def model_run(folder, header, params, name="model"):
-    run(folder, name, model_deck(header, params, "transfer sweep and .noise", MODEL_SWEEP))
-    transfer = read_wrdata(folder / "model_transfer.dat")
-    noise = read_wrdata(folder / "model_noise.dat")
+def model_run(folder, header, params, setting=NORMAL):
+    analysis = MODEL_SWEEP.format(
+        start=-setting.span, stop=setting.span, step=setting.step, suffix=setting.suffix
+    )
+    run(folder, "model" + setting.suffix, model_deck(
+        header, params, "transfer sweep and .noise", analysis, setting=setting
+    ))
+    transfer = read_wrdata(folder / f"model_transfer{setting.suffix}.dat")
+    noise = read_wrdata(folder / f"model_noise{setting.suffix}.dat")
     return (
         best_fit(transfer.column("vin"), transfer.column("vout")),
         integrated_noise_uv(noise.column("frequency"), noise.column("inoise_spectrum")),
     )
+
+
+def model_source(folder, setting=NORMAL):
+    # The model's own source level at zero input, where its R_on is read.
+    (vsource,) = single_row(read_wrdata(folder / f"model_operating{setting.suffix}.dat"), ("vsource",))
+    return vsource
 
 
 def model_poles(folder, header, params, name="model_ac"):
@@ -490,10 +700,10 @@ def model_poles(folder, header, params, name="model_ac"):
     return poles(folder, "model_ac")
 
 
-def write_params(path, corner, params):
+def write_params(path, corner, params, source="extracted"):
     lines = [
         f"# Generated by python3 -m presla.model at the {corner} corner; "
-        "parameters of model/presla.va, fitted or measured on the extracted stage"
+        f"parameters of model/presla.va, fitted or measured on the {source} stage"
     ]
     lines += [f"{key} = {params[key]:.12g}" for key in PARAMETER_KEYS]
     Path(path).write_text("\n".join(lines) + "\n")
@@ -513,22 +723,43 @@ def bench():
 
     rs, rd = resistors(folder, files)
     transistor = stage(folder, files)
+    high = stage(folder, files, HIGH)
     measured = capacitances(folder, files, transistor["voutp"], transistor["voutn"])
     wiring = extracted_coupling(files["netlist"])
     it = (transistor["voutp"] + transistor["voutn"]) / 2 / rd
     gds, lam, ekv = pair_fit(folder, files, it, rd, transistor["vsd"], ut)
     frequency, density = transistor["noise"]
     noise = fit_noise(frequency, density)
+    noise_high = fit_noise(*high["noise"])
+
+    # HIGH-GAIN PATH
+    # R_P and the gate are measured with the tails off, at the source level of the stage that runs
+    # at the high setting, and the gate over the range of source levels that the input common mode
+    # gives at this corner.
+    vsource = high["vsource"]
+    low, top = source_range(vsource, transistor["source_follow"])
+    rp = path_resistors(folder, files, vsource)
+    level, resistance, half_width = gate(folder, files, vsource, low, top)
+    switch = fit_gate(level, resistance, vsource, low, top)
 
     params = {
         "it": it, "rs": rs, "rd": rd, "is": ekv["is"], "vth": ekv["vth"], "n": ekv["n"],
         "lambda": lam, "acm": transistor["acm"], "vcm0": VCM,
         "white": noise["white"], "flicker": noise["flicker"], **measured,
+        "rp": rp, "ron": switch["ron"], "conductance_slope": switch["conductance_slope"],
+        "conductance_curvature": switch["conductance_curvature"], "vsource": vsource,
+        "vsource_span": half_width,
+        "white_high": noise_high["white"], "flicker_high": noise_high["flicker"],
     }
-    write_params(folder / "model.params", corner, params)
+    source = "schematic" if wiring is None else "extracted"
+    write_params(folder / "model.params", corner, params, source)
     (gain_model, inl_model), noise_model = model_run(folder, files["header"], params)
+    (gain_model_high, inl_model_high), noise_model_high = model_run(
+        folder, files["header"], params, HIGH
+    )
     pole_model = model_poles(folder, files["header"], params)
     gain_transistor, inl_transistor = transistor["transfer"]
+    gain_transistor_high, inl_transistor_high = high["transfer"]
 
     figures = {
         "gain_error_pct": abs(gain_model - gain_transistor) / abs(gain_transistor) * 100,
@@ -553,7 +784,7 @@ def bench():
         "cout_ff": measured["cout"] * 1e15,
         "cin_ff": measured["cin"] * 1e15,
         "ccross_ff": measured["ccross"] * 1e15,
-        "ccross_wiring_ff": wiring * 1e15,
+        "ccross_wiring_ff": None if wiring is None else wiring * 1e15,
     }
     # The pole errors keep their sign: positive where the model's pole is the higher.
     for load, transistor_pole, model_pole in zip(POLE_LOADS, transistor["poles"], pole_model):
@@ -561,8 +792,30 @@ def bench():
         figures[f"{name}_transistor_mhz"] = transistor_pole * 1e-6
         figures[f"{name}_model_mhz"] = model_pole * 1e-6
         figures[f"{name}_error_pct"] = (model_pole / transistor_pole - 1) * 100
+    figures.update({
+        "gain_error_hi_pct": (
+            abs(gain_model_high - gain_transistor_high) / abs(gain_transistor_high) * 100
+        ),
+        "gain_transistor_hi": gain_transistor_high,
+        "gain_model_hi": gain_model_high,
+        "inl_transistor_hi_pct": inl_transistor_high,
+        "inl_model_hi_pct": inl_model_high,
+        "rp_ohm": rp,
+        "ron_ohm": switch["ron"],
+        "ron_slope_ohm_per_v": switch["ron_slope"],
+        "ron_spread_pct": switch["spread_pct"],
+        "ron_fit_worst_pct": switch["fit_worst_pct"],
+        "vsource_v": vsource,
+        "vsource_model_v": model_source(folder, HIGH),
+        "vsource_low_v": low,
+        "vsource_high_v": top,
+        "noise_white_hi_nv": math.sqrt(noise_high["white"]) * 1e9,
+        "noise_flicker_1hz_hi_nv": math.sqrt(noise_high["flicker"]) * 1e9,
+        "noise_transistor_hi_uv": integrated_noise_uv(*high["noise"]),
+        "noise_model_hi_uv": noise_model_high,
+    })
     assert tuple(figures) == FIGURES
-    return figures
+    return {name: value for name, value in figures.items() if value is not None}
 
 
 def main():

@@ -51,15 +51,18 @@ We run `python3 -m pytest -q tests` from the project root. The cases build their
 
 ## Model bench
 
-The model bench of `signoff/presla.toml` runs `python3 -m presla.model` once per corner. It fits the parameters of the Verilog-A model, model/presla.va, from simulations of the blocks, measures the stage's capacitances, runs the model on the transfer sweep, and prints the gain difference as `gain_error_pct` with the parameters, both gains and both output poles as further figures. Its decks and data stay in `$SIGNOFF_DIR`, and the parameters go to `model.params` there, one `key = value` a line in the model's parameter names. Nothing is read back from an earlier run.
+The model bench of `signoff/presla.toml` runs `python3 -m presla.model` once per corner. It fits the parameters of the Verilog-A model, model/presla.va, from simulations of the blocks, measures the stage's capacitances, runs the model on the transfer sweep at both gain settings, and prints the gain difference as `gain_error_pct` for the normal setting and `gain_error_hi_pct` for the high one, with the parameters, the gains and the output poles as further figures. Its decks and data stay in `$SIGNOFF_DIR`, and the parameters go to `model.params` there, one `key = value` a line in the model's parameter names. Nothing is read back from an earlier run.
 
 | Deck | Circuit | What we take from it |
 | --- | --- | --- |
 | `resistors` | extracted stage, tails and pair off, test currents of 20 uA into S1 (S2 held at 0.9 V) and 80 uA into each output | R_S and R_D at the corner's temperature |
 | `pair` | extracted stage, kit tails off, two equal ideal currents into S1 and S2 ramped from 20 to 160 uA, gates at 0.5 V, equal currents of −10 to +10 uA into both drains, one ramp for each | V_SG(I), dV_S/dI along the sweep and dV_S/dV_D at a fixed current |
-| `stage` | bias, cascode bias and extracted stage with the bridge of the transfer bench, enables tied to the supply, 2 pF loads | I_t from the output level and R_D, the transistor gain on the transfer bench's ramp from −50 to +50 mV, the common-mode gain from a ±50 mV ramp of vcm, input-referred noise from .noise, the differential response with 1, 2 and 4 pF on each output |
+| `stage` | bias, cascode bias and extracted stage with the bridge of the transfer bench, enables tied to the supply, GAIN_SEL at VSS, 2 pF loads | I_t from the output level and R_D, the transistor gain on the transfer bench's ramp from −50 to +50 mV, the common-mode gain and the sources' slope from a ±50 mV ramp of vcm, input-referred noise from .noise, the differential response with 1, 2 and 4 pF on each output |
+| `stage_high` | the same with GAIN_SEL at VDD | the sources' common mode at vcm 0.5 V, the transistor gain on the transfer bench's ramp from −25 to +25 mV, input-referred noise from .noise |
+| `path_resistors` | extracted stage, tails, pair and gate off, P1 and P2 held at the stage's source level and S1 and S2 10 mV above it | R_P of each side, averaged |
+| `gate` | extracted stage, tails and pair off, GAIN_SEL at VDD, S1 and P1 held 0.5 mV above and S2 and P2 0.5 mV below a level ramped in 25 points across the sources' range | R_on against the sources' common mode |
 | `capacitances` | bias, cascode bias and extracted stage, each port held at its operating level by a source of its own | the output capacitance, the input capacitance and the coupling from each input to the opposite output, at 100 kHz |
-| `model` | the model on the same bridge and sweep | model gain and the .noise integral of the model |
+| `model`, `model_high` | the model on the same bridge and sweep, its gain input at VSS or VDD | model gain, the model's source level and the .noise integral of the model |
 | `model_ac` | the model on the same bridge | the differential response with 1, 2 and 4 pF on each output |
 
 The transistor sweeps are solved as the transfer bench's: each point to a reltol of 1e-5, and each sweep a transient ramp of one point a millisecond, with a millisecond of lead-in and a step of a tenth of a point, which `linearize` returns on the sweep's points. In the kit's hs compatibility mode ngspice solves every point of a .dc sweep from scratch, and the flat stage then falls back to gmin stepping at most points, each landing wherever its own solve stops.
@@ -70,16 +73,38 @@ With the tail current fixed, V_S follows V_D by g_ds/(g_m + g_ds), and along the
 
 The common-mode gain is the slope of the output common mode against vcm. All tail current reaches R_D at DC, so the model adds acm/R_D per volt of input common mode to each tail.
 
+### High-gain setting
+
+The model takes the setting on its seventh port, `gain`, which selects the high setting when it sits above half the supply, as the stage's GAIN_SEL does through its inverter. With the setting high, the degeneration is 2R_S in parallel with 2R_P + R_on, and R_on follows the model's own sources' common mode, (V(s1) + V(s2))/2. The input noise has its own densities at the high setting, `white_high` and `flicker_high`, fitted on `stage_high` as at the normal setting, since R_P and the gain refer the tails' and the loads' noise anew.
+
+We measure R_P and the gate apart, each at the source level of the stage that `stage_high` gives at vcm 0.5 V, so that the model compares two things measured independently. Both decks have the tails off as `resistors` has them, with VBT and VBC at VDD and the pair's gates at VDD. In `path_resistors` the gate is off and both its ends sit at that level, and S1 and S2 sit 10 mV above them, so each R_P carries its own current and neither 2R_S nor the gate carries any. In `gate` each source is held with the gate's end beside it, so R_P carries nothing and the only current between P1 and P2 is the gate's, across 1 mV. The level is ramped over the range of source levels that vcm from 0.4 to 0.6 V gives at the corner, found from the sources' slope against vcm in `stage` (0.99 at tt on the schematic), plus 20 mV at each end. The ramp is solved as the other sweeps, and the data are written with 15 digits, since the ramp's points would not survive the default nine.
+
+The gate's conductance is the sum of an nfet's and a pfet's, each close to linear in its overdrive, so the model carries it as a quadratic in conductance about the stage's source level: G = (1 + a·u + b·u²/2)/R_on with u the offset from that level, held at the ends of the measured range. On the schematic (`signoff sim signoff/presla.toml model --corner C --schematic`) a quadratic in conductance misses the measured curve by at most 1.35 % at tt, 0.15 % at slow and 0.02 % at fast, where the same points fitted as a quadratic in R_on miss by 1.82, 0.48 and 0.08 %. The model's parameters are `rp`, `ron`, `conductance_slope` (a, 1/V), `conductance_curvature` (b, 1/V²), `vsource` and `vsource_span`.
+
+| Figure | Definition |
+| --- | --- |
+| `gain_error_hi_pct` | magnitude of the model's gain against the stage's at the high setting, in percent of the stage's |
+| `gain_transistor_hi`, `gain_model_hi`, `inl_transistor_hi_pct`, `inl_model_hi_pct` | best-fit gain and INL of each over ±25 mV |
+| `rp_ohm` | R_P, the mean of the two sides |
+| `ron_ohm`, `ron_slope_ohm_per_v` | R_on of the fitted curve at the stage's source level, and its slope there |
+| `ron_spread_pct` | half the gate's peak-to-peak conductance over the sources' range, in percent of its mean, positive where it rises with the source level |
+| `ron_fit_worst_pct` | the largest error of the fitted conductance over the sweep, in percent |
+| `vsource_v`, `vsource_model_v` | the sources' common mode of the stage at the high setting and of the model, at zero input |
+| `vsource_low_v`, `vsource_high_v` | the sources' range for vcm from 0.4 to 0.6 V |
+| `noise_white_hi_nv`, `noise_flicker_1hz_hi_nv`, `noise_transistor_hi_uv`, `noise_model_hi_uv` | the noise fit and the 10 Hz to 10 kHz integrals at the high setting |
+
+The stage's decks reach P1, P2, S1 and S2 as xin.p1 and so on, which on an extracted stage needs those nets labelled in the drawing. A schematic holds no capacitors, so a run with `--schematic` leaves out `ccross_wiring_ff` and names the schematic as its source in `model.params`; an extraction of the stage always holds capacitors, since capacitance is what we extract.
+
 A missing variable or file, a failed or aborted simulation, an ngspice error line, a fit outside its range (slope factor 0.5 to 5, positive g_ds and noise terms) or a figure that is not finite prints one error line on standard error and exits with status 1, with nothing on standard output.
 
 ## Model sweep
 
-`make sweep` runs `python3 -m presla.sweep`, which runs the model bench through `signoff sim` at tt, slow and fast into build/sweep/CORNER, reads its figures and `model.params`, and then runs the model alone at each corner's parameters through two long records in build/sweep/CORNER/long.
+`make sweep` runs `python3 -m presla.sweep`, which runs the model bench through `signoff sim` at tt, slow and fast into build/sweep/CORNER, reads its figures and `model.params`, and then runs the model alone at each corner's parameters through two long records at each gain setting in build/sweep/CORNER/long, the high setting's files ending in `_high`. `make sweep SWEEP_FLAGS=--schematic` runs the bench on the blocks' schematics, and doc/sweep.md then says so.
 
 | Record | Source | Figures |
 | --- | --- | --- |
-| ramp | bridge stepped from −50 to +50 mV in 1001 levels of 0.1 mV, 2 us each, sampled at the end of each level | gain and INL by `best_fit` |
-| noise record | 4 s at 40 kHz, piecewise linear, each bin at the fitted input density with a random phase from seed 1 | output rms from 10 Hz to 10 kHz against the .noise output integral of the model |
+| ramp | bridge stepped across the setting's span in 1001 levels, 0.1 mV from −50 to +50 mV or 0.05 mV from −25 to +25 mV, 2 us each, sampled at the end of each level | gain and INL by `best_fit` |
+| noise record | 4 s at 40 kHz, piecewise linear, each bin at the input density fitted at that setting with a random phase from seed 1 | output rms from 10 Hz to 10 kHz against the .noise output integral of the model |
 
 Verilog-A noise is silent in an ngspice transient and trnoise cannot be seeded, which is why the record is a source of its own. It writes doc/sweep.md, failures included, and exits with status 1 if any corner failed.
 
