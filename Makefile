@@ -16,9 +16,12 @@ build/model/presla.osdi: model/presla.va
 	mkdir -p build/model
 	openvaf model/presla.va -o $@
 
-# The model bench at each corner, then the model's long ramp and noise records; writes doc/sweep.md.
+# The model bench at each corner, then the model's long ramp and noise records at both gain
+# settings; writes doc/sweep.md. SWEEP_FLAGS=--schematic runs the bench on the blocks' schematics.
+SWEEP_FLAGS ?=
+
 sweep: model layout
-	$(PYTHON) -m presla.sweep --signoff $(SIGNOFF) --out build/sweep --table doc/sweep.md tt slow fast
+	$(PYTHON) -m presla.sweep --signoff $(SIGNOFF) --out build/sweep --table doc/sweep.md $(SWEEP_FLAGS) tt slow fast
 
 # MAIN JOB
 macro: seq-cosim

@@ -8,7 +8,8 @@ import numpy as np
 
 from presla.inl import best_fit
 from presla.model import (
-    COUPLING_FREQUENCY, FIGURES, PARAMETER_KEYS, POLE_LOADS, model_deck, model_run,
+    COUPLING_FREQUENCY, FIGURES, HIGH, NORMAL, OPTIONAL_FIGURES, PARAMETER_KEYS, POLE_LOADS,
+    SETTINGS, model_deck, model_run,
 )
 from presla.noise import integrated_noise_uv
 from presla.spice import ROOT, existing_file, run
@@ -18,9 +19,10 @@ CORNERS = ("tt", "slow", "fast")
 BENCH_TIMEOUT = 900
 
 # RAMP
-# 1001 levels of 0.1 mV, each held 2 us, far beyond the 8 ns output pole of R_D and 2 pF
+# 1001 levels over each setting's span (0.1 mV at the normal one), each held 2 us, far beyond the
+# 8 ns output pole of R_D and 2 pF
 RAMP_LEVELS = 1001
-RAMP_SPAN = 0.05
+RAMP_SPAN = NORMAL.span
 RAMP_HOLD = 2e-6
 RAMP_EDGE = 10e-9
 
@@ -44,8 +46,8 @@ def pwl_source(time, value):
     return f"VID vid 0 PWL(\n{points}\n+ )"
 
 
-def staircase():
-    levels = np.linspace(-RAMP_SPAN, RAMP_SPAN, RAMP_LEVELS)
+def staircase(span=RAMP_SPAN):
+    levels = np.linspace(-span, span, RAMP_LEVELS)
     start = np.arange(RAMP_LEVELS) * RAMP_HOLD
     time = np.column_stack((start, start + RAMP_HOLD - RAMP_EDGE)).ravel()
     value = np.repeat(levels, 2)
@@ -85,31 +87,35 @@ def sample(folder, name, times):
 
 
 # LONG RECORDS
-def long_records(folder, header, params):
+def long_records(folder, header, params, setting=NORMAL):
     folder.mkdir(parents=True, exist_ok=True)
     figures = {}
 
-    (gain_dc, _), noise_model = model_run(folder, header, params)
+    (gain_dc, _), noise_model = model_run(folder, header, params, setting)
     figures["gain_dc"] = gain_dc
     figures["noise_model_uv"] = noise_model
 
-    time, value, samples, levels = staircase()
-    run(folder, "ramp", model_deck(
+    ramp = "ramp" + setting.suffix
+    time, value, samples, levels = staircase(setting.span)
+    run(folder, ramp, model_deck(
         header, params, "slow bridge ramp",
-        LONG.format(name="ramp", step=RAMP_HOLD / 20, stop=time[-1]), pwl_source(time, value),
+        LONG.format(name=ramp, step=RAMP_HOLD / 20, stop=time[-1]), pwl_source(time, value),
+        setting=setting,
     ))
-    vin, vout = sample(folder, "ramp", samples)
+    vin, vout = sample(folder, ramp, samples)
     if np.max(np.abs(vin - levels)) > 1e-9:
-        raise DataError("ramp: the source does not hold its levels at the samples")
+        raise DataError(f"{ramp}: the source does not hold its levels at the samples")
     figures["gain_ramp"], figures["inl_ramp_pct"] = best_fit(vin, vout)
 
-    time, value = noise_record(params["white"], params["flicker"])
-    run(folder, "record", model_deck(
+    record = "record" + setting.suffix
+    time, value = noise_record(*noise_densities(params, setting))
+    run(folder, record, model_deck(
         header, params, "output-noise record",
-        LONG.format(name="record", step=1 / NOISE_RATE, stop=time[-1]), pwl_source(time, value),
+        LONG.format(name=record, step=1 / NOISE_RATE, stop=time[-1]), pwl_source(time, value),
+        setting=setting,
     ))
-    vin, vout = sample(folder, "record", time)
-    spectrum = read_wrdata(folder / "model_noise.dat")
+    vin, vout = sample(folder, record, time)
+    spectrum = read_wrdata(folder / f"model_noise{setting.suffix}.dat")
     figures["noise_output_uv"] = integrated_noise_uv(
         spectrum.column("frequency"), spectrum.column("onoise_spectrum")
     )
@@ -119,9 +125,17 @@ def long_records(folder, header, params):
     return figures
 
 
+def noise_densities(params, setting):
+    if setting.high:
+        return params["white_high"], params["flicker_high"]
+    return params["white"], params["flicker"]
+
+
 # CORNERS
-def model_bench(signoff, config, corner, out):
+def model_bench(signoff, config, corner, out, schematic=False):
     command = [signoff, "sim", config, "model", "--corner", corner, "--out", str(out)]
+    if schematic:
+        command.append("--schematic")
     try:
         result = subprocess.run(
             command, cwd=ROOT, capture_output=True, text=True, timeout=BENCH_TIMEOUT
@@ -132,7 +146,8 @@ def model_bench(signoff, config, corner, out):
     if result.returncode != 0:
         raise DataError(f"signoff sim exited with {result.returncode}: {last_line(result)}")
     try:
-        figures = read_params(folder / "command.log", FIGURES)
+        required = [name for name in FIGURES if name not in OPTIONAL_FIGURES]
+        figures = read_params(folder / "command.log", required, OPTIONAL_FIGURES)
     except DataError as error:
         raise DataError(f"{error}; signoff said: {last_line(result)}") from None
     params = read_params(folder / "model.params", PARAMETER_KEYS)
@@ -144,13 +159,16 @@ def last_line(result):
     return lines[0] if lines else "no output"
 
 
-def corner_result(signoff, config, corner, out):
+def corner_result(signoff, config, corner, out, schematic=False):
     start = time.monotonic()
-    result = {"corner": corner}
+    result = {"corner": corner, "long": {}, "long_s": {}}
     try:
-        result["bench"], params, header = model_bench(signoff, config, corner, out / corner)
+        result["bench"], params, header = model_bench(signoff, config, corner, out / corner, schematic)
         result["bench_s"] = time.monotonic() - start
-        result["long"] = long_records(out / corner / "long", header, params)
+        for setting in SETTINGS:
+            begin = time.monotonic()
+            result["long"][setting.name] = long_records(out / corner / "long", header, params, setting)
+            result["long_s"][setting.name] = time.monotonic() - begin
     except DataError as error:
         result["error"] = str(error)
     result["seconds"] = time.monotonic() - start
@@ -158,17 +176,23 @@ def corner_result(signoff, config, corner, out):
 
 
 # TABLE
-def table(results, command):
+def table(results, command, schematic=False):
+    stage = "schematic" if schematic else "extracted"
+    blocks = (
+        "the schematics of the bias core, the cascode bias and the input stage (`--schematic`)"
+        if schematic else "the bias core, the cascode bias and the input stage, each extracted from its layout"
+    )
     lines = [
         "# Model sweep",
         "",
         f"This file is generated by `{command}` (`make sweep`); edits are overwritten.",
         "",
-        "The figures come from the Verilog-A model model/presla.va with its parameters fitted on the "
-        "extracted input stage, at each corner, by the model bench of the sign-off configuration "
-        "(`signoff sim signoff/presla.toml model --corner C`). The transistor gain is that bench's "
-        "sweep of the extracted stage with the bias blocks; every other figure is the model's. The "
-        "specification's limit on the gain error is 1 %.",
+        f"The figures come from the Verilog-A model model/presla.va with its parameters fitted on the "
+        f"{stage} input stage, at each corner, by the model bench of the sign-off configuration "
+        f"(`signoff sim signoff/presla.toml model --corner C{' --schematic' if schematic else ''}`). "
+        f"The transistor gains are that bench's sweeps of {blocks}; every other figure is the "
+        "model's. The specification's limit on the gain error is 1 %, and the project's own row "
+        "model_gain_hi holds the high setting to the same.",
         "",
         "## Model bench",
         "",
@@ -188,16 +212,49 @@ def table(results, command):
             f"| {f['acm']:.2e} | {f['noise_white_nv']:.2f} | {f['noise_flicker_1hz_nv']:.0f} "
             f"| {result['bench_s']:.0f} |"
         )
+    lines += [
+        "",
+        "## High-gain setting",
+        "",
+        f"The stage runs a second time with GAIN_SEL at the supply, over ±{HIGH.span * 1e3:g} mV. R_P and "
+        "the gate are measured apart with the tails off: R_P with the gate off, and the gate with both "
+        "its ends ramped together across the sources' range that an input common mode of 0.4 to 0.6 V "
+        "gives at the corner, each R_P's ends held alike so that it carries nothing. R_on and its slope "
+        "are at the source level of the stage at 0.5 V, and the model reads its R_on at its own "
+        "source level, given beside it. The spread is half the gate's peak-to-peak "
+        "conductance over that range against its mean, positive where the conductance rises with the "
+        "source level; the fit is the worst error of the model's quadratic in conductance over the "
+        "sweep.",
+        "",
+        "| Corner | Gain error (%) | Transistor gain | Model gain | Transistor INL (%) | Model INL (%) "
+        "| R_P (ohm) | R_on (ohm) | R_on slope (ohm/V) | Spread (%) | Fit (%) | V_S, stage (V) "
+        "| V_S, model (V) | V_S range (V) | White (nV/rtHz) | 1/f at 1 Hz (nV/rtHz) |",
+        "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|",
+    ]
+    for result in results:
+        if "bench" not in result:
+            lines.append(f"| {result['corner']} | failed |" + " |" * 14)
+            continue
+        f = result["bench"]
+        lines.append(
+            f"| {result['corner']} | {f['gain_error_hi_pct']:.3f} | {f['gain_transistor_hi']:.4f} "
+            f"| {f['gain_model_hi']:.4f} | {f['inl_transistor_hi_pct']:.4f} | {f['inl_model_hi_pct']:.4f} "
+            f"| {f['rp_ohm']:.1f} | {f['ron_ohm']:.2f} | {f['ron_slope_ohm_per_v']:+.1f} "
+            f"| {f['ron_spread_pct']:+.1f} | {f['ron_fit_worst_pct']:.2f} | {f['vsource_v']:.4f} "
+            f"| {f['vsource_model_v']:.4f} | {f['vsource_low_v']:.3f} to {f['vsource_high_v']:.3f} | {f['noise_white_hi_nv']:.2f} "
+            f"| {f['noise_flicker_1hz_hi_nv']:.0f} |"
+        )
     loads = [f"{round(load * 1e12)} pF" for load in POLE_LOADS]
     lines += [
         "",
         "## Output pole",
         "",
-        "The model's capacitances are measured on the extracted stage by the model bench, as the "
+        f"The model's capacitances are measured on the {stage} stage by the model bench, as the "
         f"imaginary parts of its admittances at {COUPLING_FREQUENCY / 1e3:g} kHz with the other ports "
         "held, and nothing is fitted to the pole. Each pole is the −3 dB frequency of the differential "
-        "response with the bench's bridge and that load on each output, for the extracted stage with "
-        "its bias blocks and for the model; the error is the model's pole over the stage's, less one.",
+        "response at the normal setting with the bench's bridge and that load on each output, for the "
+        "stage with its bias blocks and for the model; the error is the model's pole over the stage's, "
+        "less one." + (" A schematic holds no wiring capacitors, so the wiring column is empty." if schematic else ""),
         "",
         "| Corner | C_out (fF) | C_in (fF) | C_cross (fF) | C_cross, wiring (fF) | "
         + " | ".join(f"{load}, stage (MHz) | {load}, model (MHz) | {load}, error (%)" for load in loads)
@@ -216,36 +273,40 @@ def table(results, command):
                 f"{f[name + '_transistor_mhz']:.3f} | {f[name + '_model_mhz']:.3f} "
                 f"| {f[name + '_error_pct']:+.2f}"
             )
+        wiring = f"{f['ccross_wiring_ff']:.0f}" if "ccross_wiring_ff" in f else ""
         lines.append(
             f"| {result['corner']} | {f['cout_ff']:.0f} | {f['cin_ff']:.0f} | {f['ccross_ff']:.0f} "
-            f"| {f['ccross_wiring_ff']:.0f} | " + " | ".join(poles) + " |"
+            f"| {wiring} | " + " | ".join(poles) + " |"
         )
     lines += [
         "",
         "## Long records",
         "",
-        f"The ramp steps the bridge from −50 to +50 mV in {RAMP_LEVELS} levels of 0.1 mV, each held "
-        f"{RAMP_HOLD * 1e6:g} us, and samples the output at the end of each level. The noise record is "
-        f"{NOISE_SAMPLES / NOISE_RATE:g} s at {NOISE_RATE / 1e3:g} kHz from a piecewise-linear source "
-        f"with seed {NOISE_SEED}: every bin carries the fitted input density and a random phase, since "
-        "the model's own noise sources are silent in a transient. Its differential output is integrated "
-        "from 10 Hz to 10 kHz and set against the output-noise integral of .noise on the same model, "
-        "whose input-referred integral is also given.",
+        f"The ramp steps the bridge across the setting's span in {RAMP_LEVELS} levels (0.1 mV at the "
+        f"normal setting, 0.05 mV at the high one), each held {RAMP_HOLD * 1e6:g} us, and samples the "
+        f"output at the end of each level. The noise record is {NOISE_SAMPLES / NOISE_RATE:g} s at "
+        f"{NOISE_RATE / 1e3:g} kHz from a piecewise-linear source with seed {NOISE_SEED}: every bin "
+        "carries the input density fitted at that setting and a random phase, since the model's own "
+        "noise sources are silent in a transient. Its differential output is integrated from 10 Hz to "
+        "10 kHz and set against the output-noise integral of .noise on the same model, whose "
+        "input-referred integral is also given.",
         "",
-        "| Corner | Ramp gain | Ramp INL (%) | Gain, 1 mV sweep | Input, .noise (uVrms) "
+        "| Corner | Setting | Ramp gain | Ramp INL (%) | Gain, sweep | Input, .noise (uVrms) "
         "| Output, .noise (uVrms) | Output, record (uVrms) | Record − .noise (%) | Time (s) |",
-        "|---|---|---|---|---|---|---|---|---|",
+        "|---|---|---|---|---|---|---|---|---|---|",
     ]
     for result in results:
-        if "long" not in result:
-            lines.append(f"| {result['corner']} | failed |" + " |" * 7)
-            continue
-        f = result["long"]
-        lines.append(
-            f"| {result['corner']} | {f['gain_ramp']:.4f} | {f['inl_ramp_pct']:.4f} | {f['gain_dc']:.4f} "
-            f"| {f['noise_model_uv']:.3f} | {f['noise_output_uv']:.3f} | {f['noise_record_uv']:.3f} "
-            f"| {f['noise_difference_pct']:+.2f} | {result['seconds'] - result['bench_s']:.0f} |"
-        )
+        for setting in SETTINGS:
+            if setting.name not in result["long"]:
+                lines.append(f"| {result['corner']} | {setting.name} | failed |" + " |" * 7)
+                continue
+            f = result["long"][setting.name]
+            lines.append(
+                f"| {result['corner']} | {setting.name} | {f['gain_ramp']:.4f} | {f['inl_ramp_pct']:.4f} "
+                f"| {f['gain_dc']:.4f} | {f['noise_model_uv']:.3f} | {f['noise_output_uv']:.3f} "
+                f"| {f['noise_record_uv']:.3f} | {f['noise_difference_pct']:+.2f} "
+                f"| {result['long_s'][setting.name]:.0f} |"
+            )
     failures = [result for result in results if "error" in result]
     lines += ["", "## Failures", ""]
     if failures:
@@ -266,20 +327,26 @@ def main(argv=None):
     parser.add_argument("--config", default="signoff/presla.toml")
     parser.add_argument("--out", default="build/sweep")
     parser.add_argument("--table", default="doc/sweep.md")
+    parser.add_argument("--schematic", action="store_true", help="run the model bench on the schematics")
     arguments = parser.parse_args(argv)
 
     out = (ROOT / arguments.out).resolve()
     results = []
     for corner in arguments.corners:
-        result = corner_result(arguments.signoff, arguments.config, corner, out)
-        for name, value in {**result.get("bench", {}), **result.get("long", {})}.items():
+        result = corner_result(arguments.signoff, arguments.config, corner, out, arguments.schematic)
+        records = [
+            (f"{setting}: {name}", value) for setting, figures in result["long"].items()
+            for name, value in figures.items()
+        ]
+        for name, value in [*result.get("bench", {}).items(), *records]:
             if not math.isfinite(value):
                 result["error"] = f"{name} is not finite"
         status = result.get("error", "done")
         print(f"{corner}: {status} in {result['seconds']:.0f} s", file=sys.stderr)
         results.append(result)
 
-    (ROOT / arguments.table).write_text(table(results, "python3 -m presla.sweep"))
+    command = "python3 -m presla.sweep" + (" --schematic" if arguments.schematic else "")
+    (ROOT / arguments.table).write_text(table(results, command, arguments.schematic))
     return 1 if any("error" in result for result in results) else 0
 
 

@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from presla.model import PARAMETER_KEYS, write_params
-from presla.sweep import band_rms, noise_record, staircase
+from presla.model import HIGH, NORMAL, PARAMETER_KEYS, write_params
+from presla.sweep import band_rms, noise_densities, noise_record, staircase
 from presla.wrdata import DataError, read_params
 
 
@@ -44,6 +44,20 @@ def test_staircase_levels():
     assert levels[1] - levels[0] == pytest.approx(1e-4, rel=1e-9)
     assert np.all(np.diff(time) > 0)
     np.testing.assert_allclose(np.interp(samples, time, value), levels, atol=1e-15)
+
+
+def test_staircase_of_the_high_setting():
+    time, value, samples, levels = staircase(HIGH.span)
+    assert levels.size == 1001
+    assert levels[0] == pytest.approx(-0.025) and levels[-1] == pytest.approx(0.025)
+    assert levels[1] - levels[0] == pytest.approx(5e-5, rel=1e-9)
+    np.testing.assert_allclose(np.interp(samples, time, value), levels, atol=1e-15)
+
+
+def test_noise_densities_of_each_setting():
+    params = {"white": 1.0, "flicker": 2.0, "white_high": 3.0, "flicker_high": 4.0}
+    assert noise_densities(params, NORMAL) == (1.0, 2.0)
+    assert noise_densities(params, HIGH) == (3.0, 4.0)
 
 
 # PARAMETER FILE
