@@ -133,9 +133,9 @@ The kit's res_high_po model has no voltage coefficient in ngspice, so the INL ab
 
 | Part | Files | Content |
 |---|---|---|
-| Verilog-A model | model/presla.va, presla/model.py, presla/fit.py | the pair's equation with EKV branches, g_ds, R_D driving the loads, common-mode gain and input noise; the model bench fits it at each corner from the extracted stage, with its output, input and cross capacitances measured apart, and compares its gain with the stage's, and its pole at 1, 2 and 4 pF |
+| Verilog-A model | model/presla.va, presla/model.py, presla/fit.py | the pair's equation with EKV branches, g_ds, R_D driving the loads, common-mode gain and input noise, and a gain input that puts 2R_P and the gate in parallel with 2R_S, the gate's R_on following the sources' common mode; the model bench fits it at each corner from the extracted stage, with its output, input and cross capacitances, R_P and the gate measured apart, and compares its gain with the stage's at both settings, and its pole at 1, 2 and 4 pF |
 | Edge-stress bench | benches/stress.tcl, presla/stress.py | finger-level copies of the drawn pair, tails, cascodes and tail reference, each finger with the sa and sb of its place in the drawing, which Magic's extraction does not carry; rows stress_offset, stress_ratio and stress_sensitivity at every corner |
-| Long bridge sweep | presla/sweep.py, doc/sweep.md | the model at each corner's fitted parameters through a 0.1 mV bridge ramp and a 4 s seeded noise record |
+| Long bridge sweep | presla/sweep.py, doc/sweep.md | the model at each corner's fitted parameters through a bridge ramp of 1001 levels and a 4 s seeded noise record, at both gain settings |
 | Sequencer layout | flow/presla_seq.tcl, flow/config.mk, flow/presla_seq.sdc, flow/README.md | the stock OpenROAD flow for sky130hd with slow and fast corners and a 5 % derate, then timing, routing and DRC counts of the final layout |
 | Views of the hard macro | views/liberty.tcl, views/liberty_check.tcl, views/presla_top_stub.v, views/presla_top_model.sv, tests/test_views.py | Liberty views of presla_top at slow, typical and fast from OpenSTA's model of the routed sequencer, read back by OpenSTA; a black box for synthesis and a simulation model with the sequencer's RTL; a test that they, the LEF and the schematic carry the same pins (views/README.md) |
 | Datasheet | doc/datasheet.md, doc/plots.py | pinout, operating conditions, every row with its worst figure and its source, and the main curves drawn from the sign-off run's own output |
@@ -147,7 +147,7 @@ The planted faults of signoff/presla.toml are patches in tests/faults: the clamp
 ```
 make          # builds the sequencer models and netlists, the routed sequencer, every layout, the hard macro with its LEF, Liberty and Verilog views, and the model, then runs the macro bench at typical
 make model    # compiles the Verilog-A model of the input stage, model/presla.va, to build/model/presla.osdi
-make sweep    # the model bench at tt, slow and fast, then the model's slow bridge ramp and long noise record, into doc/sweep.md
+make sweep    # the model bench at tt, slow and fast, then the model's slow bridge ramp and long noise record at both settings, into doc/sweep.md (SWEEP_FLAGS=--schematic for the schematics)
 make test     # pytest, the sequencer bench in Icarus (RTL, netlist and the hard macro's model), signoff run on each configuration, the open list
 make flow     # the sequencer through the stock OpenROAD flow to GDS, then its slack at slow and fast and its violations (flow/README.md)
 make top-views  # the hard macro's Liberty views at slow, typical and fast, read back by OpenSTA, and its Verilog views (views/README.md)
