@@ -28,6 +28,8 @@ module presla(vdd, vss, inp, inn, outp, outn, gain);
     parameter real conductance_curvature = 0.0;
     parameter real vsource = 1.0;
     parameter real vsource_span = 0.1 from [0:inf);
+
+    // INPUT NOISE AT THE HIGH SETTING
     parameter real white_high = 0.0 from [0:inf);
     parameter real flicker_high = 0.0 from [0:inf);
 
