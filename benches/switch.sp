@@ -35,7 +35,7 @@ CRDY ready 0 5f
 set wr_singlescale
 set wr_vecnames
 set numdgt=15
-save v(outp) v(outn) v(ready) v(gain) v(xdut.clamp) v(xdut.gain_sel)
+save v(outp) v(outn) v(ready) v(gain) v(vdd) v(xdut.clamp) v(xdut.gain_sel)
 tran 1n 17u
 let vout = v(outp)-v(outn)
 let gain = v(gain)
@@ -49,8 +49,8 @@ meas tran t_ready_fall_1 when v(ready)={0.5*vdd} fall=1
 meas tran t_ready_fall_2 when v(ready)={0.5*vdd} fall=2
 let ready_rise_ns = 1e9*(t_ready_fall_1-t_gain_rise)
 let ready_fall_ns = 1e9*(t_ready_fall_2-t_gain_fall)
-echo "ready_low_rise_ns = $&ready_rise_ns"
-echo "ready_low_fall_ns = $&ready_fall_ns"
+echo "ready_lag_rise_ns = $&ready_rise_ns"
+echo "ready_lag_fall_ns = $&ready_fall_ns"
 echo "t_enable = 1e-6" > switch.par
 echo "t_rise = $&t_gain_rise" >> switch.par
 echo "t_fall = $&t_gain_fall" >> switch.par

@@ -14,6 +14,22 @@ The model bench measures the high-gain gate apart, with its ends ramped across t
 
 At slow the sources sit 0.44 to 0.64 V below the 1.71 V supply, so the nfet's gate is near or under its threshold at −40 °C, the pfets carry nearly all of the current, and their conductance rises with their overdrive, that is with the source level. A scratch copy with the nfet's gate on VBC, which keeps the nfet off in the biased stage, gives the same high gain at slow as the clean schematic (3.9888 both), so the nfet carries nothing there. At tt the nfet carries most of the current and the conductance falls as the sources rise.
 
-## Fix
+## Attempts
 
-None yet; it belongs to the gate's sizing in the schematic. The model follows the measured curve, so the model's gain error at the high setting is 0.003 % at slow. R_on is 31.9 of the 573 Ω of the path at slow, so the spread moves the path by about ±1.1 % over the range, and that slope is what the same section's CMRR argument at the high setting rests on; cmrr_hi is the row that judges it.
+We swept the gate alone, its ends held together at each source level and its gate driven from the corner's supply (a scratch deck of the kit's devices, `signoff sim` at tt, slow and fast), over the sources' range of each corner.
+
+| Attempt | Gate | Spread over the range at slow | tt | fast |
+|---|---|---|---|---|
+| 1 | nfet 40/0.15 um, one pfet 120/0.35 um with its body at VDD | R_on 102 to 60 ohm, about ±26 % | 46 to 67 ohm, ±19 % | ±10 % |
+| 2 | nfet 60/0.15 um, two pfet halves 120/0.35 um, each body at its own end (drawn) | 39.5 to 27 ohm, about ±19 % | ±12 % | ±9 % |
+| 3 | as 2 with the nfet four times wider, 240/0.15 um | 39 to 27 ohm, unchanged | 10 to 25 ohm, about ±43 % | ±17 % |
+
+The second is the drawn gate; the model bench's figures in the table above are for it.
+
+## Analysis
+
+At slow the sources sit 0.44 to 0.64 V under the 1.71 V supply, and the nfet's threshold at −40 °C with its body at VSS, about 1.1 V under its source, is about 0.7 V: the nfet is off over the whole range, whatever its width, and the conductance is the pfets' alone. Theirs grows with their overdrive, which runs from about 0.5 to 0.7 V across the range, so its spread is set by that ratio and not by any size. Bodies at their own ends (attempt 2) remove the body effect that made attempt 1 worse. A wider nfet (attempt 3) leaves slow as it was and steepens tt, where the nfet dominates. Flat conductance at slow would need a gate drive above the supply or an nfet whose body follows its source (an isolated p-well), neither of which the plan's gate has, so the figure stays open with its best value, +19.0 % at slow, in signoff/pending.
+
+## Effect
+
+The model follows the measured curve, so the model's gain error at the high setting is 0.003 % at slow. R_on is 31.9 of the 573 Ω of the path at slow, so the spread moves the path by about ±1.1 % over the range, and that slope is what the same section's CMRR argument at the high setting rests on; cmrr_hi is the row that judges it.
