@@ -28,14 +28,14 @@ XRP2 P2 S2 VSS sky130_fd_pr__res_high_po w=2.85 l=0.88
 * the nfet carries the low source levels of the fast corner, the pfets the high ones of the slow
 * corner, where the nfet is off; 16 to 40 ohm over the sources' range at every corner, under a
 * tenth of 2R_P
-XSN P1 GAIN_SEL P2 VSS sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=12
+XSN P1 GAIN_SEL P2 VSS sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=12 ad=11.35 as=11.35 pd=74.54 ps=74.54
 * each pfet half in its own n-well at one end of the gate, since a body at VDD adds up to 0.15 V
 * to |V_T| at the low source levels and steepens R_on against the common mode
-XSPA P1 GAIN_SELB P2 P1 sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 nf=24
-XSPB P1 GAIN_SELB P2 P2 sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 nf=24
+XSPA P1 GAIN_SELB P2 P1 sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 nf=24 ad=18.85 as=17.4 pd=137.54 ps=126.96
+XSPB P1 GAIN_SELB P2 P2 sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 nf=24 ad=17.4 as=18.85 pd=126.96 ps=137.54
 * inverter sized for the pfets' 0.8 pF of gate
-XIP GAIN_SELB GAIN_SEL VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15
-XIN GAIN_SELB GAIN_SEL VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15
+XIP GAIN_SELB GAIN_SEL VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XIN GAIN_SELB GAIN_SEL VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * DRAIN LOADS
 * R_D of 4.07 kohm as two series pairs of parallel 4.07 kohm units, 392 um2 of body a side for 0.2% matching

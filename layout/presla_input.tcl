@@ -472,6 +472,188 @@ for {set x -27.0} {$x <= 27.0} {set x [expr {$x + 2.0}]} {
     via via1 [expr {$x - 0.6}] [expr {$y_ring_bottom - 0.13}] [expr {$x + 0.6}] [expr {$y_ring_bottom + 0.13}]
 }
 
+# HIGH-GAIN PATH
+# Each R_P sits beside 2R_S in its row, between dummies of its own length
+# that the 2R_S dummies' stubs tie to VSS. The gate lies across the axis
+# under the output bars, with its nfet split in two mirrored halves so that
+# P1 and P2 own the same strips; P1 takes the lower half of every finger.
+set rp_l 0.88
+set x_rp 16.6
+set y_switch -28.8
+set switch_w 5
+set switch_p_l 0.35
+set switch_p_fingers 24
+set switch_n_fingers 6
+set x_switch_n 1.735
+set x_switch_p 11.925
+# nfet_01v8_lvt at l 0.15 has its gate contacts staggered top and bottom,
+# which sets its pitch at 0.48 um.
+set pitch_switch_n 0.48
+set pitch_switch_p [expr {$switch_p_l + 0.29}]
+set band_edge 18.8
+set y_hop -33.6
+set y_tap_switch [expr {$y_switch + 4.3}]
+set y_gain [expr {$y_tap_switch + 0.61}]
+set y_selb -20.9
+set y_vss_line $y_tap_switch
+set y_vdd_landing -13.2
+set x_gain_port -40.35
+
+set cell_rp [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_2p85 \
+    l $rp_l nx 3 guard 0]
+set cell_switch_p [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8_lvt \
+    w $switch_w l $switch_p_l nf $switch_p_fingers guard 0 botc 0]
+set cell_switch_n [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8_lvt \
+    w $switch_w l 0.15 nf $switch_n_fingers guard 0]
+set cell_inverter_p [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 \
+    w 4 l 0.15 nf 1 guard 0 topc 0]
+set cell_inverter_n [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 \
+    w 2 l 0.15 nf 1 guard 0 botc 0]
+load presla_input
+
+# R_P and the risers to the gate
+foreach side {-1 1} {
+    set xc [expr {$side * $x_rp}]
+    place $cell_rp $xc $y_rs 90
+    set a [expr {$side * ($x_rp - 0.6)}]
+    set b [expr {$side * ($rs_head + 0.1)}]
+    rect m1 [expr {min($a, $b)}] [expr {$y_rs - 1.0}] [expr {max($a, $b)}] [expr {$y_rs + 1.0}]
+    set x_out [expr {$side * ($x_rp + 1.4375)}]
+    via via1 [expr {$x_out - 0.6}] [expr {$y_rs - 0.9}] [expr {$x_out + 0.6}] [expr {$y_rs + 0.9}]
+    rect m2 [expr {$x_out - 0.8}] [expr {$y_rs - 1.0}] [expr {$x_out + 0.8}] [expr {$y_hop + 0.5}]
+    via via2 [expr {$x_out - 0.6}] [expr {$y_hop - 0.3}] [expr {$x_out + 0.6}] [expr {$y_hop + 0.3}]
+    rect m3 [expr {$x_out - 0.8}] [expr {$y_hop - 0.5}] [expr {$x_out + 0.8}] [expr {$y_switch + 1.8}]
+    # The risers are alike; P1 lands on the lower band, P2 on the upper.
+    set y_land [expr {$y_switch + $side * 1.3}]
+    via via2 [expr {$x_out - 0.6}] [expr {$y_land - 0.3}] [expr {$x_out + 0.6}] [expr {$y_land + 0.3}]
+}
+
+# gate devices and their strips
+set switch_rows [list \
+    [list $cell_switch_p [expr {-$x_switch_p}] $switch_p_fingers $pitch_switch_p P1 P2] \
+    [list $cell_switch_n [expr {-$x_switch_n}] $switch_n_fingers $pitch_switch_n P1 P2] \
+    [list $cell_switch_n $x_switch_n $switch_n_fingers $pitch_switch_n P2 P1] \
+    [list $cell_switch_p $x_switch_p $switch_p_fingers $pitch_switch_p P2 P1]]
+# The outer strip of each pfet half joins the next strip of its net under
+# the fingers, since a via there would touch the output jog's via.
+foreach device $switch_rows {
+    lassign $device cell xc n pitch even odd
+    set outer -1
+    set y_cell $y_switch
+    if {$cell eq $cell_switch_p} {
+        set outer [expr {$xc < 0 ? 0 : $n}]
+        set inner [expr {$xc < 0 ? 2 : $n - 2}]
+        set y_cell [expr {$y_switch + 0.18}]
+        set a [strip_x $xc $n $pitch $outer]
+        set b [strip_x $xc $n $pitch $inner]
+        rect m1 [expr {min($a, $b) - 0.115}] [expr {$y_switch - 2.95}] [expr {max($a, $b) + 0.115}] [expr {$y_switch - 2.65}]
+        foreach x [list $a $b] {
+            rect m1 [expr {$x - 0.115}] [expr {$y_switch - 2.95}] [expr {$x + 0.115}] [expr {$y_switch - 2.4}]
+        }
+    }
+    place $cell $xc $y_cell
+    for {set i 0} {$i <= $n} {incr i} {
+        set x [strip_x $xc $n $pitch $i]
+        if {$i == $outer} {
+            continue
+        }
+        if {($i % 2 == 0 ? $even : $odd) eq "P1"} {
+            strip_via $x [expr {$y_switch - 2.1}] [expr {$y_switch - 0.6}]
+        } else {
+            strip_via $x [expr {$y_switch + 0.6}] [expr {$y_switch + 2.1}]
+        }
+    }
+}
+rect m2 [expr {-$band_edge}] [expr {$y_switch - 2.3}] $band_edge [expr {$y_switch - 0.35}]
+rect m2 [expr {-$band_edge}] [expr {$y_switch + 0.35}] $band_edge [expr {$y_switch + 2.3}]
+
+# gate bars
+set half_w [expr {$switch_w / 2.0}]
+foreach side {-1 1} {
+    gate_bar [expr {$side * $x_switch_p}] $y_switch $switch_p_fingers $pitch_switch_p $half_w \
+        0 [expr {$switch_p_fingers - 1}] 1 0.545
+}
+set x_bar_n 3.855
+rect m1 [expr {-$x_bar_n}] [expr {$y_switch + 2.66}] $x_bar_n [expr {$y_switch + 3.2}]
+rect m1 [expr {-$x_bar_n}] [expr {$y_switch - 3.2}] $x_bar_n [expr {$y_switch - 2.66}]
+rect m1 [expr {-$x_bar_n}] [expr {$y_switch - 3.2}] [expr {-$x_bar_n + 0.3}] [expr {$y_gain + 0.15}]
+rect m1 [expr {$x_bar_n - 0.3}] [expr {$y_switch - 3.2}] $x_bar_n [expr {$y_switch + 3.2}]
+
+# pfet wells, taps tied to the outer strips
+set x_tap_inner [expr {$x_switch_p - 7.625}]
+set x_tap_outer [expr {$x_switch_p + 7.675}]
+foreach side {-1 1} {
+    set a [expr {$side * ($x_switch_p - 8.005)}]
+    set b [expr {$side * ($x_switch_p + 8.005)}]
+    rect nwell [expr {min($a, $b)}] $y_switch [expr {max($a, $b)}] [expr {$y_tap_switch + 0.63}]
+    set a [expr {$side * $x_tap_inner}]
+    set b [expr {$side * $x_tap_outer}]
+    tap n [expr {min($a, $b)}] [expr {max($a, $b)}] $y_tap_switch
+    set x_strip [expr {$side * ($x_switch_p + 7.68)}]
+    set a [expr {$x_strip - $side * 0.115}]
+    set b [expr {$side * 20.05}]
+    set c [expr {$side * 19.75}]
+    rect m1 [expr {min($a, $b)}] [expr {$y_switch + 2.0}] [expr {max($a, $b)}] [expr {$y_switch + 2.5}]
+    rect m1 [expr {min($b, $c)}] [expr {$y_switch + 2.0}] [expr {max($b, $c)}] [expr {$y_tap_switch + 0.3}]
+    set a [expr {$side * ($x_tap_outer - 0.1)}]
+    rect m1 [expr {min($a, $b)}] [expr {$y_tap_switch - 0.3}] [expr {max($a, $b)}] [expr {$y_tap_switch + 0.3}]
+}
+tap p -3.2 3.2 $y_tap_switch
+
+# INVERTER
+set y_inverter_n [expr {$y_tap_switch + 2.0}]
+set y_inverter_p [expr {$y_inverter_n + 3.9}]
+set y_inverter_tap [expr {$y_inverter_p + 3.2}]
+place $cell_inverter_n 0 $y_inverter_n
+place $cell_inverter_p 0 $y_inverter_p
+rect nwell -0.9 $y_inverter_p 0.9 [expr {$y_inverter_tap + 0.63}]
+tap n -0.6 0.6 $y_inverter_tap
+rect m1 -0.335 $y_tap_switch -0.105 [expr {$y_inverter_n - 1.155}]
+rect m1 -0.335 [expr {$y_inverter_p + 2.18}] -0.105 $y_inverter_tap
+rect m1 -0.145 [expr {$y_inverter_n + 1.005}] 0.145 [expr {$y_inverter_p - 2.025}]
+set y_join [expr {($y_inverter_n + 1.235 + $y_inverter_p - 2.255) / 2.0}]
+rect m1 -1.2 [expr {$y_join - 0.15}] 0 [expr {$y_join + 0.15}]
+rect m1 -1.2 [expr {$y_gain - 0.15}] -0.9 [expr {$y_join + 0.15}]
+set y_drain_n [expr {$y_inverter_n + 0.845}]
+set y_drain_p [expr {$y_inverter_p - 1.82}]
+rect m1 0.105 [expr {$y_drain_n - 0.2}] 0.9 $y_drain_n
+rect m1 0.6 [expr {$y_drain_n - 0.2}] 0.9 [expr {$y_drain_p + 0.2}]
+rect m1 0.105 $y_drain_p 0.9 [expr {$y_drain_p + 0.2}]
+
+# GAIN_SEL from the port
+rect m2 [expr {$x_gain_port - 0.3}] [lindex $y_vss_bar 0] [expr {$x_gain_port + 0.3}] [expr {$y_gain + 0.3}]
+via via1 [expr {$x_gain_port - 0.13}] [expr {$y_gain - 0.13}] [expr {$x_gain_port + 0.13}] [expr {$y_gain + 0.13}]
+rect m1 [expr {$x_gain_port - 0.3}] [expr {$y_gain - 0.15}] -0.9 [expr {$y_gain + 0.15}]
+
+# GAIN_SELB to both pfet bars
+via via1 0.62 [expr {$y_selb - 0.13}] 0.88 [expr {$y_selb + 0.13}]
+rect m2 -4.99 [expr {$y_selb - 0.2}] 4.99 [expr {$y_selb + 0.2}]
+foreach side {-1 1} {
+    set x [expr {$side * 4.8}]
+    set y [expr {$y_switch + 2.975}]
+    via via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    rect m2 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y_selb + 0.2}]
+}
+
+# SUPPLIES OF THE GATE
+# VDD comes down the axis on met5 from the tails' supply bar, the only
+# supply metal in the stage, and lands above the output bars.
+# ground from both VSS buses on met4
+foreach side {-1 1} {
+    lassign [dict get $res_buses [expr {$side < 0 ? "VSS_L" : "VSS_R"}]] x0 x1
+    rect m3 $x0 [lindex $y_vss_span 1] $x1 [expr {$y_vss_line + 0.4}]
+    via_stack [expr {($x0 + $x1) / 2.0}] $y_vss_line 0.2 {via3}
+}
+rect m4 [lindex [dict get $res_buses VSS_L] 0] [expr {$y_vss_line - 0.4}] [lindex [dict get $res_buses VSS_R] 1] [expr {$y_vss_line + 0.4}]
+via_stack 0 $y_vss_line 0.2 {via1 via2 via3}
+# supply strap
+set y_vdd_bar [expr {$y_tail + 4.7}]
+via_stack 0 $y_vdd_bar 0.8 {via2 via3 via4}
+via_stack 0 $y_vdd_landing 0.2 {via1 via2 via3}
+via_stack 0 $y_vdd_landing 0.8 {via4}
+rect m5 -0.8 [expr {$y_vdd_landing - 0.8}] 0.8 [expr {$y_vdd_bar + 0.8}]
+rect m1 -0.3 $y_inverter_tap 0.3 $y_vdd_landing
+
 # LABELS
 tag VDD m2 0 [expr {$y_vdd_tap + 0.3}]
 tag VSS m2 0 [expr {[lindex $y_vss_bar 1] - 0.5}]
@@ -487,6 +669,10 @@ tag T1 m2 0 $y_tail
 tag T2 m2 0 [expr {$y_tail - 3.3}]
 tag DN1 m2 [middle [dict get $res_buses DN1]] [lindex $row_y 4]
 tag DP1 m2 [middle [dict get $res_buses DP1]] [lindex $row_y 3]
+tag P1 m2 [expr {-$x_rp - 1.4375}] -35.3
+tag P2 m2 [expr {$x_rp + 1.4375}] -35.3
+tag GAIN_SELB m2 -3.0 $y_selb
+tag GAIN_SEL m2 $x_gain_port [expr {[lindex $y_vss_bar 0] + 0.5}]
 
 # OUTPUT
 file mkdir [file dirname $out_gds]
