@@ -62,6 +62,7 @@ COPIES = {
 NODES = {
     "VDD": "vdd", "VSS": "0", "EN": "vdd", "VBT": "vbt", "VBC": "vbc",
     "INP": "inp", "INN": "inn", "OUTP": "outp", "OUTN": "outn",
+    "GAIN_SEL": "0",
 }
 
 
@@ -82,6 +83,7 @@ class Record:
     gate: str
     diffusions: tuple
     where: str
+    body: str = ""
 
     def describe(self):
         nets = " and ".join(terminal.net for terminal in self.diffusions)
@@ -179,7 +181,7 @@ def read_records(path, unit):
         missing = [key for key in ("l", "w") if key not in params]
         if missing:
             raise DataError(f"{where}: no {' or '.join(missing)} in the record")
-        quoted(rest[0], where)
+        body = quoted(rest[0], where)
         for index in (2, 5, 8):
             integer(rest[index], where)
         gate = quoted(rest[1], where)
@@ -189,7 +191,7 @@ def read_records(path, unit):
         records.append(Record(
             model=model, x=round(x * unit * 1000), y=round(y * unit * 1000),
             length=round(params["l"] * unit, 6), width=round(params["w"] * unit, 6),
-            gate=gate, diffusions=diffusions, where=where,
+            gate=gate, diffusions=diffusions, where=where, body=body,
         ))
     if not records:
         raise DataError(f"{path}: no MOSFET records")
@@ -374,7 +376,8 @@ def close(first, second):
 
 # Both tails share VBT and both cascodes VBC, so the diffusion nets tell
 # fingers apart; a dummy (gate, source and drain on one net) is dropped as LVS
-# drops it.
+# drops it. The halves of the high-gain gate share gate and diffusion nets and
+# differ in their wells alone, so the body decides where the rest leave a tie.
 def assign(fingers, devices):
     groups = {name: [] for name in devices}
     dummies = 0
@@ -391,6 +394,10 @@ def assign(fingers, devices):
             and close(device.length, record.length) and close(device.width, record.width)
             and sorted((device.drain, device.source)) == nets
         ]
+        if len(matches) > 1:
+            same_body = [name for name in matches if devices[name].body == record.body]
+            if len(same_body) == 1:
+                matches = same_body
         if len(matches) > 1:
             raise DataError(f"{record.describe()} matches {' and '.join(matches)}")
         if not matches:

@@ -225,6 +225,20 @@ def test_assign_ambiguous(tmp_path):
         assign(fingers(records()), schematic(text, tmp_path).devices)
 
 
+def test_assign_body_breaks_a_tie(tmp_path):
+    # Two devices alike but for their wells, as the halves of the high-gain gate.
+    spice = replace_line(SPICE.read_text(), "XMA", "XMA A BIAS VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1")
+    spice = spice.replace("* CASCODE", "XMD A BIAS VDD W sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1\n* CASCODE")
+    ext = EXT.read_text().replace(
+        '574 0 575 1 l=200 w=400 "VDD" "BIAS"', '574 0 575 1 l=200 w=400 "W" "BIAS"'
+    )
+    found = records(ext, tmp_path)
+    assert [record.body for record in found[1:3]] == ["VDD", "W"]
+    groups, _ = assign(fingers(found), schematic(spice, tmp_path).devices)
+    assert [f.record.x for f in groups["XMA"]] == [1580]
+    assert [f.record.x for f in groups["XMD"]] == [2870]
+
+
 # ACTIVE AREAS
 def draw(path, extra=()):
     db = pytest.importorskip("klayout.db")
