@@ -3,14 +3,15 @@
 # Its inputs leave down the outer edges and its outputs down the middle, as
 # mirrored pairs; the bias core and the cascode bias stand to the left, and
 # each control buffer sits in its own substrate ring, the bias enable at the
-# top left and the clamp beside the clamp at the bottom, both far from the
-# inputs.
+# top left, the clamp beside the clamp at the bottom and the gain select
+# under the stage's left half, all far from the inputs.
 set input_at {0.0 0.0}
 set casc_at {-134.5 96.05}
 set bias_at {-192.6 -41.0}
 set clamp_at {0.0 -87.8}
 set enable_buffer_at {-161.54 107.8}
 set clamp_buffer_at {8.46 -100.0}
+set gain_buffer_at {-41.54 -100.0}
 
 set left_edge -291.0
 set right_edge 123.0
@@ -180,6 +181,29 @@ lassign [pin_up $clamp_buffer_at {*}$pin_x] xx yx
 rect m2 2.6 [expr {$yx - 0.19}] [expr {$xx + 0.19}] [expr {$yx + 0.19}]
 rect m2 2.6 [expr {$yx - 0.19}] 3.2 -97.3
 
+# GAIN SELECT
+# The clamp buffer's drawing moved left by 50 um; its output rises straight
+# into the stage's GAIN_SEL port.
+substrate_ring -44.5 -103.5 -33.5 -94.5
+place sky130_fd_sc_hd__tapvpwrvgnd_1 [expr {[lindex $gain_buffer_at 0] - 0.46}] [lindex $gain_buffer_at 1]
+place sky130_fd_sc_hd__buf_2 {*}$gain_buffer_at
+lassign $gain_buffer_at xb yb
+rect m1 -44.5 [expr {$yb - 0.24}] [expr {$xb - 0.46}] [expr {$yb + 0.24}]
+rect m1 [expr {$xb + 1.84}] [expr {$yb + 2.48}] -36.44 [expr {$yb + 2.96}]
+via via1 -37.1 [expr {$yb + 2.57}] -36.7 [expr {$yb + 2.87}]
+rect m2 -37.16 [expr {[lindex $vdd_rail 0] + 1.0}] -36.64 [expr {$yb + 2.93}]
+via_stack -36.9 -112.0 0.8 {via2 via3 via4}
+via_stack -34.5 -103.5 0.2 {via1 via2 via3}
+rect m4 -34.76 [expr {[lindex $vss_rail 0] + 0.5}] -34.24 -103.24
+via_stack -34.5 -118.6 0.8 {via4}
+# input down to the macro's edge on met3
+lassign [pin_up $gain_buffer_at {*}$pin_a] xa ya
+via via2 [expr {$xa - 0.2}] [expr {$ya - 0.2}] [expr {$xa + 0.2}] [expr {$ya + 0.2}]
+rect m3 [expr {$xa - 0.26}] $bottom_edge [expr {$xa + 0.26}] [expr {$ya + 0.26}]
+# output up to the stage
+lassign [pin_up $gain_buffer_at {*}$pin_x] xx yx
+rect m2 [expr {$xx - 0.19}] [expr {$yx - 0.19}] [expr {$xx + 0.19}] -80.0
+
 # CLAMP SUPPLIES
 # ground from its substrate tap to the buffer's ring, supply from its
 # lower well tap down to the supply rail
@@ -234,11 +258,13 @@ tag INN m3 116.6 [expr {$bottom_edge + 0.5}]
 tag OUTN m4 -21.25 [expr {$bottom_edge + 0.5}]
 tag OUTP m4 21.25 [expr {$bottom_edge + 0.5}]
 tag CLAMP_D m3 [expr {[lindex $clamp_buffer_at 0] + [lindex $pin_a 0 0]}] [expr {$bottom_edge + 0.5}]
+tag GAIN_SEL_D m3 [expr {[lindex $gain_buffer_at 0] + [lindex $pin_a 0 0]}] [expr {$bottom_edge + 0.5}]
 tag BIAS_EN_D m2 [expr {[lindex $enable_buffer_at 0] + [lindex $pin_a 0 0]}] [expr {[lindex $top_rail 1] - 0.5}]
 tag VBT m4 -100.0 $y_vbt_line
 tag VBC m4 -100.0 $y_vbc_line
 tag BIAS_EN m2 $x_enable 60.0
 tag CLAMP m2 6.0 [expr {[lindex $clamp_buffer_at 1] + [lindex $pin_x 1 1]}]
+tag GAIN_SEL m2 [expr {[lindex $gain_buffer_at 0] + [lindex $pin_x 1 0]}] -90.0
 
 # OUTPUT
 file mkdir [file dirname $out_gds]
