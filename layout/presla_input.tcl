@@ -520,12 +520,12 @@ foreach side {-1 1} {
     rect m1 [expr {min($a, $b)}] [expr {$y_rs - 1.0}] [expr {max($a, $b)}] [expr {$y_rs + 1.0}]
     set x_out [expr {$side * ($x_rp + 1.4375)}]
     via via1 [expr {$x_out - 0.6}] [expr {$y_rs - 0.9}] [expr {$x_out + 0.6}] [expr {$y_rs + 0.9}]
-    rect m2 [expr {$x_out - 0.8}] [expr {$y_rs - 1.0}] [expr {$x_out + 0.8}] [expr {$y_hop + 0.5}]
-    via via2 [expr {$x_out - 0.6}] [expr {$y_hop - 0.3}] [expr {$x_out + 0.6}] [expr {$y_hop + 0.3}]
-    rect m3 [expr {$x_out - 0.8}] [expr {$y_hop - 0.5}] [expr {$x_out + 0.8}] [expr {$y_switch + 1.8}]
+    rect m2 [expr {$x_out - 0.8}] [expr {$y_rs - 1.0}] [expr {$x_out + 0.8}] [expr {$y_hop + 0.8}]
+    via via2 [expr {$x_out - 0.6}] [expr {$y_hop - 0.6}] [expr {$x_out + 0.6}] [expr {$y_hop + 0.6}]
+    rect m3 [expr {$x_out - 0.8}] [expr {$y_hop - 0.8}] [expr {$x_out + 0.8}] [expr {$y_switch + 1.8}]
     # The risers are alike; P1 lands on the lower band, P2 on the upper.
     set y_land [expr {$y_switch + $side * 1.3}]
-    via via2 [expr {$x_out - 0.6}] [expr {$y_land - 0.3}] [expr {$x_out + 0.6}] [expr {$y_land + 0.3}]
+    via via2 [expr {$x_out - 0.6}] [expr {$y_land - 0.6}] [expr {$x_out + 0.6}] [expr {$y_land + 0.6}]
 }
 
 # gate devices and their strips
