@@ -605,3 +605,80 @@ layout/presla_top.tcl places the analog macro in its own frame and the sequencer
 The function row on presla_top (signoff/presla_top.toml, its bench top) drives CLK, EN and RST_N through kit buffers from a bench supply and runs the wake-up with the routed sequencer acting in transistors: in the CI run the gain is 1.995, 1.991 and 1.989 V/V at tt, slow and fast against 1.88 to 2.12, the wake-up 1.376, 1.386 and 1.370 us, READY 2.111 to 2.112 us after EN, and the supply 206.1 at tt (157.7 at slow, 263.1 at fast), about 5.5 uA above the analog macro's 200.6 uA with the sequencer in cosimulation uA. The configuration judges DRC in KLayout's and Magic's rules, LVS with the routed sequencer compared with its netlist (569 devices), extraction and the LEF, and its planted fault, top_controls_swapped, swaps bias_en and clamp between the sequencer and the macro in the drawing alone; LVS catches it.
 
 In the CI run the seven configurations ran side by side, and the whole of ``.ci/run`` took 1010 s (702 s before this round). The longest part is the function row of presla_top, 681 s for three corners of the 10 us wake-up with the routed sequencer in transistors; ``make`` now also runs the flow, about a minute, before the layouts.
+
+The high-gain path drawn
+------------------------
+
+layout/presla_input.tcl now draws the high-gain path of the plan's "Second degeneration setting" inside the stage's old outline, which stays 236.1 by 186.9 um. Each R_P sits beside 2R_S in its row, at the array's width and pitch, between two dummies of its own length that the 2R_S dummies' stubs tie to VSS; its inner head joins the 2R_S head on met1, so that R_P hangs on the same node of the source tree as 2R_S. The gate lies across the axis between the resistors and the output bars, below the output bars' drain straps: the pfet halves left and right, each in its own n-well whose tap is tied to its outer strip (P1 on the left, P2 on the right), and the nfet between them in two mirrored halves, so that P1 and P2 each own seven of its strips. P1 takes the lower half of every finger and P2 the upper through two met2 bands, and each reaches its band from the outer head of its R_P by a met2 and met3 riser drawn alike on both sides. The inverter stands on the axis above the gate. Its VDD comes down the axis on a met5 strap from the tails' supply bar, the only supply metal the stage had, and lands between the OUTP bar and the INP bus; its VSS comes from both VSS buses on one met4 line under the OUTN bar. GAIN_SEL enters at the stage's bottom edge at x = −40.35 um, well clear of the inputs, and runs on met1 along the top of the gate's taps. P1, P2, S1, S2 and GAIN_SELB are labelled in the top cell. Two first attempts failed, one in LVS and one in DRC (notes "The high-gain gate's P1 band shorted the outputs" and "The gate's supply landing sat too close to the output bar").
+
+In the analog macro the gain select buffer stands under the stage's left half in its own substrate ring, drawn like the clamp buffer 50 um to its left; its output rises straight into GAIN_SEL, and its input GAIN_SEL_D runs down to the macro's bottom edge on met3 at x = −41.28 um, 50 um left of CLAMP_D, where the hard macro can reach it under the bottom edge as it reaches CLAMP_D.
+
+The stress bench assigns every drawn finger of the stage to a schematic device. The two pfet halves of the gate share their gate, their diffusion nets and their size, and differ only in their wells, so where two devices tie on the rest the bench now takes the one whose body net is the finger's well (presla/stress.py, with a test); GAIN_SEL is tied low in its copies, the specification's setting.
+
+Couplings of the input stage before and after, from ``signoff extract signoff/presla_input.toml presla_input`` on the extracted layout (before: the drawing at 0e3cb8b, extracted with its own schematic):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Coupling (fF)
+     - Before
+     - After
+   * - INN–S1 against INP–S2
+     - 1.27 / 1.11
+     - 1.27 / 1.11
+   * - S1–OUTP against S2–OUTN
+     - 2.35 / 2.09
+     - 2.35 / 1.96
+   * - INP–OUTP against INN–OUTN
+     - 6.62 / 6.87
+     - 6.60 / 6.87
+   * - P1–OUTP against P2–OUTN
+     -
+     - 0.25 / 0.40
+   * - P1–OUTN against P2–OUTP
+     -
+     - 1.30 / 1.38
+   * - VDD–S1 against VDD–S2
+     - 7.92 / 7.60
+     - 13.55 / 14.83
+   * - INP–VDD against INN–VDD, analog macro
+     - 2.44 / 2.12
+     - 2.61 / 2.22
+   * - totals INP / INN
+     - 734.5 / 736.2 (0.23 %)
+     - 734.6 / 736.3 (0.23 %)
+   * - totals S1 / S2
+     - 1796.7 / 1784.2 (0.70 %)
+     - 1809.6 / 1798.6 (0.61 %)
+   * - totals OUTP / OUTN
+     - 774.3 / 771.8 (0.32 %)
+     - 776.6 / 776.9 (0.04 %)
+   * - totals P1 / P2
+     -
+     - 98.1 / 95.8
+
+Neither P1 nor P2 couples to INP or INN. The met3 jogs of the source legs pass over the lower band, so P1 carries 2.3 fF more than P2, mostly to S1 and S2, which only loads the degeneration. The met5 strap is mirrored, but the channel it runs down lies between the two B pieces, whose sources are both S2: in scratch extractions with the strap cut short it adds 5.1 fF to S1 and 6.8 fF to S2, and the landing puts 0.4 fF on OUTP from 0.44 um above the OUTP bar. The met4 VSS line shields part of the S2 leg from the OUTN bar, which moved S2–OUTN by 0.13 fF.
+
+Only capacitance is extracted, so the R_P path's wiring is estimated as the drain paths are. In Magic's resistance extraction of the flattened stage (``make layout-wiring``), with a scratch deck that shorts the R_P bodies, leaves 2R_S out and gives each of the gate's 60 fingers the same resistance, the path between the two 2R_S heads measures 8.6 ohm more than the gate alone once the four head contacts that the kit model already carries are taken off (4.99 ohm each, as for R_D): 3.9 ohm on the P1 side and 4.0 ohm on the P2 side from the outer heads to the fingers, and about 0.4 ohm a side from the 2R_S heads to the inner heads. At the plan's sensitivity at 4.0 V/V, about 0.07 % per ohm a side, this lowers the high gain by about 0.3 %, which no sign-off run sees. The drain paths are unchanged at 3.37 and 3.26 ohm with both sides driven.
+
+On the drawn blocks (``sim`` below is ``signoff sim signoff/presla.toml``):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Run
+     - Result
+   * - ``signoff run signoff/presla_input.toml --only drc,lvs,pex`` and the same on signoff/presla_analog.toml
+     - DRC clean in KLayout's and Magic's rules, LVS matches, extraction written, both cells
+   * - ``signoff run signoff/presla_input.toml --only faults``
+     - rd_missing_via still caught by LVS
+   * - ``sim transfer --corner tt --at high_gain=1 --at span_in=0.025``, extracted macro
+     - gain 3.9636 to 4.0353 V/V, INL 0.1054 to 0.1075 %; 4.0353 V/V and 0.1073 % at 1.89 V and vcm 0.4 V
+   * - ``sim transfer --corner tt``, extracted macro
+     - gain 1.9909 to 2.0034 V/V, INL 0.0526 to 0.0552 %
+   * - ``sim stress --corner tt``, then slow and fast
+     - stress_offset −0.00004 mV at all three, stress_ratio −0.029, −0.099 and +0.0004 %, stress_sensitivity 12.0, 12.8 and 11.4 mV
+
+tests/faults/switch_gate_on_inp.patch plants a slip in the drawing alone for the row model_gain_hi: the nfet of the gate takes its gate from the INP bus, 14 um above the gate, instead of GAIN_SEL. VBC, the cascodes' gate line, runs 110 um away at the top of the stage, so no slip of this drawing reaches it.

@@ -130,7 +130,7 @@ CMRR at 1 kHz of every sample of the mismatch run, at each corner and both ends 
 
 ![Analog macro layout](presla_layout.png)
 
-The analog macro as drawn in Magic, made by `make layout-plot`: the bias core on the left with R_B and its replica at its foot, along the resistors of the input stage, the cascode bias at the top between the two, the input stage on the right with the clamp below it, the bias-enable buffer at the top left and the clamp buffer beside the clamp, each in its own substrate ring. The inputs leave the bottom edge below the input stage's outer corners and the outputs near its axis, as mirrored pairs.
+The analog macro as drawn in Magic, made by `make layout-plot`: the bias core on the left with R_B and its replica at its foot, along the resistors of the input stage, the cascode bias at the top between the two, the input stage on the right with the clamp below it, the bias-enable buffer at the top left, the clamp buffer beside the clamp and the gain select buffer under the input stage's left half, each in its own substrate ring. The inputs leave the bottom edge below the input stage's outer corners and the outputs near its axis, as mirrored pairs.
 
 ![Input stage layout](presla_input_layout.png)
 
