@@ -660,7 +660,7 @@ Couplings of the input stage before and after, from ``signoff extract signoff/pr
 
 Neither P1 nor P2 couples to INP or INN. The met3 jogs of the source legs pass over the lower band, so P1 carries 2.3 fF more than P2, mostly to S1 and S2, which only loads the degeneration. The met5 strap is mirrored, but the channel it runs down lies between the two B pieces, whose sources are both S2: in scratch extractions with the strap cut short it adds 5.1 fF to S1 and 6.8 fF to S2, and the landing puts 0.4 fF on OUTP from 0.44 um above the OUTP bar. The met4 VSS line shields part of the S2 leg from the OUTN bar, which moved S2–OUTN by 0.13 fF.
 
-Only capacitance is extracted, so the R_P path's wiring is estimated as the drain paths are. In Magic's resistance extraction of the flattened stage (``make layout-wiring``), with a scratch deck that shorts the R_P bodies, leaves 2R_S out and gives each of the gate's 60 fingers the same resistance, the path between the two 2R_S heads measures 8.7 ohm more than the gate alone once the four head contacts that the kit model already carries are taken off (4.99 ohm each, as for R_D): 3.9 ohm on the P1 side and 4.0 ohm on the P2 side from the outer heads to the fingers, and about 0.4 ohm a side from the 2R_S heads to the inner heads. At the plan's sensitivity at 4.0 V/V, about 0.07 % per ohm a side, this lowers the high gain by about 0.3 %, which no sign-off run sees. The drain paths are unchanged at 3.37 and 3.26 ohm with both sides driven.
+Only capacitance is extracted, so the R_P path's wiring is estimated as the drain paths are. In Magic's resistance extraction of the flattened stage (``make layout-wiring``), with a scratch deck that shorts the R_P bodies, leaves 2R_S out and gives each of the gate's 60 fingers the same resistance, the path between the two 2R_S heads measures 8.7 ohm more than the gate alone once the four head contacts that the kit model already carries are taken off (4.99 ohm each, as for R_D): 3.9 ohm on the P1 side and 4.0 ohm on the P2 side from the outer heads to the fingers, and about 0.4 ohm a side from the 2R_S heads to the inner heads. At 4.0 V/V about 0.7 of each ohm in series with one R_P reaches R_S2 (the square of R_S2 over R_P + R_on/2, about 0.20 over 0.24 kohm), against R_S2 + 1/gm of about 1.0 kohm, so each ohm a side lowers the gain by about 0.07 % and this wiring by about 0.3 %, which no sign-off run sees. The drain paths are unchanged at 3.37 and 3.26 ohm with both sides driven.
 
 On the drawn blocks (``sim`` below is ``signoff sim signoff/presla.toml``):
 
