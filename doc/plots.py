@@ -12,11 +12,12 @@ sys.path.insert(0, str(ROOT))
 
 from presla.inl import best_fit, residual_pct  # noqa: E402
 from presla.noise import BAND_HIGH, BAND_LOW, integrated_noise_uv  # noqa: E402
-from presla.post import MACRO_KEYS, macro  # noqa: E402
+from presla.post import MACRO_KEYS, SWITCH_KEYS, macro, switch  # noqa: E402
 from presla.wrdata import DataError, read_params, read_wrdata  # noqa: E402
 
 CORNERS = ("tt", "slow", "fast")
 WAKE_CORNER = "slow"
+SWITCH_CORNER = "slow"
 CMRR_COMMON_MODES = ("0.4", "0.6")
 LIMITS = ROOT / "signoff" / "presla.limits.toml"
 
@@ -99,10 +100,20 @@ class Output:
         return found
 
 
-def runs_by_corner(outputs, bench, corners):
+def high_gain(fields):
+    try:
+        return float(fields.get("high_gain", "0")) != 0
+    except ValueError:
+        raise PlotError(f"high_gain '{fields['high_gain']}' is not a number") from None
+
+
+# The datasheet's curves are of the specification's setting unless a plot says otherwise.
+def runs_by_corner(outputs, bench, corners, setting_high=False):
     grouped = {corner: [] for corner in corners}
     for output in outputs:
         for run, fields in output.runs(bench):
+            if high_gain(fields) != setting_high:
+                continue
             if fields["corner"] in grouped:
                 grouped[fields["corner"]].append((run, fields))
     for corner, runs in grouped.items():
@@ -180,6 +191,17 @@ def wake_data(outputs):
     data["run"] = run
     data["par"] = read_params(run / "macro.par", MACRO_KEYS)
     data["figures"] = macro(run)
+    return data
+
+
+def switch_data(outputs):
+    runs = runs_by_corner(outputs, "switch", (SWITCH_CORNER,))[SWITCH_CORNER]
+    run = only_run(runs, "switch", SWITCH_CORNER)
+    table = read_wrdata(run / "switch.dat")
+    data = {name: table.column(name) for name in ("time", "vout", "gain", "clamp", "gain_sel", "ready")}
+    data["run"] = run
+    data["par"] = read_params(run / "switch.par", SWITCH_KEYS)
+    data["figures"] = switch(run)
     return data
 
 
@@ -339,6 +361,34 @@ def plot_wake(plt, data, folder):
     plt.close(fig)
 
 
+def plot_switch(plt, data, folder):
+    fig, (top, bottom) = figure(plt, rows=2, heights=[3, 2])
+    time_us = data["time"] * 1e6
+    par, figures = data["par"], data["figures"]
+    top.plot(time_us, data["vout"] * 1e3, color="tab:blue", label="OUTP − OUTN")
+    for key, settle in (("t_rise", figures["switch_rise_us"]), ("t_fall", figures["switch_fall_us"])):
+        edge_us = par[key] * 1e6
+        top.axvline(edge_us, color="0.4", linestyle=":", linewidth=1)
+        top.axvline(edge_us + settle, color="tab:red", linestyle="--", linewidth=1,
+                    label=f"within 0.1 % of span, {settle:.2f} µs after the GAIN edge")
+    top.set_ylabel("Output (mV)")
+    top.set_title(f"Change of setting at the {SWITCH_CORNER} corner, +25 mV input, GAIN high "
+                  f"from {par['t_rise'] * 1e6:.2f} to {par['t_fall'] * 1e6:.2f} µs", fontsize=10)
+    top.grid(True, alpha=0.3)
+    top.legend(fontsize=7, loc="upper right")
+
+    for offset, (name, colour) in enumerate((("gain", "tab:gray"), ("clamp", "tab:orange"),
+                                             ("gain_sel", "tab:green"), ("ready", "tab:purple"))):
+        bottom.plot(time_us, data[name], color=colour, label=name.upper() if name in ("gain", "ready") else name,
+                    linewidth=1.2, linestyle=("-", "--", "-.", ":")[offset])
+    bottom.set_xlabel("Time (µs)")
+    bottom.set_ylabel("Control (V)")
+    bottom.grid(True, alpha=0.3)
+    bottom.legend(fontsize=7, loc="center right", ncol=4)
+    save(fig, folder / "presla_switch.png", [data["run"]], source_note(fig, [data["run"]]))
+    plt.close(fig)
+
+
 def plot_cmrr(plt, data, folder):
     fig, axis = figure(plt)
     markers = {"0.4": "o", "0.6": "s"}
@@ -390,6 +440,7 @@ def main(argv=None):
         transfer = transfer_data(outputs)
         noise = noise_data(outputs)
         wake = wake_data(outputs)
+        change = switch_data(outputs)
         cmrr = cmrr_data(outputs)
         limit_pct, unit = spec_limit("inl", "max")
         if unit != "%":
@@ -405,6 +456,7 @@ def main(argv=None):
             plot_inl(plt, transfer, limit_pct, drawn)
             plot_noise(plt, noise, drawn)
             plot_wake(plt, wake, drawn)
+            plot_switch(plt, change, drawn)
             plot_cmrr(plt, cmrr, drawn)
             for png in sorted(drawn.glob("*.png")):
                 png.replace(arguments.out / png.name)
