@@ -14,12 +14,12 @@ VDD vdd 0 {vdd}
 VDRV vdrv 0 {vdd}
 
 * CHIP-SIDE DRIVERS
-* 10 MHz clock, reset released at 0.2 us, enable at 1 us; GAIN rises at 5 us and falls at
-* 11.03 us, between clock edges, each through a kit buffer
+* 10 MHz clock, reset released at 0.2 us, enable at 1 us; GAIN rises at 4 us and falls at
+* 7.03 us, between clock edges, each through a kit buffer
 VCLKIN clk_in 0 pulse(0 {vdd} 10n 1n 1n 49n 100n)
 VRSTIN rst_in 0 pwl(0 0 0.2u 0 0.201u {vdd})
 VENIN en_in 0 pwl(0 0 1u 0 1.001u {vdd})
-VGAININ gain_in 0 pwl(0 0 5u 0 5.001u {vdd} 11.03u {vdd} 11.031u 0)
+VGAININ gain_in 0 pwl(0 0 4u 0 4.001u {vdd} 7.03u {vdd} 7.031u 0)
 XBCLK clk_in 0 0 vdrv vdrv clk sky130_fd_sc_hd__buf_2
 XBEN en_in 0 0 vdrv vdrv en sky130_fd_sc_hd__buf_2
 XBRST rst_in 0 0 vdrv vdrv rst_n sky130_fd_sc_hd__buf_2
@@ -36,7 +36,7 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=15
 save v(outp) v(outn) v(ready) v(gain) v(vdd) v(xdut.clamp) v(xdut.gain_sel)
-tran 1n 17u
+tran 1n 10u
 let vout = v(outp)-v(outn)
 let gain = v(gain)
 let clamp = v(xdut.clamp)
@@ -54,7 +54,7 @@ echo "ready_lag_fall_ns = $&ready_fall_ns"
 echo "t_enable = 1e-6" > switch.par
 echo "t_rise = $&t_gain_rise" >> switch.par
 echo "t_fall = $&t_gain_fall" >> switch.par
-echo "t_end = 17e-6" >> switch.par
+echo "t_end = 10e-6" >> switch.par
 echo "span_v = 0.2" >> switch.par
 .endc
 .end

@@ -2,8 +2,6 @@
 
 A chip's flow needs more of presla_top than its GDS: the LEF that Magic writes from the drawing, Liberty timing at the digital pins, a black box for synthesis and a model for simulation. `make top-views` writes the Liberty and Verilog views to build/top/ and reads each Liberty view back with OpenSTA, and tests/test_views.py checks that the LEF, the three Liberty views, both Verilog views and the schematic cells/presla_top.spice carry the same pins, in the same directions where a view gives them, and that the Liberty views give GAIN its setup check and its arc to READY.
 
-GAIN is in every view but the LEF, which Magic writes from the drawing; until the drawing has the pin, test_lef_pins fails on the missing GAIN, as we expect.
-
 | View | File in build/top/ | Made from |
 |---|---|---|
 | Liberty, slow | presla_top_slow.lib | views/liberty.tcl, kit corner ss_100C_1v60, OpenRCX max rules |
