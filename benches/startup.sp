@@ -14,7 +14,8 @@ XBUF en_in 0 0 vdd vdd en sky130_fd_sc_hd__buf_2
 * BIAS CORE WITH ITS LOADS
 XBIAS vdd 0 en vbt vbc presla_bias
 XCASC vdd 0 en vbt vbc presla_casc
-XINPUT vdd 0 inp inn outp outn vbt vbc presla_input
+* GAIN_SEL low, the specification's setting
+XINPUT vdd 0 inp inn outp outn vbt vbc 0 presla_input
 CLP outp 0 2p
 CLN outn 0 2p
 
