@@ -272,7 +272,7 @@ lassign $pull_at px py
 substrate_ring {*}$gate_ring
 place sky130_fd_sc_hd__tapvpwrvgnd_1 [expr {$ax - 0.46}] $ay
 place sky130_fd_sc_hd__and2_1 $ax $ay
-place [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 0.42 l 20 nf 1 guard 0] $px $py
+place [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 0.5 l 20 nf 1 guard 0] $px $py
 
 # and2 pins: li contact and via landing, in the cell's own um
 proc gate_pin {contact landing} {
@@ -310,7 +310,7 @@ rect m1 [expr {$ax + 2.3}] [expr {$ay - 0.24}] [expr {$x_source + 0.5}] [expr {$
 rect m1 [expr {$px + 10.1}] [expr {$py - 0.15}] $x_drain [expr {$py + 0.15}]
 via via1 [expr {$x_drain - 0.43}] [expr {$py - 0.13}] [expr {$x_drain - 0.17}] [expr {$py + 0.13}]
 set x_drain_via [expr {$x_drain - 0.3}]
-set y_pad [expr {$py + 0.485}]
+set y_pad [expr {$py + 0.525}]
 via via1 [expr {$px - 5.13}] [expr {$y_pad - 0.13}] [expr {$px - 4.87}] [expr {$y_pad + 0.13}]
 
 # GAIN: the pin's run on met3, down on met2 to A and to the drain
