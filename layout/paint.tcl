@@ -138,3 +138,21 @@ proc unit {cell xc yc l fingers nets bands tie_side} {
     dummy_tie $xc $yc $n $pitch $half_w [expr {$n - 1}] $n $tie_side
     gate_bar $xc $yc $n $pitch $half_w 1 [expr {$n - 2}] [expr {-$tie_side}] 1.195
 }
+
+# A kit cell's pin on li brought to met2 through a met1 strap, with the via
+# beside the contact; places are in the cell's own um. Keep every cut
+# region on the 0.01 um grid: Magic drops a lone cut that fits its region
+# exactly when the region is off that grid.
+proc pin_up {at contact landing} {
+    lassign $at x0 y0
+    lassign $contact xc yc
+    lassign $landing xl yl
+    set xc [expr {$x0 + $xc}]
+    set yc [expr {$y0 + $yc}]
+    set xl [expr {$x0 + $xl}]
+    set yl [expr {$y0 + $yl}]
+    rect mcon [expr {$xc - 0.085}] [expr {$yc - 0.085}] [expr {$xc + 0.085}] [expr {$yc + 0.085}]
+    rect m1 [expr {min($xc, $xl) - 0.19}] [expr {min($yc, $yl) - 0.19}] [expr {max($xc, $xl) + 0.19}] [expr {max($yc, $yl) + 0.19}]
+    via via1 [expr {$xl - 0.13}] [expr {$yl - 0.13}] [expr {$xl + 0.13}] [expr {$yl + 0.13}]
+    return [list $xl $yl]
+}

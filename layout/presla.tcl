@@ -35,25 +35,6 @@ set block_dir [file dirname $out_gds]
 snap internal
 source [file join [file dirname [info script]] paint.tcl]
 
-# HELPERS
-# A buffer pin on li brought to met2 through a met1 strap, with the via
-# beside the contact; places are in the cell's own um. Keep every cut
-# region on the 0.01 um grid: Magic drops a lone cut that fits its region
-# exactly when the region is off that grid.
-proc pin_up {at contact landing} {
-    lassign $at x0 y0
-    lassign $contact xc yc
-    lassign $landing xl yl
-    set xc [expr {$x0 + $xc}]
-    set yc [expr {$y0 + $yc}]
-    set xl [expr {$x0 + $xl}]
-    set yl [expr {$y0 + $yl}]
-    rect mcon [expr {$xc - 0.085}] [expr {$yc - 0.085}] [expr {$xc + 0.085}] [expr {$yc + 0.085}]
-    rect m1 [expr {min($xc, $xl) - 0.19}] [expr {min($yc, $yl) - 0.19}] [expr {max($xc, $xl) + 0.19}] [expr {max($yc, $yl) + 0.19}]
-    via via1 [expr {$xl - 0.13}] [expr {$yl - 0.13}] [expr {$xl + 0.13}] [expr {$yl + 0.13}]
-    return [list $xl $yl]
-}
-
 # A and X of the kit buffer: contact and via landing, in the cell's own um
 set pin_a {{0.265 1.165} {0.26 1.75}}
 set pin_x {{1.185 1.905} {1.19 0.6}}

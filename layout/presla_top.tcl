@@ -238,26 +238,21 @@ vwire m2 $x_up [expr {$y - 0.2}] [expr {$y_top_run + 0.2}]
 hwire m2 [expr {$x_up - 0.2}] [expr {$x_input + 0.19}] $y_top_run
 rect m2 [expr {$x_input - 0.19}] [expr {$my + $macro_top - 0.2}] [expr {$x_input + 0.19}] [expr {$y_top_run + 0.2}]
 
-# clamp: down the channel, under the macro's bottom edge, up onto CLAMP_D
-set y [sequencer_pin_y clamp]
-set x_input [expr {$mx + $clamp_input}]
-hwire m3 $x_pin_right [expr {$x_down + 0.2}] $y
-via_stack $x_down $y 0.2 {via2}
-vwire m2 $x_down [expr {$y_bottom_run - 0.2}] [expr {$y + 0.2}]
-hwire m2 [expr {$x_down - 0.2}] [expr {$x_input + 0.2}] $y_bottom_run
-via_stack $x_input $y_bottom_run 0.2 {via2}
-rect m3 [expr {$x_input - 0.26}] [expr {$y_bottom_run - 0.26}] [expr {$x_input + 0.26}] [expr {$my + $macro_bottom + 0.2}]
-
-# gain_sel: down the channel beside the clamp, under the macro's bottom edge
-# below the clamp's run, up onto GAIN_SEL_D
-set y [sequencer_pin_y gain_sel]
-set x_input [expr {$mx + $select_input}]
-hwire m3 $x_pin_right [expr {$x_select + 0.2}] $y
-via_stack $x_select $y 0.2 {via2}
-vwire m2 $x_select [expr {$y_select_run - 0.2}] [expr {$y + 0.2}]
-hwire m2 [expr {$x_select - 0.2}] [expr {$x_input + 0.2}] $y_select_run
-via_stack $x_input $y_select_run 0.2 {via2}
-rect m3 [expr {$x_input - 0.26}] [expr {$y_select_run - 0.26}] [expr {$x_input + 0.26}] [expr {$my + $macro_bottom + 0.2}]
+# clamp and gain_sel: down the channel, under the macro's bottom edge, up
+# onto CLAMP_D and GAIN_SEL_D; gain_sel's riser and run lie outside the clamp's
+proc bottom_control {name x_riser y_run input} {
+    global mx my macro_bottom x_pin_right
+    set y [sequencer_pin_y $name]
+    set x_input [expr {$mx + $input}]
+    hwire m3 $x_pin_right [expr {$x_riser + 0.2}] $y
+    via_stack $x_riser $y 0.2 {via2}
+    vwire m2 $x_riser [expr {$y_run - 0.2}] [expr {$y + 0.2}]
+    hwire m2 [expr {$x_riser - 0.2}] [expr {$x_input + 0.2}] $y_run
+    via_stack $x_input $y_run 0.2 {via2}
+    rect m3 [expr {$x_input - 0.26}] [expr {$y_run - 0.26}] [expr {$x_input + 0.26}] [expr {$my + $macro_bottom + 0.2}]
+}
+bottom_control clamp $x_down $y_bottom_run $clamp_input
+bottom_control gain_sel $x_select $y_select_run $select_input
 
 # chip controls in from the left edge
 foreach name {en clk rst_n ready} {
@@ -275,22 +270,9 @@ place sky130_fd_sc_hd__and2_1 $ax $ay
 place [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 0.5 l 20 nf 1 guard 0] $px $py
 
 # and2 pins: li contact and via landing, in the cell's own um
-proc gate_pin {contact landing} {
-    global ax ay
-    lassign $contact xc yc
-    lassign $landing xl yl
-    set xc [expr {$ax + $xc}]
-    set yc [expr {$ay + $yc}]
-    set xl [expr {$ax + $xl}]
-    set yl [expr {$ay + $yl}]
-    rect mcon [expr {$xc - 0.085}] [expr {$yc - 0.085}] [expr {$xc + 0.085}] [expr {$yc + 0.085}]
-    rect m1 [expr {min($xc, $xl) - 0.19}] [expr {min($yc, $yl) - 0.19}] [expr {max($xc, $xl) + 0.19}] [expr {max($yc, $yl) + 0.19}]
-    via via1 [expr {$xl - 0.13}] [expr {$yl - 0.13}] [expr {$xl + 0.13}] [expr {$yl + 0.13}]
-    return [list $xl $yl]
-}
-lassign [gate_pin {0.44 1.2} {0.44 1.75}] xa ya
-lassign [gate_pin {1.165 1.2} {1.165 0.65}] xb yb
-lassign [gate_pin {2.09 1.2} {2.09 0.65}] xx yx
+lassign [pin_up $gate_at {0.44 1.2} {0.44 1.75}] xa ya
+lassign [pin_up $gate_at {1.165 1.2} {1.165 0.65}] xb yb
+lassign [pin_up $gate_at {2.09 1.2} {2.09 0.65}] xx yx
 
 # supplies: ground along the rail to the ring and on to the VSS ring;
 # supply up to met2 inside the ring and across to the VDD ring
