@@ -333,6 +333,16 @@ def plot_noise(plt, curves, folder):
     plt.close(fig)
 
 
+def control_panel(axis, time_us, data, traces):
+    for offset, (name, label, colour) in enumerate(traces):
+        axis.plot(time_us, data[name], color=colour, label=label,
+                  linewidth=1.2, linestyle=("-", "--", "-.", ":")[offset])
+    axis.set_xlabel("Time (µs)")
+    axis.set_ylabel("Control (V)")
+    axis.grid(True, alpha=0.3)
+    axis.legend(fontsize=7, loc="center right", ncol=len(traces))
+
+
 def plot_wake(plt, data, folder):
     fig, (top, bottom) = figure(plt, rows=2, heights=[3, 2])
     time_us = data["time"] * 1e6
@@ -348,15 +358,10 @@ def plot_wake(plt, data, folder):
     top.grid(True, alpha=0.3)
     top.legend(fontsize=7, loc="center")
 
-    for offset, (name, colour) in enumerate((("bias_en", "tab:green"), ("clamp", "tab:orange"),
-                                             ("ready", "tab:purple"))):
-        bottom.plot(time_us, data[name], color=colour, label=name,
-                    linewidth=1.2, linestyle=("-", "--", "-.")[offset])
     bottom.axvline(t_enable_us, color="0.4", linestyle=":", linewidth=1)
-    bottom.set_xlabel("Time (µs)")
-    bottom.set_ylabel("Control (V)")
-    bottom.grid(True, alpha=0.3)
-    bottom.legend(fontsize=7, loc="center right", ncol=3)
+    control_panel(bottom, time_us, data, (("bias_en", "bias_en", "tab:green"),
+                                         ("clamp", "clamp", "tab:orange"),
+                                         ("ready", "ready", "tab:purple")))
     save(fig, folder / "presla_wakeup.png", [data["run"]], source_note(fig, [data["run"]]))
     plt.close(fig)
 
@@ -377,14 +382,9 @@ def plot_switch(plt, data, folder):
     top.grid(True, alpha=0.3)
     top.legend(fontsize=7, loc="upper right")
 
-    for offset, (name, colour) in enumerate((("gain", "tab:gray"), ("clamp", "tab:orange"),
-                                             ("gain_sel", "tab:green"), ("ready", "tab:purple"))):
-        bottom.plot(time_us, data[name], color=colour, label=name.upper() if name in ("gain", "ready") else name,
-                    linewidth=1.2, linestyle=("-", "--", "-.", ":")[offset])
-    bottom.set_xlabel("Time (µs)")
-    bottom.set_ylabel("Control (V)")
-    bottom.grid(True, alpha=0.3)
-    bottom.legend(fontsize=7, loc="center right", ncol=4)
+    control_panel(bottom, time_us, data, (("gain", "GAIN", "tab:gray"), ("clamp", "clamp", "tab:orange"),
+                                         ("gain_sel", "gain_sel", "tab:green"),
+                                         ("ready", "READY", "tab:purple")))
     save(fig, folder / "presla_switch.png", [data["run"]], source_note(fig, [data["run"]]))
     plt.close(fig)
 
