@@ -682,3 +682,64 @@ On the drawn blocks (``sim`` below is ``signoff sim signoff/presla.toml``):
      - stress_offset −0.00004 mV at all three, stress_ratio −0.029, −0.099 and +0.0004 %, stress_sensitivity 12.0, 12.8 and 11.4 mV
 
 tests/faults/switch_gate_on_inp.patch plants a slip in the drawing alone for the row model_gain_hi: the nfet of the gate takes its gate from the INP bus, 14 um above the gate, instead of GAIN_SEL. VBC, the cascodes' gate line, runs 110 um away at the top of the stage, so no slip of this drawing reaches it.
+
+The second degeneration setting
+-------------------------------
+
+This round builds the high-gain setting of the plan's "Second degeneration setting": 4.0 V/V over ±25 mV, chosen by the new pin GAIN of presla_top (0 or open: 2.0 V/V, the specification's setting; 1: 4.0 V/V), with the same ±100 mV output span. It answers findings M1 to M4 of the plan's review. "The CI run" below is ``.ci/run`` on a clean clone with an empty HOME at 1a89ded, 2026-12-26; its sign-off runs are the source of every figure that names it, on the extracted layout unless the row says otherwise. Every locked row is judged as before, at GAIN = 0.
+
+The path R_P, gate, R_P joins S1 and S2 in parallel with 2R_S (cells/presla_input.spice). Before sizing anything else we ran the stage's schematic at every corner against the written budget, with R_P as one short res_high_po body of the array's width: ``sim transfer --schematic --at high_gain=1 --at span_in=0.025`` over vdd 1.71 and 1.89 V and vcm 0.4 and 0.6 V gave 3.964 to 4.035 V/V at tt, 3.987 to 4.062 at slow and 3.912 to 3.994 at fast with l = 0.88 um, −2.2 to +1.5 % about 4.0, inside both the measured-tracking estimate (about −4 to +2.5 %) and the row's ±6 %. The gain moves −0.30 V/V per um of R_P's length at tt, and about 0.14 of R_P's 0.24 kohm is the kit's head, which tracks the body within 1.5 % over the corners (the kit's res_high_po at w 2.85 um and five lengths, ``signoff sim`` of a scratch deck). On the schematic at tt, three parallel units of 5.1 um in place of each short body gave the same gain within 0.2 % and the same spread under mismatch, so the short body stays.
+
+The gate is an nfet_01v8_lvt of 60/0.15 um and two pfet_01v8_lvt halves of 120/0.35 um, each half in its own n-well tied to its own end of the gate, since a body at VDD added up to 0.15 V to the pfets' |V_T| at the low source levels; an inverter in the block drives the pfets. On their own it measures 16 to 40 ohm over the sources' range at every corner, under a tenth of 2R_P. Its conductance is flat within ±15 % at tt and fast but not at slow, where the nfet is off over the whole range (below, F1).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 45 50
+
+   * - #
+     - What we did
+     - Run that covers it, and its figure
+   * - M1
+     - READY is the ready register AND (gain equal to gain_sel), so it falls within a gate delay of any GAIN edge. GAIN is taken with the enable through its own two-flop synchroniser; a change while awake restarts the count, which closes the clamp, gain_sel changes only while the clamp register is 1, and the clamp opens and READY rises by the wake-up's counts. The SDC bounds GAIN into the synchroniser as EN and GAIN to READY by 70 ns.
+     - The sequencer row of the CI run: 0 failures on the RTL, the gate netlist and the hard macro's simulation model, over every order of EN and GAIN edges, GAIN at 12 phases of the clock, during the wake-up count and after READY, with READY low within 2 ns of every GAIN edge. The planted fault ready_without_gain (READY without the GAIN term) fails 77 checks on each of the three in a patched scratch copy, and the CI run's fault check catches it. On presla_top extracted with the routed sequencer in transistors, READY falls 0.83 and 0.77 ns (rising and falling GAIN; 1.15 and 1.25 ns at slow, 0.04 and 0.43 ns at fast) after the GAIN pin crosses mid-supply at tt (switch bench). Flow rows: setup 8.04 ns (GAIN to READY at slow), hold 0.105 ns.
+   * - M2
+     - The model takes the setting as a seventh port. The model bench measures R_P alone with the gate off and the gate alone with its ends held at the stage's own source level at that corner and common mode, ramped over the range that vcm 0.4 to 0.6 V gives and 20 mV past it; the model's gate is a quadratic conductance in its own sources' common mode. The stage runs a second time at the high setting over ±25 mV at the transfer bench's tolerance.
+     - model_gain_hi of the CI run: 0.0095, 0.0023 and 0.115 % at tt, slow and fast against 1 %. The planted fault switch_gate_on_inp gates the nfet from the INP bus in the drawing: the bench, which measures the gate and 2R_S with the pair's gates at VDD, sees the nfet on, the biased stage sees it off, and model_gain_hi reads 10.70 % at tt (``sim model --corner tt`` on a patched scratch copy) and fails in the CI run's fault check.
+   * - M3
+     - A transmission gate of pfet_01v8_lvt and nfet_01v8_lvt at the middle of the path, sized at the fast, 1.89 V, 0.4 V end; the gain checked at every corner first.
+     - gain_hi of the CI run: 3.964 to 4.035 V/V at tt, 3.981 to 4.056 at slow and 3.915 to 3.998 at fast over vdd 1.71 and 1.89 V and vcm 0.4 and 0.6 V, worst 3.915 V/V at fast, 1.71 V, vcm 0.4 V, against 3.76 to 4.24 (inl_hi 0.163 % at slow, 1.71 V, vcm 0.6 V, against 0.2 %). cmrr_hi: worst 79.7 dB at fast, vcm 0.4 V, sample 26 of 30 (97.7 dB at tt, 91.7 dB at slow), against 74 dB; the normal setting's cmrr in the same run is 82.6 dB at fast, vcm 0.4 V. The gate's spread over the sources' range (model bench, switch_flatness): −13.6 % at tt, +19.0 % at slow and −6.9 % at fast against ±15 %; open at slow (F1).
+   * - M4
+     - GAIN enters presla_top through a kit and2_1 with EN, whose lower nfet EN turns off, and a pull-down nfet of 0.5/20 um, about 170 kohm, gated by EN (at 0.42 um the kit's model gave NaN at slow; note "The GAIN pull-down stopped the hard macro's operating point at slow"); the and2's output is the sequencer's gain input. The datasheet and both Verilog views say that an open GAIN means 2.0 V/V.
+     - powerdown_gain of the CI run, presla_top extracted with the clock running and GAIN at the supply and at half of it: 0.167, 0.151 and 0.305 uA at tt, slow and fast with GAIN at the supply, and the same within 0.00001 uA with GAIN at half of it against 1 uA; the locked powerdown row, GAIN low, 0.167, 0.151 and 0.305 uA (0.166, 0.148 and 0.276 uA before this round; the new controls, the gate and the pull-down add their leakage).
+
+What this round found besides:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 45 50
+
+   * - #
+     - Finding
+     - Run, and what we did
+   * - F1
+     - At slow the gate's conductance spreads +19.0 % over the sources' range against the plan's ±15 %: the sources sit 0.44 to 0.64 V under the 1.71 V supply, the nfet is below its threshold over the whole range, and the pfets' conductance follows their overdrive. A wider nfet leaves slow as it is and steepens tt.
+     - The model bench's ron_spread_pct, row switch_flatness: −13.6 % at tt, +19.0 % at slow and −6.9 % at fast against ±15 %. Three attempts in the note "The high-gain gate is not flat within ±15 % at slow"; the row stays open in signoff/pending with its best figure. Its effect, the slope of R_on with common mode, is what cmrr_hi judges, and that row is met.
+   * - F2
+     - The gain's spread under mismatch doubles with the 1/gm share: in the CMRR bench's 30 samples the differential gain at the high setting spans 3.885 to 4.120 V/V over the three corners and both common modes (standard deviation 1.2 to 1.5 % of the mean at each corner), against 1.962 to 2.035 V/V (0.7 to 0.9 %). R_P's own mismatch is not the cause: on the schematic at tt, three parallel 5.1 um units in place of each short body left the spread as it was (σ 1.7 % in both, ``sim cmrr --schematic --at high_gain=1 --at vcm=0.4`` on a scratch copy). Every sample stays inside the gain_hi limits. No row judges the gain under mismatch, and the plan's gain budget counts ±0.5 % for mismatch at 3 sigma at 2.0 V/V.
+     - The CI run's cmrr and cmrr_hi runs (gain_dm of each sample, in their run logs). Stated in the datasheet beside the high-gain rows.
+   * - F3
+     - When EN falls with GAIN high, READY stays low only because the ready register clears before gain_sel: the and2 takes gain to 0 at once, and for as long as gain_sel is still 1 and the ready register still 1, READY would be 1 if gain_sel cleared first. In the routed block the ready register's clear wins by 0.20 ns at slow and 0.07 ns at fast.
+     - A one-off OpenSTA check of the routed block; said in the RTL and views/README.md. The bench cannot see it, since the kit's cell models have no delay.
+   * - F4
+     - The high setting's input-referred noise is 0.89 to 0.96 uVrms, well under the plan's estimate of about 2 uVrms.
+     - noise_hi of the CI run: 0.94, 0.89 and 0.96 uVrms at tt, slow and fast against 6 uVrms (2.80, 2.60 and 2.91 uVrms at the normal setting).
+   * - F5
+     - With GAIN high at wake-up, the setting is taken on the edge after bias_en, so the clamp opens and READY rises one clock later than with GAIN low.
+     - The sequencer bench checks both wake-ups (2, 12 and 20 cycles with GAIN low; 2, 13 and 21 with GAIN high).
+   * - F6
+     - The wiring of the R_P path, about 8.7 ohm, lowers the high gain by about 0.3 %, which no sign-off run sees, since only capacitance is extracted.
+     - The estimate in "The high-gain path drawn".
+
+The change of setting is judged on presla_top extracted with the routed sequencer acting in transistors (benches/switch.sp): with +25 mV at the input and the macro awake at 2.0 V/V, GAIN rises at 4 us and falls at 7.03 us, and switch_us is the later of the two times from the GAIN edge to the output within 0.1 % of span. In the CI run it is 1.640, 1.647 and 1.635 us at tt, slow and fast against 10 us; the output's ratio between the settings is 1.996, 1.988 and 1.999.
+
+In the CI run signoff/presla.toml ended in SIGNOFF OPEN with switch_flatness as its one open item and the other six configurations in SIGNOFF PASS; all eight planted faults were caught. ``.ci/run`` took 1734 s (953 s at the end of the last round); the change-of-setting bench on the extracted hard macro is the longest part added. The first clean-clone run of this round failed: every bench of presla_top had no operating point at slow with GAIN low, from the kit's model of the first pull-down (note "The GAIN pull-down stopped the hard macro's operating point at slow"), and the out_of_reach entries named the attempts in words where the sign-off reads their record files.

@@ -378,9 +378,9 @@ def plot_switch(plt, data, folder):
                     label=f"within 0.1 % of span, {settle:.2f} µs after the GAIN edge")
     top.set_ylabel("Output (mV)")
     top.set_title(f"Change of setting at the {SWITCH_CORNER} corner, +25 mV input, GAIN high "
-                  f"from {par['t_rise'] * 1e6:.2f} to {par['t_fall'] * 1e6:.2f} µs", fontsize=10)
+                  f"{par['t_rise'] * 1e6:.2f} to {par['t_fall'] * 1e6:.2f} µs", fontsize=9)
     top.grid(True, alpha=0.3)
-    top.legend(fontsize=7, loc="upper right")
+    top.legend(fontsize=7, loc="upper left")
 
     control_panel(bottom, time_us, data, (("gain", "GAIN", "tab:gray"), ("clamp", "clamp", "tab:orange"),
                                          ("gain_sel", "gain_sel", "tab:green"),
