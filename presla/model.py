@@ -94,17 +94,20 @@ PARAMETER_KEYS = (
 )
 
 # DECKS
-RESISTORS = """PRESLA model bench, R_S and R_D with the tails off
-.include {header}
+# The stage with its tails off: bias lines and the pair's gates at the supply, GAIN_SEL as given.
+TAILS_OFF = """.include {header}
 .include {netlist}
 VDD vdd 0 {{vdd}}
 VBT vbt 0 {{vdd}}
 VBC vbc 0 {{vdd}}
 VGP inp 0 {{vdd}}
 VGN inn 0 {{vdd}}
-VGS gain_sel 0 0
+VGS gain_sel 0 {gain_sel}
 XIN vdd 0 inp inn outp outn vbt vbc gain_sel presla_input
+"""
 
+RESISTORS = """PRESLA model bench, R_S and R_D with the tails off
+""" + TAILS_OFF.replace("{gain_sel}", "0") + """
 * TEST CURRENTS
 * the gates sit at the supply, so the pair is off and each test current has one path
 VS2 xin.s2 0 {rs_voltage}
@@ -229,16 +232,7 @@ let vscm = (v(xin.s1) + v(xin.s2)) / 2
 wrdata common.dat vicm vocm vscm"""
 
 PATH_RESISTORS = """PRESLA model bench, R_P with the gate off and the tails off
-.include {header}
-.include {netlist}
-VDD vdd 0 {{vdd}}
-VBT vbt 0 {{vdd}}
-VBC vbc 0 {{vdd}}
-VGP inp 0 {{vdd}}
-VGN inn 0 {{vdd}}
-VGS gain_sel 0 0
-XIN vdd 0 inp inn outp outn vbt vbc gain_sel presla_input
-
+""" + TAILS_OFF.replace("{gain_sel}", "0") + """
 * ENDS
 * S1 and S2 sit a test voltage above P1 and P2, which are held at the stage's source level, so
 * each R_P carries its own current and 2R_S and the gate carry none
@@ -259,16 +253,7 @@ wrdata path_resistors.dat rp1 rp2
 """
 
 GATE = """PRESLA model bench, the high-gain gate over the sources' range with the tails off
-.include {header}
-.include {netlist}
-VDD vdd 0 {{vdd}}
-VBT vbt 0 {{vdd}}
-VBC vbc 0 {{vdd}}
-VGP inp 0 {{vdd}}
-VGN inn 0 {{vdd}}
-VGS gain_sel 0 {{vdd}}
-XIN vdd 0 inp inn outp outn vbt vbc gain_sel presla_input
-
+""" + TAILS_OFF.replace("{gain_sel}", "{{vdd}}") + """
 * ENDS
 * each source is held with the gate's end beside it, so R_P carries nothing and the gate's
 * current is the only one between P1 and P2; the ends ramp together across the sources' range
