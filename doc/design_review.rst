@@ -725,7 +725,7 @@ What this round found besides:
      - At slow the gate's conductance spreads +19.0 % over the sources' range against the plan's ±15 %: the sources sit 0.44 to 0.64 V under the 1.71 V supply, the nfet is below its threshold over the whole range, and the pfets' conductance follows their overdrive. A wider nfet leaves slow as it is and steepens tt.
      - The model bench's ron_spread_pct, row switch_flatness: −13.6 % at tt, +19.0 % at slow and −6.9 % at fast against ±15 %. Three attempts in the note "The high-gain gate is not flat within ±15 % at slow"; the row stays open in signoff/pending with its best figure. Its effect, the slope of R_on with common mode, is what cmrr_hi judges, and that row is met.
    * - F2
-     - The gain's spread under mismatch doubles with the 1/gm share: in the CMRR bench's 30 samples the differential gain at the high setting spans 3.885 to 4.120 V/V over the three corners and both common modes (standard deviation 1.2 to 1.5 % of the mean at each corner), against 1.962 to 2.035 V/V (0.7 to 0.9 %). R_P's own mismatch is not the cause: on the schematic at tt, three parallel 5.1 um units in place of each short body left the spread as it was (σ 1.7 % in both, ``sim cmrr --schematic --at high_gain=1 --at vcm=0.4`` on a scratch copy). Every sample stays inside the gain_hi limits. No row judges the gain under mismatch, and the plan's gain budget counts ±0.5 % for mismatch at 3 sigma at 2.0 V/V.
+     - The gain's spread under mismatch grows with the 1/gm share, about 1.7 times: in the CMRR bench's 30 samples the differential gain at the high setting spans 3.885 to 4.120 V/V over the three corners and both common modes (standard deviation 1.2 to 1.5 % of the mean at each corner), against 1.962 to 2.035 V/V (0.7 to 0.9 %). R_P's own mismatch is not the cause: on the schematic at tt, three parallel 5.1 um units in place of each short body left the spread as it was (σ 1.7 % in both, ``sim cmrr --schematic --at high_gain=1 --at vcm=0.4`` on a scratch copy). Every sample stays inside the gain_hi limits. No row judges the gain under mismatch, and the plan's gain budget counts ±0.5 % for mismatch at 3 sigma at 2.0 V/V.
      - The CI run's cmrr and cmrr_hi runs (gain_dm of each sample, in their run logs). Stated in the datasheet beside the high-gain rows.
    * - F3
      - When EN falls with GAIN high, READY stays low only because the ready register clears before gain_sel: the and2 takes gain to 0 at once, and for as long as gain_sel is still 1 and the ready register still 1, READY would be 1 if gain_sel cleared first. In the routed block the ready register's clear wins by 0.20 ns at slow and 0.07 ns at fast.

@@ -100,6 +100,8 @@ The project adds rows of its own to the same run, which gate CI like the specifi
 | stress_ratio | within ±1 % | −0.099 % | slow | finger-level copy of the drawing with each finger's sa and sb |
 | stress_sensitivity | ≥ 2 mV | 11.4 mV | fast | finger-level copy of the drawing with each finger's sa and sb |
 
+The headroom rows cover the tails, their cascodes and the pair at both ends and the centre of the ±50 mV sweep over the supply and common-mode ranges. The stress rows cover the edge stress of each finger's place in its active area, which the extracted netlists do not carry: the offset it leaves, the tails' current against four times the tail reference's, and the bench's own sensitivity.
+
 The high-gain setting, GAIN high, has rows of its own in the same run, which gate CI like the rest. Gain and INL are swept over ±25 mV at 1.71 and 1.89 V and at vcm 0.4 and 0.6 V at every corner.
 
 | Row | Limit | Worst | Where | Range over corners | Source |
@@ -113,9 +115,7 @@ The high-gain setting, GAIN high, has rows of its own in the same run, which gat
 | powerdown_gain | ≤ 1 µA, GAIN at the supply and at half of it | 0.305 µA | fast, GAIN at the supply | 0.151 to 0.305 | extracted hard macro presla_top, clock running |
 | switch_flatness | gate's conductance within ±15 % over the sources' range | +19.0 %, not met | slow | −13.6 to +19.0 % | model bench, the gate alone on the extracted stage |
 
-switch_flatness is the one row of the run that is not met; it stands in signoff/pending with its three attempts. At slow the gate's nfet is below its threshold over the whole range of the sources, so the pfets alone conduct and their conductance follows the source level. Its effect on the common-mode rejection is what cmrr_hi judges. Under mismatch the high gain spreads about twice as far as the normal one: over the 30 samples of the CMRR runs it spans 3.885 to 4.120 V/V (standard deviation 1.2 to 1.5 % of the mean at each corner) against 1.962 to 2.035 V/V at the normal setting, every sample inside the gain_hi limits; no row judges the gain under mismatch. The wiring of the R_P path, about 8.7 ohm by Magic's resistance extraction, lowers the high gain by about 0.3 %, which the capacitance-only extraction does not carry.
-
-The headroom rows cover the tails, their cascodes and the pair at both ends and the centre of the ±50 mV sweep over the supply and common-mode ranges. The stress rows cover the edge stress of each finger's place in its active area, which the extracted netlists do not carry: the offset it leaves, the tails' current against four times the tail reference's, and the bench's own sensitivity.
+switch_flatness is the one row of the run that is not met; it stands in signoff/pending with its three attempts. At slow the gate's nfet is below its threshold over the whole range of the sources, so the pfets alone conduct and their conductance follows the source level. Its effect on the common-mode rejection is what cmrr_hi judges. Under mismatch the high gain spreads about 1.7 times as far as the normal one: over the 30 samples of the CMRR runs it spans 3.885 to 4.120 V/V (standard deviation 1.2 to 1.5 % of the mean at each corner) against 1.962 to 2.035 V/V at the normal setting, every sample inside the gain_hi limits; no row judges the gain under mismatch. The wiring of the R_P path, about 8.7 ohm by Magic's resistance extraction, lowers the high gain by about 0.3 %, which the capacitance-only extraction does not carry.
 
 The long records of the model, a 0.1 mV bridge ramp and a 4 s noise record at each corner, are in doc/sweep.md with the run that made them.
 
