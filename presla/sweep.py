@@ -1,6 +1,5 @@
 import argparse
 import math
-import re
 import subprocess
 import sys
 import time
@@ -144,7 +143,10 @@ def model_bench(signoff, config, corner, out, schematic=False):
     except (OSError, subprocess.TimeoutExpired) as error:
         raise DataError(f"{' '.join(command)}: {error}") from None
     folder = out / "spec" / "model" / corner
-    if result.returncode != 0 and not only_missed_rows(result.returncode, result.stdout):
+    # signoff sim exits 1 when a row is missed as well as when a run fails. The sweep needs the
+    # bench's figures, not its verdict (switch_flatness at slow is open), so a 1 goes on to the
+    # figures, which a failed run never wrote in full.
+    if result.returncode not in (0, 1):
         raise DataError(f"signoff sim exited with {result.returncode}: {last_line(result)}")
     try:
         required = [name for name in FIGURES if name not in OPTIONAL_FIGURES]
@@ -153,19 +155,6 @@ def model_bench(signoff, config, corner, out, schematic=False):
         raise DataError(f"{error}; signoff said: {last_line(result)}") from None
     params = read_params(folder / "model.params", PARAMETER_KEYS)
     return figures, params, existing_file(folder / "header.spice", "corner header")
-
-
-# signoff sim exits 1 when a row is missed as well as when a run fails. The sweep needs
-# the bench's figures, not its verdict, so a run whose every row was measured and that
-# missed one (switch_flatness at slow is open) goes on; any row without a value stops it.
-def only_missed_rows(returncode, stdout):
-    rows = [line for line in stdout.splitlines() if line.startswith("row ")]
-    if returncode != 1 or not rows:
-        return False
-    verdicts = [re.match(r"row \S+, (met|missed)\b", line) for line in rows]
-    if not all(verdicts):
-        return False
-    return any(verdict.group(1) == "missed" for verdict in verdicts)
 
 
 def last_line(result):

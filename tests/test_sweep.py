@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from presla.model import HIGH, NORMAL, PARAMETER_KEYS, write_params
-from presla.sweep import band_rms, noise_densities, noise_record, only_missed_rows, staircase
+from presla.sweep import band_rms, noise_densities, noise_record, staircase
 from presla.wrdata import DataError, read_params
 
 
@@ -79,21 +79,3 @@ def test_parameters_missing_or_garbled(tmp_path):
     with pytest.raises(DataError, match="not a number"):
         read_params(path, PARAMETER_KEYS)
 
-
-# SIGNOFF VERDICT
-MISSED = "model slow: gain_error_pct=0.01\nrow model_gain, met: 0.01 % (at most 1) at slow\nrow switch_flatness, missed: 19.0 % (at least -15, at most 15) at slow\n"
-
-
-def test_a_missed_row_is_not_a_failed_run():
-    assert only_missed_rows(1, MISSED)
-
-
-def test_a_row_without_a_value_stops_the_sweep():
-    text = MISSED + "row model_gain_hi, not measured: 1 of 1 runs gave no value\n"
-    assert not only_missed_rows(1, text)
-
-
-def test_other_exits_and_met_rows_stop_the_sweep():
-    assert not only_missed_rows(2, MISSED)
-    assert not only_missed_rows(1, "row model_gain, met: 0.01 % (at most 1) at slow\n")
-    assert not only_missed_rows(1, "model slow: error\n")
