@@ -32,7 +32,7 @@ flow:
 	tclsh flow/presla_seq.tcl
 
 # TESTS
-test: pytest seq-test seq-test-netlist seq-test-model signoff
+test: pytest seq-test seq-test-netlist seq-test-model seq-test-power-up signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests

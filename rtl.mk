@@ -21,16 +21,19 @@ SEQ_RTL     := rtl/presla_seq.sv
 SEQ_COSIM   := $(SEQ_BUILD)/presla_seq_cosim.vvp
 SEQ_NETLIST := $(SEQ_BUILD)/presla_seq.v
 SEQ_SPICE   := $(SEQ_BUILD)/presla_seq_cells.spice
-SEQ_BENCH   := $(SEQ_BUILD)/presla_seq_tb.vvp
-SEQ_BENCH_NETLIST := $(SEQ_BUILD)/presla_seq_tb_netlist.vvp
 SEQ_LOADS   := $(SEQ_BUILD)/presla_seq_loads.svh
-SEQ_BENCH_MODEL := $(SEQ_BUILD)/presla_seq_tb_model.vvp
 SEQ_TOP_MODEL   := build/top/presla_top_model.sv
 
-# The sequencer bench of the sign-off sets these to its run folder.
-SEQ_TEST_LOG         := $(SEQ_BUILD)/presla_seq_tb.log
-SEQ_TEST_NETLIST_LOG := $(SEQ_BUILD)/presla_seq_tb_netlist.log
-SEQ_TEST_MODEL_LOG   := $(SEQ_BUILD)/presla_seq_tb_model.log
+# BENCHES
+# presla_seq_tb is the main bench; presla_seq_power_up_tb holds RST_N and EN low from time zero.
+# The sequencer bench of the sign-off sets the images and logs to its run folder.
+SEQ_TB               := presla_seq_tb
+SEQ_BENCH            := $(SEQ_BUILD)/$(SEQ_TB).vvp
+SEQ_BENCH_NETLIST    := $(SEQ_BUILD)/$(SEQ_TB)_netlist.vvp
+SEQ_BENCH_MODEL      := $(SEQ_BUILD)/$(SEQ_TB)_model.vvp
+SEQ_TEST_LOG         := $(SEQ_BUILD)/$(SEQ_TB).log
+SEQ_TEST_NETLIST_LOG := $(SEQ_BUILD)/$(SEQ_TB)_netlist.log
+SEQ_TEST_MODEL_LOG   := $(SEQ_BUILD)/$(SEQ_TB)_model.log
 
 # The functional kit models need both defines. Each build names its root with
 # -s, because every unused cell of the kit library would otherwise be a root
@@ -39,7 +42,7 @@ SEQ_IVERILOG_FLAGS := -g2012 -Wall -DFUNCTIONAL -DUNIT_DELAY=\#1
 
 seq_need = command -v $(1) >/dev/null 2>&1 || { echo "rtl.mk: $(1) not found" >&2; exit 1; }
 
-.PHONY: seq-cosim seq-netlist seq-test seq-test-netlist seq-test-model
+.PHONY: seq-cosim seq-netlist seq-test seq-test-netlist seq-test-model seq-test-power-up
 
 # COSIMULATION MODEL
 seq-cosim: $(SEQ_COSIM)
@@ -81,17 +84,17 @@ seq-test: $(SEQ_BENCH)
 	 cat $(SEQ_TEST_LOG); \
 	 test $$status -eq 0 && grep -qx 'failures = 0' $(SEQ_TEST_LOG)
 
-$(SEQ_BENCH): tb/presla_seq_tb.sv $(SEQ_RTL) $(SEQ_KIT_VERILOG)
+$(SEQ_BENCH): tb/$(SEQ_TB).sv $(SEQ_RTL) $(SEQ_KIT_VERILOG)
 	@$(call seq_need,$(IVERILOG))
 	@mkdir -p $(@D)
-	$(IVERILOG) $(SEQ_IVERILOG_FLAGS) -s presla_seq_tb -o $@ $(filter %.sv %.v,$^)
+	$(IVERILOG) $(SEQ_IVERILOG_FLAGS) -s $(SEQ_TB) -o $@ $(filter %.sv %.v,$^)
 
 # The same bench on the Yosys netlist, with the kit's functional cell models.
-seq-test-netlist: $(SEQ_NETLIST) $(SEQ_LOADS) tb/presla_seq_tb.sv $(SEQ_KIT_VERILOG)
+seq-test-netlist: $(SEQ_NETLIST) $(SEQ_LOADS) tb/$(SEQ_TB).sv $(SEQ_KIT_VERILOG)
 	@$(call seq_need,$(IVERILOG))
 	@$(call seq_need,$(VVP))
-	$(IVERILOG) $(SEQ_IVERILOG_FLAGS) -Wno-timescale -DPRESLA_SEQ_NETLIST -I$(SEQ_BUILD) -s presla_seq_tb \
-	  -o $(SEQ_BENCH_NETLIST) tb/presla_seq_tb.sv $(SEQ_NETLIST) $(SEQ_KIT_VERILOG)
+	$(IVERILOG) $(SEQ_IVERILOG_FLAGS) -Wno-timescale -DPRESLA_SEQ_NETLIST -I$(SEQ_BUILD) -s $(SEQ_TB) \
+	  -o $(SEQ_BENCH_NETLIST) tb/$(SEQ_TB).sv $(SEQ_NETLIST) $(SEQ_KIT_VERILOG)
 	@$(VVP) -n $(SEQ_BENCH_NETLIST) > $(SEQ_TEST_NETLIST_LOG) 2>&1; status=$$?; \
 	 cat $(SEQ_TEST_NETLIST_LOG); \
 	 test $$status -eq 0 && grep -qx 'failures = 0' $(SEQ_TEST_NETLIST_LOG)
@@ -103,12 +106,16 @@ $(SEQ_LOADS): $(SEQ_NETLIST) tb/register_loads.awk
 	mv $@.part $@
 
 # The same bench on the hard macro's simulation model, which top.mk assembles.
-seq-test-model: $(SEQ_TOP_MODEL) tb/presla_seq_tb.sv $(SEQ_KIT_VERILOG)
+seq-test-model: $(SEQ_TOP_MODEL) tb/$(SEQ_TB).sv $(SEQ_KIT_VERILOG)
 	@$(call seq_need,$(IVERILOG))
 	@$(call seq_need,$(VVP))
 	@mkdir -p $(SEQ_BUILD)
-	$(IVERILOG) $(SEQ_IVERILOG_FLAGS) -DPRESLA_TOP_MODEL -s presla_seq_tb \
-	  -o $(SEQ_BENCH_MODEL) tb/presla_seq_tb.sv $(SEQ_TOP_MODEL) $(SEQ_KIT_VERILOG)
+	$(IVERILOG) $(SEQ_IVERILOG_FLAGS) -DPRESLA_TOP_MODEL -s $(SEQ_TB) \
+	  -o $(SEQ_BENCH_MODEL) tb/$(SEQ_TB).sv $(SEQ_TOP_MODEL) $(SEQ_KIT_VERILOG)
 	@$(VVP) -n $(SEQ_BENCH_MODEL) > $(SEQ_TEST_MODEL_LOG) 2>&1; status=$$?; \
 	 cat $(SEQ_TEST_MODEL_LOG); \
 	 test $$status -eq 0 && grep -qx 'failures = 0' $(SEQ_TEST_MODEL_LOG)
+
+# The power-up bench on the same three views.
+seq-test-power-up:
+	$(MAKE) seq-test seq-test-netlist seq-test-model SEQ_TB=presla_seq_power_up_tb
