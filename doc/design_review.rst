@@ -743,3 +743,17 @@ What this round found besides:
 The change of setting is judged on presla_top extracted with the routed sequencer acting in transistors (benches/switch.sp): with +25 mV at the input and the macro awake at 2.0 V/V, GAIN rises at 4 us and falls at 7.03 us, and switch_us is the later of the two times from the GAIN edge to the output within 0.1 % of span. In the CI run it is 1.640, 1.647 and 1.635 us at tt, slow and fast against 10 us; the output's ratio between the settings is 1.996, 1.988 and 1.999.
 
 In the CI run signoff/presla.toml ended in SIGNOFF OPEN with switch_flatness as its one open item and the other six configurations in SIGNOFF PASS; all eight planted faults were caught. ``.ci/run`` took 1734 s (953 s at the end of the last round); the change-of-setting bench on the extracted hard macro is the longest part added. The first clean-clone run of this round failed: every bench of presla_top had no operating point at slow with GAIN low, from the kit's model of the first pull-down (note "The GAIN pull-down stopped the hard macro's operating point at slow"), and the out_of_reach entries named the attempts in words where the sign-off reads their record files.
+
+Later findings
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 45 50
+
+   * - #
+     - Finding
+     - Bench, and what we did
+   * - R1
+     - The RTL ignored a clear held low from time zero, leaving the clamp and READY unknown after release.
+     - tb/presla_seq_power_up_tb.sv, in the sequencer row; clear_n is now an always_comb (note "The sequencer's RTL missed a clear held from time zero").

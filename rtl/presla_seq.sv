@@ -47,7 +47,10 @@ module presla_seq #(
         .GCLK (gated_clock)
     );
 
-    assign clear_n = rst_n & en;
+    // always_comb, not a continuous assignment: it runs once at time zero after
+    // the registers wait on the clear, so a clear held low from power-up still
+    // reaches them as a fall from x to 0.
+    always_comb clear_n = rst_n & en;
 
     // ENABLE SYNCHRONISER
     always_ff @(posedge gated_clock or negedge clear_n) begin

@@ -528,8 +528,9 @@ module presla_seq_tb;
     // POWER-UP
     // The sequencer has no power-on clear, so its registers and its clock gate's latch come up in
     // any state. load_state puts one there while the clock is stopped high, so that the latch holds
-    // what it is given, and while rst_n and en are high. The RTL and the kit's flop models act on a
-    // clear only at its edge, so the clear must come after the state for either to see it.
+    // what it is given, and while rst_n and en are high. The RTL's registers act on the clear's
+    // falling edge and the kit's flops take no clocked bit while it is low, so the clear comes after
+    // the state. tb/presla_seq_power_up_tb.sv holds the clear from time zero instead.
     function automatic logic [STATE_BITS-1:0] loaded_state();
         return {`SEQUENCER.sync_first, `SEQUENCER.bias_en, `SEQUENCER.count,
                 `SEQUENCER.clamp, `SEQUENCER.ready_register, `SEQUENCER.gain_first,

@@ -97,7 +97,7 @@ Every figure below is from the sign-off run `signoff run signoff/presla.toml` th
 | function | 1.88 to 2.12 V/V | 1.989 V/V | fast | 1.989 to 1.995 | the macro; sequencer in cosimulation |
 | startup | ≤ 10 us | 2.17 us | slow | 2.00 to 2.17 | bias core, cascode bias and input stage, each alone |
 | model_gain | ≤ 1 % | 0.056 % | fast | 0.0004 to 0.056 | bias core, cascode bias and input stage, each alone |
-| sequencer | 0 failed checks | 0 | RTL, gate netlist and the hard macro's simulation model in Icarus, power-up states included | | none (logic) |
+| sequencer | 0 failed checks | 0 | RTL, gate netlist and the hard macro's simulation model in Icarus, power-up states and a clear held from time zero included | | none (logic) |
 | flow_setup | ≥ 0 ns | 8.04 ns | ss Liberty, GAIN to READY | slow 8.04, fast 9.34 | none (routed sequencer) |
 | flow_hold | ≥ 0 ns | 0.105 ns | ff Liberty | slow 0.574, fast 0.105 | none (routed sequencer) |
 | flow_violations | 0 | 0 | router, antenna check and KLayout DRC | | none (routed sequencer) |
@@ -164,7 +164,7 @@ The planted faults of signoff/presla.toml are patches in tests/faults: the clamp
 make          # builds the sequencer models and netlists, the routed sequencer, every layout, the hard macro with its LEF, Liberty and Verilog views, and the model, then runs the macro bench at typical
 make model    # compiles the Verilog-A model of the input stage, model/presla.va, to build/model/presla.osdi
 make sweep    # the model bench at tt, slow and fast, then the model's slow bridge ramp and long noise record at both settings, into doc/sweep.md (SWEEP_FLAGS=--schematic for the schematics)
-make test     # pytest, the sequencer bench in Icarus (RTL, netlist and the hard macro's model), signoff run on each configuration, the open list
+make test     # pytest, the sequencer's two benches in Icarus (RTL, netlist and the hard macro's model), signoff run on each configuration, the open list
 make flow     # the sequencer through the stock OpenROAD flow to GDS, then its slack at slow and fast and its violations (flow/README.md)
 make top-views  # the hard macro's Liberty views at slow, typical and fast, read back by OpenSTA, and its Verilog views (views/README.md)
 make plots    # the datasheet curves in doc/ from build/signoff/presla, or from the folders in PLOT_RUNS

@@ -70,7 +70,7 @@ Every row of the specification's limit table is listed below with its worst figu
 | function | 1.88 to 2.12 V/V | 1.989 V/V | fast | extracted macro, sequencer RTL by cosimulation |
 | startup | ≤ 10 µs | 2.17 µs | slow | extracted blocks, with a kit buffer on the enable |
 | model_gain | ≤ 1 % | 0.056 % | fast | model against the extracted blocks |
-| sequencer | 0 failed checks | 0 | RTL, gate netlist and the hard macro's simulation model, from reset and from loaded power-up states | sequencer in Icarus |
+| sequencer | 0 failed checks | 0 | RTL, gate netlist and the hard macro's simulation model, from reset, from loaded power-up states and with RST_N held low from time zero | sequencer in Icarus |
 | flow_setup | ≥ 0 ns | 8.04 ns | ss Liberty at 1.60 V, GAIN to READY | sequencer layout from the stock OpenROAD flow |
 | flow_hold | ≥ 0 ns | 0.105 ns | ff Liberty at 1.95 V | sequencer layout from the stock OpenROAD flow |
 | flow_violations | 0 | 0 | router, antenna check, KLayout DRC | sequencer layout from the stock OpenROAD flow |
