@@ -33,17 +33,17 @@ The chip holds RST_N low until VDD is within range (1.71 to 1.89 V): the sequenc
 | Simulation | build/top/presla_top_model.sv | the sequencer's RTL inside, OUTP and OUTN undriven (views/presla_top_model.sv) |
 | Schematic | cells/presla_top.spice | the analog macro and the routed sequencer, whose netlist make writes as SPICE from the flow's final Verilog (synth/presla_seq_routed.ys) |
 
-signoff/presla_top.toml judges the hard macro as one cell: DRC in KLayout's and Magic's rules, LVS that compares the routed sequencer's transistors with its netlist too, extraction, the LEF, and the locked function row through the bench top, which drives CLK, EN and RST_N through kit buffers from a bench supply and runs the wake-up with the whole cell extracted and the sequencer acting in transistors. The figures are from its run in CI (`.ci/run` on a clean clone at 1a89ded, 2026-12-26), where it ended in SIGNOFF PASS; the power-down rows and switch_us of signoff/presla.toml are judged on presla_top extracted as well.
+signoff/presla_top.toml judges the hard macro as one cell: DRC in KLayout's and Magic's rules, LVS that compares the routed sequencer's transistors with its netlist too, extraction, the LEF, and the locked function row through the bench top, which drives CLK, EN and RST_N through kit buffers from a bench supply and runs the wake-up with the whole cell extracted and the sequencer acting in transistors. The figures are from its run in CI (`.ci/run` on a clean clone at 4468e6b, 2026-12-26), where it ended in SIGNOFF PASS; the power-down rows and switch_us of signoff/presla.toml are judged on presla_top extracted as well.
 
 | Check or figure | Limit | tt | slow | fast |
 |---|---|---|---|---|
 | function, gain after wake-up | 1.88 to 2.12 V/V | 1.995 | 1.991 | 1.989 |
-| wake-up, EN to the output within 0.1 % of span | (≤ 10 us in the analog macro's row) | 1.376 us | 1.384 us | 1.369 us |
+| wake-up, EN to the output within 0.1 % of span | (≤ 10 us in the analog macro's row) | 1.376 us | 1.385 us | 1.369 us |
 | READY after EN | | 2.112 us | 2.113 us | 2.111 us |
-| supply current awake, clock running | (≤ 260 uA at tt in the analog macro's row) | 206.7 uA | 158.5 uA | 264.8 uA |
-| powerdown, EN low, clock running | ≤ 1 uA | 0.167 uA | 0.151 uA | 0.305 uA |
+| supply current awake, clock running | (≤ 260 uA at tt in the analog macro's row) | 206.7 uA | 158.7 uA | 264.7 uA |
+| powerdown, EN low, clock running | ≤ 1 uA | 0.167 uA | 0.151 uA | 0.303 uA |
 | change of setting, GAIN edge to the output within 0.1 % of span | ≤ 10 us (switch_us) | 1.640 us | 1.647 us | 1.635 us |
-| READY low after a GAIN edge, rising and falling | | 0.83, 0.77 ns | 1.15, 1.25 ns | 0.04, 0.43 ns |
+| READY low after a GAIN edge, rising and falling | | 0.85, 0.69 ns | 1.20, 1.24 ns | 0.04, 0.41 ns |
 | DRC, KLayout and Magic rules | none | none | | |
 | LVS | match | 824 devices and 11 ports | | |
 | LEF | true of the layout | size, pins and cover pass | | |
@@ -90,16 +90,16 @@ Every figure below is from the sign-off run `signoff run signoff/presla.toml` th
 | noise_typical (stretch) | ≤ 3.5 uVrms at tt | 2.80 uVrms | tt | | the macro |
 | cmrr | ≥ 74 dB | 82.6 dB | fast, vcm 0.4 V, sample 20 of 30 | 82.6 to 110.5 | the macro |
 | offset (stretch) | ≤ 3 mV | 0.833 mV | tt, sample 2 of 30 | judged at tt | the macro |
-| wakeup | ≤ 10 us | 1.39 us | slow | 1.37 to 1.39 | the macro; sequencer in cosimulation |
-| powerdown | ≤ 1 uA | 0.305 uA | fast | 0.151 to 0.305 | the hard macro presla_top; routed sequencer in transistors |
+| wakeup | ≤ 10 us | 1.38 us | slow | 1.37 to 1.38 | the macro; sequencer in cosimulation |
+| powerdown | ≤ 1 uA | 0.303 uA | fast | 0.151 to 0.303 | the hard macro presla_top; routed sequencer in transistors |
 | supply | ≤ 260 uA at tt | 200.6 uA | tt | | the macro; sequencer in cosimulation |
 | function_typical | 1.88 to 2.12 V/V at tt | 1.995 V/V | tt | | the macro; sequencer in cosimulation |
 | function | 1.88 to 2.12 V/V | 1.989 V/V | fast | 1.989 to 1.995 | the macro; sequencer in cosimulation |
 | startup | ≤ 10 us | 2.17 us | slow | 2.00 to 2.17 | bias core, cascode bias and input stage, each alone |
 | model_gain | ≤ 1 % | 0.056 % | fast | 0.0004 to 0.056 | bias core, cascode bias and input stage, each alone |
 | sequencer | 0 failed checks | 0 | RTL, gate netlist and the hard macro's simulation model in Icarus, power-up states and a clear held from time zero included | | none (logic) |
-| flow_setup | ≥ 0 ns | 8.04 ns | ss Liberty, GAIN to READY | slow 8.04, fast 9.34 | none (routed sequencer) |
-| flow_hold | ≥ 0 ns | 0.105 ns | ff Liberty | slow 0.574, fast 0.105 | none (routed sequencer) |
+| flow_setup | ≥ 0 ns | 8.05 ns | ss Liberty, GAIN to READY | slow 8.05, fast 9.34 | none (routed sequencer) |
+| flow_hold | ≥ 0 ns | 0.106 ns | ff Liberty | slow 0.576, fast 0.106 | none (routed sequencer) |
 | flow_violations | 0 | 0 | router, antenna check and KLayout DRC | | none (routed sequencer) |
 
 The project's own rows are judged in the same run and gate CI like the specification's. The headroom rows take V_dsat from replica kit fingers that copy the extracted nodes; the stress rows simulate finger-level copies of the drawn pair, tails, cascodes and tail reference with each finger's sa and sb, which Magic's extraction does not carry.
@@ -123,7 +123,7 @@ The high-gain setting, GAIN high, has rows of its own in the same run (doc/datas
 | cmrr_hi | ≥ 74 dB | 79.7 dB | fast, vcm 0.4 V, sample 26 of 30 | 79.7 to 123.5 | the extracted macro |
 | switch_us | ≤ 10 us | 1.647 us | slow | 1.635 to 1.647 | the extracted hard macro presla_top; routed sequencer in transistors |
 | model_gain_hi | ≤ 1 % | 0.115 % | fast | 0.0023 to 0.115 | bias core, cascode bias and input stage, each alone |
-| powerdown_gain | ≤ 1 uA with GAIN high or at half the supply | 0.305 uA | fast, GAIN at the supply | 0.151 to 0.305 | the extracted hard macro presla_top |
+| powerdown_gain | ≤ 1 uA with GAIN high or at half the supply | 0.306 uA | fast, GAIN at half the supply | 0.151 to 0.306 | the extracted hard macro presla_top |
 | switch_flatness | within ±15 % | +19.0 %, not met | slow | −13.6 to +19.0 % | the gate alone on the extracted stage |
 
 Gain and INL are swept over vdd 1.71 and 1.89 V and vcm 0.4 and 0.6 V; noise runs from 10 Hz to 10 kHz with the bridge resistors noiseless; wake-up is from the enable edge to the output within 0.1 % of span, with the sequencer acting; power-down has en low and the 10 MHz clock running; start-up is from the start of a 2 us supply ramp.

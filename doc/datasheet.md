@@ -53,7 +53,7 @@ The sign-off corners are tt (1.8 V, 27 °C), slow (ss, 1.71 V, −40 °C, resist
 
 ## Performance
 
-Every row of the specification's limit table is listed below with its worst figure over the corners and where it occurs. All figures are from one sign-off run, `signoff run signoff/presla.toml` as `make test` runs it under `.ci/run` on a clean clone (1a89ded, 2026-12-26, build/signoff/presla). "Extracted macro" means that the analog macro is simulated as extracted from its layout as one flat cell (capacitance only): the four blocks, the three control buffers and the wiring. "Extracted blocks" means that the bench instantiates the bias core, the cascode bias and the input stage directly, each extracted from its own layout. Gain and INL are swept at 1.71 and 1.89 V and at vcm 0.4 and 0.6 V at every corner.
+Every row of the specification's limit table is listed below with its worst figure over the corners and where it occurs. All figures are from one sign-off run, `signoff run signoff/presla.toml` as `make test` runs it under `.ci/run` on a clean clone (4468e6b, 2026-12-26, build/signoff/presla). "Extracted macro" means that the analog macro is simulated as extracted from its layout as one flat cell (capacitance only): the four blocks, the three control buffers and the wiring. "Extracted blocks" means that the bench instantiates the bias core, the cascode bias and the input stage directly, each extracted from its own layout. Gain and INL are swept at 1.71 and 1.89 V and at vcm 0.4 and 0.6 V at every corner.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
@@ -61,8 +61,8 @@ Every row of the specification's limit table is listed below with its worst figu
 | inl | ≤ 0.1 % of span | 0.082 % | slow, 1.71 V, vcm 0.4 V | extracted macro |
 | noise | ≤ 6 µVrms, 10 Hz to 10 kHz | 2.91 µVrms | fast | extracted macro, .noise |
 | cmrr | ≥ 74 dB at 1 kHz | 82.6 dB | fast, vcm 0.4 V, sample 20 of 30 | extracted macro |
-| wakeup | ≤ 10 µs | 1.39 µs | slow | extracted macro, sequencer RTL by cosimulation |
-| powerdown | ≤ 1 µA | 0.305 µA | fast | extracted hard macro presla_top, routed sequencer in transistors, clock running |
+| wakeup | ≤ 10 µs | 1.38 µs | slow | extracted macro, sequencer RTL by cosimulation |
+| powerdown | ≤ 1 µA | 0.303 µA | fast | extracted hard macro presla_top, routed sequencer in transistors, clock running |
 | supply | ≤ 260 µA at tt | 200.6 µA | tt | extracted macro, sequencer RTL by cosimulation |
 | offset (stretch) | ≤ 3 mV | 0.833 mV | tt, sample 2 of 30 | extracted macro |
 | noise_typical (stretch) | ≤ 3.5 µVrms at tt | 2.80 µVrms | tt | extracted macro, .noise |
@@ -71,8 +71,8 @@ Every row of the specification's limit table is listed below with its worst figu
 | startup | ≤ 10 µs | 2.17 µs | slow | extracted blocks, with a kit buffer on the enable |
 | model_gain | ≤ 1 % | 0.056 % | fast | model against the extracted blocks |
 | sequencer | 0 failed checks | 0 | RTL, gate netlist and the hard macro's simulation model, from reset, from loaded power-up states and with RST_N held low from time zero | sequencer in Icarus |
-| flow_setup | ≥ 0 ns | 8.04 ns | ss Liberty at 1.60 V, GAIN to READY | sequencer layout from the stock OpenROAD flow |
-| flow_hold | ≥ 0 ns | 0.105 ns | ff Liberty at 1.95 V | sequencer layout from the stock OpenROAD flow |
+| flow_setup | ≥ 0 ns | 8.05 ns | ss Liberty at 1.60 V, GAIN to READY | sequencer layout from the stock OpenROAD flow |
+| flow_hold | ≥ 0 ns | 0.106 ns | ff Liberty at 1.95 V | sequencer layout from the stock OpenROAD flow |
 | flow_violations | 0 | 0 | router, antenna check, KLayout DRC | sequencer layout from the stock OpenROAD flow |
 
 Every row of the specification is met. The hard macro presla_top is judged on its own in `signoff run signoff/presla_top.toml` (the same CI run, build/signoff/presla_top), with the whole cell extracted and the sequencer acting as its routed kit cells in transistors, CLK, EN and RST_N driven through kit buffers from a bench supply:
@@ -80,14 +80,14 @@ Every row of the specification is met. The hard macro presla_top is judged on it
 | Figure | Limit | tt | slow | fast | Source |
 |---|---|---|---|---|---|
 | function, gain after wake-up | 1.88 to 2.12 V/V | 1.995 | 1.991 | 1.989 | extracted hard macro, bench top |
-| wake-up, EN to the output within 0.1 % of span | | 1.376 µs | 1.384 µs | 1.369 µs | extracted hard macro, bench top |
+| wake-up, EN to the output within 0.1 % of span | | 1.376 µs | 1.385 µs | 1.369 µs | extracted hard macro, bench top |
 | READY after EN | | 2.112 µs | 2.113 µs | 2.111 µs | extracted hard macro, bench top |
-| supply current awake, clock running | | 206.7 µA | 158.5 µA | 264.8 µA | extracted hard macro, bench top |
-| powerdown, EN low, clock running | ≤ 1 µA | 0.167 µA | 0.151 µA | 0.305 µA | extracted hard macro, bench powerdown |
+| supply current awake, clock running | | 206.7 µA | 158.7 µA | 264.7 µA | extracted hard macro, bench top |
+| powerdown, EN low, clock running | ≤ 1 µA | 0.167 µA | 0.151 µA | 0.303 µA | extracted hard macro, bench powerdown |
 | change of setting, GAIN edge to the output within 0.1 % of span | ≤ 10 µs | 1.640 µs | 1.647 µs | 1.635 µs | extracted hard macro, bench switch |
-| READY low after the GAIN pin crosses mid-supply, rising and falling edge | | 0.83, 0.77 ns | 1.15, 1.25 ns | 0.04, 0.43 ns | extracted hard macro, bench switch |
+| READY low after the GAIN pin crosses mid-supply, rising and falling edge | | 0.85, 0.69 ns | 1.20, 1.24 ns | 0.04, 0.41 ns | extracted hard macro, bench switch |
 
-The supply current of presla_top includes the sequencer's, with its clock tree and port buffers running at 10 MHz: 6.1 µA more than the analog macro's 200.6 µA at tt, where the specification sets the supply row.
+The supply current of presla_top includes the sequencer's, with its clock tree and port buffers running at 10 MHz: 6.2 µA more than the analog macro's 200.6 µA at tt, where the specification sets the supply row.
 
 The project adds rows of its own to the same run, which gate CI like the specification's:
 
@@ -112,7 +112,7 @@ The high-gain setting, GAIN high, has rows of its own in the same run, which gat
 | cmrr_hi | ≥ 74 dB at 1 kHz | 79.7 dB | fast, vcm 0.4 V, sample 26 of 30 | 79.7 to 123.5 | extracted macro |
 | switch_us | ≤ 10 µs | 1.647 µs | slow | 1.635 to 1.647 | extracted hard macro presla_top, routed sequencer in transistors |
 | model_gain_hi | ≤ 1 % | 0.115 % | fast | 0.0023 to 0.115 | model against the extracted blocks |
-| powerdown_gain | ≤ 1 µA, GAIN at the supply and at half of it | 0.305 µA | fast, GAIN at the supply | 0.151 to 0.305 | extracted hard macro presla_top, clock running |
+| powerdown_gain | ≤ 1 µA, GAIN at the supply and at half of it | 0.306 µA | fast, GAIN at half the supply | 0.151 to 0.306 | extracted hard macro presla_top, clock running |
 | switch_flatness | gate's conductance within ±15 % over the sources' range | +19.0 %, not met | slow | −13.6 to +19.0 % | model bench, the gate alone on the extracted stage |
 
 switch_flatness is the one row of the run that is not met; it stands in signoff/pending with its three attempts. At slow the gate's nfet is below its threshold over the whole range of the sources, so the pfets alone conduct and their conductance follows the source level. Its effect on the common-mode rejection is what cmrr_hi judges. Under mismatch the high gain spreads about 1.7 times as far as the normal one: over the 30 samples of the CMRR runs it spans 3.885 to 4.120 V/V (standard deviation 1.2 to 1.5 % of the mean at each corner) against 1.962 to 2.035 V/V at the normal setting, every sample inside the gain_hi limits; no row judges the gain under mismatch. The wiring of the R_P path, about 8.7 ohm by Magic's resistance extraction, lowers the high gain by about 0.3 %, which the capacitance-only extraction does not carry.

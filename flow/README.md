@@ -26,15 +26,15 @@ After the flow, one openroad session for each corner reads 6_final.odb and the c
 
 ## Results
 
-From the bench flow, `signoff sim signoff/presla.toml flow --corner tt`, on the sequencer with its GAIN input at 39a25eb (2026-12-26), with the ports fixed by flow/pins.tcl; the clk net loaded the clock gate's CLK alone at both corners. The script takes about a minute of wall time on this machine.
+From the bench flow in the sign-off run of `.ci/run` on a clean clone at 4468e6b (2026-12-26), with the ports fixed by flow/pins.tcl; the clk net loaded the clock gate's CLK alone at both corners. The script takes about a minute of wall time on this machine.
 
 | Figure | Slow | Fast | Worst |
 |---|---|---|---|
-| setup slack (ns) | 8.042 | 9.339 | 8.042 |
-| hold slack (ns) | 0.574 | 0.105 | 0.105 |
-| setup slack of paths clocked at both ends (ns) | 67.57 | 68.88 | |
+| setup slack (ns) | 8.049 | 9.336 | 8.049 |
+| hold slack (ns) | 0.576 | 0.106 | 0.106 |
+| setup slack of paths clocked at both ends (ns) | 67.59 | 68.89 | |
 
-The worst setup slack is that of the bound on gain to ready: the path, a port buffer, an xnor2, an and2 and the output buffer, takes 1.15 ns of its 10 ns at the slow corner and 0.37 ns at the fast. The bound on en and rst_n leaves 8.34 ns (to SET_B of the clamp register) and that on gain to gain_first 8.62 ns, both at the slow corner. The worst hold is from sync_first to bias_en. The router, the antenna check and the KLayout deck report 0 violations. The layout has 58 cells (the 47 of synthesis, seven port buffers, three clock buffers and a dummy clock load, without tap and fill cells) on a core of 2387 um².
+The worst setup slack is that of the bound on gain to ready: the path, a port buffer, an xnor2, an and2 and the output buffer, takes 1.14 ns of its 10 ns at the slow corner and 0.38 ns at the fast. The bound on en and rst_n leaves 8.38 ns (to SET_B of the clamp register) and that on gain to gain_first 8.63 ns (an OpenSTA session on the same database), both at the slow corner. The worst hold is from gain_first to gain_synced. The router, the antenna check and the KLayout deck report 0 violations. The layout has 58 cells (the 47 of synthesis, seven port buffers, three clock buffers and a dummy clock load, without tap and fill cells) on a core of 2387 um².
 
 ## Not done
 

@@ -17,21 +17,21 @@ views/liberty.tcl reads the routed sequencer as flow/timing.tcl does: the flow's
 | Pin | Arc in the view | Slow | Typical | Fast |
 |---|---|---|---|---|
 | CLK | clock pin; insertion delay to the registers (clock tree path) | 0.762 to 0.772 ns | 0.409 to 0.414 ns | 0.271 to 0.274 ns |
-| READY | from the rising edge of CLK, at 0.5 fF, rise and fall | 2.522, 2.600 ns | 1.314, 1.320 ns | 0.856, 0.854 ns |
-| READY | from GAIN, combinational and non-unate, at 0.5 fF, rise and fall | 0.997, 1.085 ns | 0.531, 0.548 ns | 0.348, 0.354 ns |
-| EN | setup to the rising edge of CLK, rise and fall | 0.386, 0.496 ns | 0.192, 0.230 ns | 0.117, 0.143 ns |
-| RST_N | setup to the rising edge of CLK, rise only | −0.034 ns | 0.037 ns | 0.038 ns |
-| GAIN | setup to the rising edge of CLK, rise and fall | −0.390, −0.218 ns | −0.218, −0.164 ns | −0.149, −0.112 ns |
+| READY | from the rising edge of CLK, at 0.5 fF, rise and fall | 2.490, 2.577 ns | 1.294, 1.311 ns | 0.842, 0.847 ns |
+| READY | from GAIN, combinational and non-unate, at 0.5 fF, rise and fall | 1.018, 1.079 ns | 0.543, 0.542 ns | 0.357, 0.351 ns |
+| EN | setup to the rising edge of CLK, rise and fall | 0.386, 0.497 ns | 0.192, 0.231 ns | 0.118, 0.143 ns |
+| RST_N | setup to the rising edge of CLK, rise only | −0.060 ns | 0.026 ns | 0.025 ns |
+| GAIN | setup to the rising edge of CLK, rise and fall | −0.389, −0.217 ns | −0.217, −0.163 ns | −0.148, −0.111 ns |
 
-The figures come from `make top-views` on the sequencer with its GAIN input as the flow routes it at commit 39a25eb, extracted by OpenRCX; build/top/views/presla_top_CORNER_check.log lists each view's pins and arcs and times one instance of it.
+The figures come from `make top-views` on the sequencer as the flow routes it at commit 4468e6b, extracted by OpenRCX; build/top/views/presla_top_CORNER_check.log lists each view's pins and arcs and times one instance of it.
 
 EN's check is the setup of the clock gate's GATE, the largest of its ends; RST_N's is the recovery of the clamp register's SET_B as the clear is released; GAIN's is the setup of gain_first, the first stage of its synchroniser, and is negative because the clock tree inside the block is longer than GAIN's port buffer. write_timing_model writes all three as setup checks. None has a hold or removal check, because the block's constraints set no hold check from them: the synchronisers take a late EN or GAIN, and at the first edge after a clear only their first stages can have D unlike their reset value. A falling RST_N clears the block without a clock, so it has no check.
 
 READY is the ready register AND (gain equal to gain_sel), so the view has a combinational arc from GAIN to READY in both senses, and READY's arc from CLK is now the longer path through gain_sel and the two gates. The block's constraints bound EN, RST_N and GAIN by 40 ns from their input delay instead of by the period, and GAIN to READY by 70 ns from GAIN's input delay to READY's output delay (set_max_delay -ignore_clock_latency). write_timing_model keeps only the clock checks at their ends and the arcs' delays, so those bounds are not in the views: a chip that drives EN, RST_N or GAIN from another clock, or from none, sets its own bound or false path on them. The views carry no derate, since write_timing_model sets the block's 5 % aside; the chip applies its own.
 
-The macro's GAIN reaches the block's gain port through presla_top's kit and2_1 with EN and its pull-down, which we draw beside the routed block, not in it. The views time GAIN as the block's port and leave the gate out. We state its share instead of folding an estimate into the tables: the and2_1 from A to X takes 0.225 and 0.286 ns at the slow corner, 0.127 and 0.155 ns at typical and 0.082 and 0.109 ns at fast (rise and fall, from OpenSTA on the kit's Liberty with the gate alone, 2.6 fF of load and 0.1 ns at its input), which adds to GAIN's setup and to its arc to READY; its A pin, 1.42 to 1.59 fF over the corners, loads the chip's driver less than the 2.6 fF of the block's port that the views give GAIN.
+The macro's GAIN reaches the block's gain port through presla_top's kit and2_1 with EN and its pull-down, which we draw beside the routed block, not in it. The views time GAIN as the block's port and leave the gate out. We state its share instead of folding an estimate into the tables: the and2_1 from A to X takes 0.225 and 0.286 ns at the slow corner, 0.127 and 0.155 ns at typical and 0.082 and 0.109 ns at fast (rise and fall, from OpenSTA on the kit's Liberty with the gate alone, 2.6 fF of load and 0.1 ns at its input), which adds to GAIN's setup and to its arc to READY; its A pin, 1.42 to 1.59 fF over the corners, loads the chip's driver less than the 2.5 fF of the block's port that the views give GAIN.
 
-The arcs from CLK include the clock tree inside the block. With an ideal clock, OpenSTA takes the insertion delay off the pin's arrival, so one instance times READY at 1.836 ns after CLK at the slow corner with no load, and at 1.092 ns after GAIN. OpenSTA's report_lib_cell crashes (signal 11) on the clock tree path arcs, which have no related pin, so views/liberty_check.tcl lists the pins and arcs itself.
+The arcs from CLK include the clock tree inside the block. With an ideal clock, OpenSTA takes the insertion delay off the pin's arrival, so one instance times READY at 1.815 ns after CLK at the slow corner with no load, and at 1.090 ns after GAIN. OpenSTA's report_lib_cell crashes (signal 11) on the clock tree path arcs, which have no related pin, so views/liberty_check.tcl lists the pins and arcs itself.
 
 ## Verilog views
 
@@ -59,6 +59,6 @@ The same bench drives GAIN through the macro's gate with EN: the model has the g
 | GAIN pulses between two edges and across one | READY falls and comes back with the setting unchanged; across an edge the count restarts once |
 | GAIN open while ready and at wake-up, RST_N low with GAIN high, EN falling during a change | an open pin reads 0; the clear drops gain_sel with the clamp |
 
-Throughout every case, READY high with gain unlike gain_sel for longer than 2 ns is a failure, and so is gain_sel changing with the clamp open, a clocked change without the clamp closed from an earlier edge to a later one, or gain_sel above 0 while EN is low. One hazard lies outside what the bench can see. When EN falls with GAIN high, gain falls first through the gate and the clear of gain_sel makes the two equal again, so READY stays low only if the ready register clears no later than gain_sel. In the routed block it clears 0.20 ns earlier at the slow corner and 0.07 ns earlier at the fast (late arrivals from a falling en through the clear to each register's Q, in an OpenSTA session on the routed block at 39a25eb with the clear arcs enabled); the bench's models clear both at once.
+Throughout every case, READY high with gain unlike gain_sel for longer than 2 ns is a failure, and so is gain_sel changing with the clamp open, a clocked change without the clamp closed from an earlier edge to a later one, or gain_sel above 0 while EN is low. One hazard lies outside what the bench can see. When EN falls with GAIN high, gain falls first through the gate and the clear of gain_sel makes the two equal again, so READY stays low only if the ready register clears no later than gain_sel. In the routed block it clears 0.20 ns earlier at the slow corner and 0.07 ns earlier at the fast (late arrivals from a falling en through the clear to each register's Q, in an OpenSTA session on the routed block at 4468e6b with the clear arcs enabled); the bench's models clear both at once.
 
-We take 2 ns as the gate delay: the routed path from the gain port to READY takes 1.15 ns at the slow corner, and presla_top's and2 adds about 0.3 ns. The kit's cell models in these runs have no gate delay, so READY falls in the same time step of each GAIN edge, which the bench prints: 22 edges taken while ready, in each of the three runs of `signoff sim signoff/presla.toml sequencer --corner tt` at 39a25eb, with 0 failed checks. In a copy with the planted fault ready_without_gain applied, READY as the ready register alone, the same command counted 77 failed checks in each run.
+We take 2 ns as the gate delay: the routed path from the gain port to READY takes 1.14 ns at the slow corner, and presla_top's and2 adds about 0.3 ns. The kit's cell models in these runs have no gate delay, so READY falls in the same time step of each GAIN edge, which the bench prints: 22 edges taken while ready, in each of the main bench's three runs of `signoff sim signoff/presla.toml sequencer --corner tt` at 4468e6b, with 0 failed checks. In a copy with the planted fault ready_without_gain applied, READY as the ready register alone, the same command counted 77 failed checks in each of those runs and none in the power-up bench's, which holds GAIN at 0.
