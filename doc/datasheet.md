@@ -24,7 +24,7 @@ The sequencer runs from VDD and has no power-on clear, so its registers come up 
 
 While EN is low, or RST_N is asserted, the bias is off, the outputs are clamped together and READY is low. After EN rises, the sequencer synchronises it in two flip-flops and turns the bias on. It releases the clamp 12 clock cycles after the bias turns on and raises READY 8 cycles later. In the macro bench at the slow corner, with EN rising at 1 µs, the bias turned on at 1.11 µs, the clamp was released at 2.31 µs and READY rose at 3.11 µs (`signoff sim signoff/presla.toml macro --corner slow`). In presla_top, extracted with the routed sequencer in transistors, READY rose 2.11 µs after EN at every corner (bench top, same run). Its clock is gated by a kit cell while EN is low, and a low EN clears it without a clock edge.
 
-GAIN enters through a kit and2 with EN and has a pull-down of about 170 kohm that is on only while EN is high, so an open GAIN means 2.0 V/V and nothing conducts while the macro is down, whatever GAIN does; a chip that drives GAIN high while awake supplies about 3.5 µA to the pull-down. The setting is 0 while EN is low. GAIN is taken with the enable: with GAIN high at wake-up the clamp opens and READY rises one clock later than with GAIN low. A change of GAIN while awake drops READY within a gate delay, since READY is the ready register AND (GAIN equal to the setting in force); the sequencer synchronises the change, closes the clamp, switches the setting behind it, and opens the clamp and raises READY after 12 and 20 clock cycles as at wake-up. A GAIN edge during the wake-up count restarts it. On presla_top extracted with the routed sequencer in transistors, READY fell 0.04 to 1.25 ns after the GAIN pin crossed mid-supply, and the output was within 0.1 % of span 1.63 to 1.65 µs after each GAIN edge at every corner (bench switch of the CI run named under Performance).
+GAIN enters through a kit and2 with EN and has a pull-down of about 170 kohm that is on only while EN is high, so an open GAIN means 2.0 V/V and nothing conducts while the macro is down, whatever GAIN does; a chip that drives GAIN high while awake supplies about 3.5 µA to the pull-down. The setting is 0 while EN is low. GAIN is taken with the enable: with GAIN high at wake-up the clamp opens and READY rises one clock later than with GAIN low. A change of GAIN while awake drops READY within a gate delay, since READY is the ready register AND (GAIN equal to the setting in force); the sequencer synchronises the change, closes the clamp, switches the setting behind it, and opens the clamp and raises READY after 12 and 20 clock cycles as at wake-up. A GAIN edge during the wake-up count restarts it. On presla_top extracted with the routed sequencer in transistors, READY fell 0.04 to 1.24 ns after the GAIN pin crossed mid-supply, and the output was within 0.1 % of span 1.63 to 1.65 µs after each GAIN edge at every corner (bench switch of the CI run named under Performance).
 
 Inside presla_top, the analog blocks form the drawn analog macro presla, whose controls BIAS_EN_D, CLAMP_D and GAIN_SEL_D the routed sequencer drives over three wires between the blocks. The analog macro's own pins are these.
 
