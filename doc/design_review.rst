@@ -757,3 +757,6 @@ Later findings
    * - R1
      - The RTL ignored a clear held low from time zero, leaving the clamp and READY unknown after release.
      - tb/presla_seq_power_up_tb.sv, in the sequencer row; clear_n is now an always_comb (note "The sequencer's RTL missed a clear held from time zero").
+   * - R2
+     - The Liberty views gave the pins the routed block's ports alone; EN's load, mostly the GAIN pull-down's gate, is 35 times that.
+     - views/liberty.tcl adds presla_top's own extracted loads; tests/test_views.py compares each pin with the block's port.

@@ -7,9 +7,13 @@ ROOT = Path(__file__).resolve().parents[1]
 TOP = ROOT / "build" / "top"
 LEF = TOP / "presla_top.lef"
 LIBERTY = {corner: TOP / f"presla_top_{corner}.lib" for corner in ("slow", "typical", "fast")}
+BLOCK_MODEL = {corner: TOP / "views" / f"presla_seq_{corner}.lib" for corner in LIBERTY}
 STUB = TOP / "presla_top_stub.v"
 MODEL = TOP / "presla_top_model.sv"
 SCHEMATIC = ROOT / "cells" / "presla_top.spice"
+
+# The macro's signal pins and the routed block's ports that they reach
+BLOCK_PORTS = {"EN": "en", "CLK": "clk", "RST_N": "rst_n", "READY": "ready", "GAIN": "gain"}
 
 # The pins of PRESLA architecture, Ports, with the supplies as power and ground.
 PORTS = {
@@ -118,6 +122,14 @@ def liberty_arcs(text):
     return arcs
 
 
+def liberty_capacitances(text, names):
+    cell, _ = liberty_cell(text)
+    found = {name: attributes.get("capacitance") for _, name, attributes, _ in liberty_groups(cell, {"pin"})}
+    for name in names:
+        assert found.get(name) is not None, f"the Liberty view gives {name} no capacitance"
+    return {name: float(found[name]) for name in names}
+
+
 # VERILOG
 def verilog_ports(text):
     text = re.sub(r"//[^\n]*|/\*.*?\*/", "", text, flags=re.S)
@@ -165,6 +177,15 @@ def test_liberty_gain_arcs(corner):
     assert [arc for arc in arcs if "GAIN" in arc[:2] and arc[2].startswith("hold")] == []
 
 
+# Each signal pin carries presla_top's own load on top of the routed block's port.
+@pytest.mark.parametrize("corner", LIBERTY)
+def test_liberty_pin_loads_exceed_the_block_ports(corner):
+    macro = liberty_capacitances(read(LIBERTY[corner]), BLOCK_PORTS)
+    block = liberty_capacitances(read(BLOCK_MODEL[corner]), BLOCK_PORTS.values())
+    for pin, port in BLOCK_PORTS.items():
+        assert macro[pin] > block[port], f"{pin} carries {macro[pin]} pF, no more than the block's {port}"
+
+
 @pytest.mark.parametrize("corner", LIBERTY)
 def test_liberty_area_is_the_lef_size(corner):
     width, height = lef_size(read(LEF))
@@ -208,6 +229,16 @@ def test_liberty_reader_needs_the_related_supplies():
     text = 'library (x) {\n  cell ("presla_top") {\n    pin ("EN") {\n      direction : input;\n    }\n  }\n}\n'
     with pytest.raises(AssertionError, match="related power"):
         liberty_pins(text)
+
+
+def test_liberty_capacitance_reader_needs_each_pin():
+    text = (
+        'library (x) {\n  cell ("presla_top") {\n    pin ("EN") {\n      direction : input;\n'
+        '      capacitance : 0.0834;\n    }\n    pin ("CLK") {\n      direction : input;\n    }\n  }\n}\n'
+    )
+    assert liberty_capacitances(text, ["EN"]) == {"EN": 0.0834}
+    with pytest.raises(AssertionError, match="CLK no capacitance"):
+        liberty_capacitances(text, ["EN", "CLK"])
 
 
 def test_liberty_arc_reader_names_each_timing_group():

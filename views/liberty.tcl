@@ -34,6 +34,19 @@ lassign [dict get $corners $corner] kit_liberty rules
 set kit_liberty $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/$kit_liberty
 set rules $::env(PDK_ROOT)/sky130A/libs.tech/openlane/rules.openrcx.sky130A.$rules.calibre
 
+# PRESLA_TOP'S OWN PIN LOADS
+# In pF, added to the block's port capacitance, which write_timing_model gives for the routed
+# block alone: on EN the GAIN pull-down's gate and the and2's B pin, and on every pin its wire from
+# the edge. GAIN reaches the block only through the and2, so its capacitance is presla_top's load
+# alone: the and2's A pin, the pull-down's drain and the pin wire. views/README.md gives the
+# extraction they come from.
+set own_loads {
+    slow    {EN 0.0810 CLK 0.0034 RST_N 0.0024 READY 0.0025}
+    typical {EN 0.0818 CLK 0.0033 RST_N 0.0025 READY 0.0025}
+    fast    {EN 0.0823 CLK 0.0034 RST_N 0.0025 READY 0.0025}
+}
+set gain_loads {slow 0.0095 typical 0.0094 fast 0.0093}
+
 # MACRO SIZE
 if {![regexp {\n\s*MACRO presla_top\s.*?\n\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;} [read_text $::env(PRESLA_LEF)] -> width height]} {
     fail "$::env(PRESLA_LEF) gives no SIZE of the macro presla_top"
@@ -113,8 +126,18 @@ foreach {pin direction} {INP input INN input OUTP output OUTN output} {
 foreach {block pin} {en EN clk CLK rst_n RST_N ready READY gain GAIN} {
     set lines {}
     set direction ""
+    set loaded 0
     foreach line [dict get $blocks $block] {
         regexp {^\s*direction : (\w+);} $line -> direction
+        if {[regexp {^(      capacitance : )([0-9.]+);$} $line -> prefix port_load]} {
+            if {$pin eq "GAIN"} {
+                set load [dict get $gain_loads $corner]
+            } else {
+                set load [expr {$port_load + [dict get $own_loads $corner $pin]}]
+            }
+            set line [format "%s%.4f;" $prefix $load]
+            incr loaded
+        }
         foreach {old new} $renamed {
             set line [string map [list "related_pin : \"$old\"" "related_pin : \"$new\""] $line]
         }
@@ -122,6 +145,9 @@ foreach {block pin} {en EN clk CLK rst_n RST_N ready READY gain GAIN} {
     }
     if {$direction eq ""} {
         fail "the model gives $block no direction"
+    }
+    if {$loaded != 1} {
+        fail "the model gives $block $loaded capacitances, not one"
     }
     lappend cell [signal_pin $pin $direction $lines]
 }

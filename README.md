@@ -28,7 +28,7 @@ The chip holds RST_N low until VDD is within range (1.71 to 1.89 V): the sequenc
 |---|---|---|
 | Layout | build/layout/presla_top.gds | layout/presla_top.tcl in Magic, from the analog macro's GDS and the flow's final GDS of the sequencer |
 | Abstract | build/top/presla_top.lef | Magic, in the same run: pins on their own metal, the rest under OBS |
-| Timing | build/top/presla_top_slow.lib, _typical.lib, _fast.lib | OpenSTA's write_timing_model on the routed sequencer (views/liberty.tcl), read back by OpenSTA |
+| Timing | build/top/presla_top_slow.lib, _typical.lib, _fast.lib | OpenSTA's write_timing_model on the routed sequencer, with presla_top's own load added to each pin (views/liberty.tcl), read back by OpenSTA |
 | Synthesis | build/top/presla_top_stub.v | a black box with the pins (views/presla_top_stub.v) |
 | Simulation | build/top/presla_top_model.sv | the sequencer's RTL inside, OUTP and OUTN undriven (views/presla_top_model.sv) |
 | Schematic | cells/presla_top.spice | the analog macro and the routed sequencer, whose netlist make writes as SPICE from the flow's final Verilog (synth/presla_seq_routed.ys) |
@@ -153,7 +153,7 @@ The kit's res_high_po model has no voltage coefficient in ngspice, so the INL ab
 | Edge-stress bench | benches/stress.tcl, presla/stress.py | finger-level copies of the drawn pair, tails, cascodes and tail reference, each finger with the sa and sb of its place in the drawing, which Magic's extraction does not carry; rows stress_offset, stress_ratio and stress_sensitivity at every corner |
 | Long bridge sweep | presla/sweep.py, doc/sweep.md | the model at each corner's fitted parameters through a bridge ramp of 1001 levels and a 4 s seeded noise record, at both gain settings |
 | Sequencer layout | flow/presla_seq.tcl, flow/config.mk, flow/presla_seq.sdc, flow/README.md | the stock OpenROAD flow for sky130hd with slow and fast corners and a 5 % derate, then timing, routing and DRC counts of the final layout |
-| Views of the hard macro | views/liberty.tcl, views/liberty_check.tcl, views/presla_top_stub.v, views/presla_top_model.sv, tests/test_views.py | Liberty views of presla_top at slow, typical and fast from OpenSTA's model of the routed sequencer, read back by OpenSTA; a black box for synthesis and a simulation model with the sequencer's RTL; a test that they, the LEF and the schematic carry the same pins (views/README.md) |
+| Views of the hard macro | views/liberty.tcl, views/liberty_check.tcl, views/presla_top_stub.v, views/presla_top_model.sv, tests/test_views.py | Liberty views of presla_top at slow, typical and fast from OpenSTA's model of the routed sequencer with presla_top's own pin loads, read back by OpenSTA; a black box for synthesis and a simulation model with the sequencer's RTL; a test that they, the LEF and the schematic carry the same pins (views/README.md) |
 | Datasheet | doc/datasheet.md, doc/plots.py | pinout, operating conditions, every row with its worst figure and its source, and the main curves drawn from the sign-off run's own output |
 
 The planted faults of signoff/presla.toml are patches in tests/faults: the clamp's nfet gate on the inverter's output in its schematic and its drawing alike, so that LVS matches (caught by function_typical), the pair drawn in the supply well so its bodies sit at VDD (caught by model_gain), the counter without its asynchronous clear (caught by sequencer), one tail owning the outer finger at both ends of its row, as the first drawing did (caught by stress_offset), READY without its GAIN term, so that it stays high for two clock edges after a change of setting (caught by sequencer), and the high-gain gate's nfet gated from the INP bus in the drawing (caught by model_gain_hi). signoff/presla_input.toml plants one R_D unit without its via, which LVS catches.

@@ -14,7 +14,7 @@ presla_top is 510.0 by 268.0 um (136,680 um²). Each pin's side, layer and place
 | INN | input | bottom, met3 | x 489.6 to 491.6 | bridge output |
 | OUTN | output | bottom, met4 | x 351.99 to 353.51 | to the ADC, 2 pF |
 | OUTP | output | bottom, met4 | x 394.49 to 396.01 | to the ADC, 2 pF; OUTP − OUTN = 2.0 (INP − INN) |
-| EN | input | left, met3 | y 142.54 to 142.94 | chip enable, asynchronous, to the sequencer |
+| EN | input | left, met3 | y 142.54 to 142.94 | chip enable, asynchronous, to the sequencer; about 84 fF, mostly the GAIN pull-down's gate |
 | CLK | input | left, met3 | y 136.42 to 136.82 | 10 MHz, to the sequencer; its only load is the sequencer's clock gate |
 | RST_N | input | left, met3 | y 130.30 to 130.70 | asynchronous reset of the sequencer, active low; held low until VDD is within range |
 | READY | output | left, met3 | y 124.18 to 124.58 | high when the output is valid at the setting that GAIN asks for |

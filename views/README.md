@@ -1,6 +1,6 @@
 # Views of the hard macro
 
-A chip's flow needs more of presla_top than its GDS: the LEF that Magic writes from the drawing, Liberty timing at the digital pins, a black box for synthesis and a model for simulation. `make top-views` writes the Liberty and Verilog views to build/top/ and reads each Liberty view back with OpenSTA, and tests/test_views.py checks that the LEF, the three Liberty views, both Verilog views and the schematic cells/presla_top.spice carry the same pins, in the same directions where a view gives them, and that the Liberty views give GAIN its setup check and its arc to READY.
+A chip's flow needs more of presla_top than its GDS: the LEF that Magic writes from the drawing, Liberty timing at the digital pins, a black box for synthesis and a model for simulation. `make top-views` writes the Liberty and Verilog views to build/top/ and reads each Liberty view back with OpenSTA, and tests/test_views.py checks that the LEF, the three Liberty views, both Verilog views and the schematic cells/presla_top.spice carry the same pins, in the same directions where a view gives them, that the Liberty views give GAIN its setup check and its arc to READY, and that each of their signal pins carries more capacitance than the routed block's port.
 
 | View | File in build/top/ | Made from |
 |---|---|---|
@@ -12,7 +12,7 @@ A chip's flow needs more of presla_top than its GDS: the LEF that Magic writes f
 
 ## Liberty views
 
-views/liberty.tcl reads the routed sequencer as flow/timing.tcl does: the flow's final database, the kit's Liberty for the corner, the routed nets extracted afresh with the corner's OpenRCX rules, and flow/presla_seq.sdc with the clock tree built. OpenSTA's write_timing_model then writes the block's model, and the same script turns it into the macro's: the pins take the macro's names, bias_en, clamp and gain_sel are dropped, VDD and VSS become the primary power and ground pins, every signal pin names them as its related supplies, INP, INN, OUTP and OUTN are added without arcs, and the area is the LEF's SIZE. The kit corners' 1.60 and 1.95 V lie outside the macro's 1.71 to 1.89 V, as for the flow.
+views/liberty.tcl reads the routed sequencer as flow/timing.tcl does: the flow's final database, the kit's Liberty for the corner, the routed nets extracted afresh with the corner's OpenRCX rules, and flow/presla_seq.sdc with the clock tree built. OpenSTA's write_timing_model then writes the block's model, and the same script turns it into the macro's: the pins take the macro's names, bias_en, clamp and gain_sel are dropped, VDD and VSS become the primary power and ground pins, every signal pin names them as its related supplies, INP, INN, OUTP and OUTN are added without arcs, each signal pin's capacitance takes presla_top's own load (below), and the area is the LEF's SIZE. The kit corners' 1.60 and 1.95 V lie outside the macro's 1.71 to 1.89 V, as for the flow.
 
 | Pin | Arc in the view | Slow | Typical | Fast |
 |---|---|---|---|---|
@@ -29,9 +29,23 @@ EN's check is the setup of the clock gate's GATE, the largest of its ends; RST_N
 
 READY is the ready register AND (gain equal to gain_sel), so the view has a combinational arc from GAIN to READY in both senses, and READY's arc from CLK is now the longer path through gain_sel and the two gates. The block's constraints bound EN, RST_N and GAIN by 40 ns from their input delay instead of by the period, and GAIN to READY by 70 ns from GAIN's input delay to READY's output delay (set_max_delay -ignore_clock_latency). write_timing_model keeps only the clock checks at their ends and the arcs' delays, so those bounds are not in the views: a chip that drives EN, RST_N or GAIN from another clock, or from none, sets its own bound or false path on them. The views carry no derate, since write_timing_model sets the block's 5 % aside; the chip applies its own.
 
-The macro's GAIN reaches the block's gain port through presla_top's kit and2_1 with EN and its pull-down, which we draw beside the routed block, not in it. The views time GAIN as the block's port and leave the gate out. We state its share instead of folding an estimate into the tables: the and2_1 from A to X takes 0.225 and 0.286 ns at the slow corner, 0.127 and 0.155 ns at typical and 0.082 and 0.109 ns at fast (rise and fall, from OpenSTA on the kit's Liberty with the gate alone, 2.6 fF of load and 0.1 ns at its input), which adds to GAIN's setup and to its arc to READY; its A pin, 1.42 to 1.59 fF over the corners, loads the chip's driver less than the 2.5 fF of the block's port that the views give GAIN.
+The macro's GAIN reaches the block's gain port through presla_top's kit and2_1 with EN and its pull-down, which we draw beside the routed block, not in it. The views time GAIN as the block's port and leave the gate out. We state its share instead of folding an estimate into the tables: the and2_1 from A to X takes 0.288 and 0.334 ns at the slow corner, 0.166 and 0.181 ns at typical and 0.110 and 0.127 ns at fast (rise and fall, from OpenSTA on the kit's Liberty with the gate alone, 0.1 ns at its input and 8.1 fF of load: the block's gain port and 5.6 fF of wire, Magic's extraction of that net in presla_top less the block's share), which adds to GAIN's setup and to its arc to READY. The chip's driver sees GAIN's capacitance in the views, 9.3 to 9.5 fF, of which the and2's A pin is 1.42 to 1.59 fF over the corners.
 
-The arcs from CLK include the clock tree inside the block. With an ideal clock, OpenSTA takes the insertion delay off the pin's arrival, so one instance times READY at 1.815 ns after CLK at the slow corner with no load, and at 1.090 ns after GAIN. OpenSTA's report_lib_cell crashes (signal 11) on the clock tree path arcs, which have no related pin, so views/liberty_check.tcl lists the pins and arcs itself.
+The arcs from CLK include the clock tree inside the block. With an ideal clock, OpenSTA takes the insertion delay off the pin's arrival, so one instance times READY at 1.831 ns after CLK at the slow corner with no load beyond READY's own, and at 1.105 ns after GAIN. OpenSTA's report_lib_cell crashes (signal 11) on the clock tree path arcs, which have no related pin, so views/liberty_check.tcl lists the pins and arcs itself.
+
+Each signal pin's capacitance is the routed block's port, as write_timing_model gives it, plus presla_top's own load on the pin, which views/liberty.tcl adds at each corner. GAIN reaches the block only through the and2, so its capacitance is presla_top's load alone.
+
+| Pin | Block's port | presla_top's own load | In the views, slow, typical, fast |
+|---|---|---|---|
+| EN | 2.4 to 2.5 fF | the GAIN pull-down's gate (0.5 by 20 um), the and2's B pin and the pin wire: 81.0, 81.8, 82.3 fF | 83.4, 84.3, 84.8 fF |
+| GAIN | not on the pin | the and2's A pin, the pull-down's drain and the pin wire | 9.5, 9.4, 9.3 fF |
+| CLK | 7.3 to 7.5 fF | the pin wire: 3.4, 3.3, 3.4 fF | 10.7, 10.8, 10.8 fF |
+| RST_N | 2.4 fF | the pin wire: 2.4, 2.5, 2.5 fF | 4.8, 4.9, 4.9 fF |
+| READY | 1.5 to 1.8 fF | the pin wire: 2.5 fF | 4.3, 4.2, 4.0 fF |
+
+For the inputs, the total is the charge that a 1 ns step from 0 to the corner's supply puts into the pin, with the other inputs held (EN, CLK and GAIN low, RST_N high), on presla_top extracted in Magic as one flat cell, as `signoff sim signoff/presla_top.toml top` extracts it at 4468e6b. We ran these as scratch ngspice decks at each view's own corner (ss, 1.60 V, 100 °C, resistors and capacitors high; tt, 1.80 V, 25 °C; ff, 1.95 V, −40 °C), and presla_top's share is the total less the block's port. READY's wire is the net's capacitance in that extraction, 4.70 fF, less that of the routed block extracted alone in Magic, 2.24 fF. OpenSTA counts an output pin's capacitance in the load of the net it drives, so READY's arcs see the wire. The shares are constants in views/liberty.tcl, so a change to presla_top's drawing needs them measured again, while the block's share follows the routed block.
+
+EN's load is mostly the pull-down's gate, and it is more than a kit buf_1 may drive at the slow corner (81.5 fF in ss_100C_1v60); a buf_2 allows 199 fF there.
 
 ## Verilog views
 
