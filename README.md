@@ -186,4 +186,4 @@ make plots    # the datasheet curves in doc/ from build/signoff/presla, or from 
 | KLayout 0.30 | the layout plot (layout/plot.py, Python module), the active areas that the stress bench reads, the flow's GDS and the kit's DRC deck on the sequencer's layout |
 | GNU make | the build |
 
-.ci/run installs the Python packages and make when they are missing, and passes with an empty HOME. On a clean clone at 1a89ded it took 1734 s on this machine (8 cores), the seven sign-off runs side by side.
+.ci/run installs the Python packages and make when they are missing, and passes with an empty HOME. On a clean clone at 636334c it took 3040 s on this machine (8 cores), the seven sign-off runs side by side, over the 30 minutes that the specification aims at; the spec checks took 2343 s in signoff/presla.toml and 1632 s in signoff/presla_top.toml, against 1734 s for the whole run at 1a89ded.

@@ -57,7 +57,7 @@ The sequencer runs from the analog VDD and has no power-on clear, so its registe
 
 The states are set in three ways. The RTL's registers are variables, which the bench assigns. The kit's flops in the netlist are primitives whose state no statement can reach, so each one clocks its bit in through its own pins: its D is forced, the gated clock net is forced through a rising edge, and the forces are released; rtl.mk names the flops from the netlist (tb/register_loads.awk), and a flop that synthesis joined with an output port by the name that the netlist keeps for its register (the RTL marks the ready register keep). The latch is loaded likewise through the clock gate's GATE and CLK pins. The bench reads every loaded bit back before the clear, and a state that did not load counts as a failure.
 
-A chip holds RST_N low from power-up, so a second bench (tb/presla_seq_power_up_tb.sv) holds the clear from the first instant on the same three views: RST_N and EN are declared with the value 0, so they never fall, RST_N rises at 300 ns and EN 50 ns later, with GAIN at 0 and CLK at 10 MHz. Any unknown output after the first 5 ns is a failure, and after every rising edge the outputs must be those of the wake-up from reset: off until EN, then bias_en, the clamp's release and READY at 2, 12 and 20 edges. The RTL's clear is an always_comb, which runs once at time zero after the registers wait on it, so they see it fall from x to 0; the kit's flop models clear at any event while their reset input is active, including its first value at time zero. The sequencer row adds both benches' failures.
+A chip holds RST_N low from power-up, so a second bench (tb/presla_seq_power_up_tb.sv) holds the clear from the first instant on the same three views: RST_N and EN are declared with the value 0, so they never fall, RST_N rises at 300 ns and EN 50 ns later, with GAIN at 0 and CLK at 10 MHz. Any unknown output after the first 5 ns is a failure, and after every rising edge the outputs must be those of the wake-up from reset: off until EN, then bias_en on the second edge after EN, and the clamp's release and READY 12 and 20 edges after bias_en. The RTL's clear is an always_comb, which runs once at time zero after the registers wait on it, so they see it fall from x to 0; the kit's flop models clear at any event while their reset input is active, including its first value at time zero. The sequencer row adds both benches' failures.
 
 What this shows: from each of these states, including counts above 20 that normal operation never reaches and a setting unlike GAIN, RST_N clears every register of the RTL and of the netlist's functional models, the clear reaches every flop with its polarity (the clamp register is preset), and nothing of the old state survives its release; and a clear held from time zero leaves no output unknown. What it does not show: the supply ramp itself; the states real flops take; the least time RST_N must stay low once VDD is in range; the release of RST_N against CLK, which the Liberty views' recovery check covers; and the routed netlist, with its port buffers and clock tree, which neither bench simulates.
 
