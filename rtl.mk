@@ -28,6 +28,7 @@ SEQ_TOP_MODEL   := build/top/presla_top_model.sv
 # presla_seq_tb is the main bench; presla_seq_power_up_tb holds RST_N and EN low from time zero.
 # The sequencer bench of the sign-off sets the images and logs to its run folder.
 SEQ_TB               := presla_seq_tb
+SEQ_TB_SOURCES       := tb/$(SEQ_TB).sv tb/presla_seq_dut.svh
 SEQ_BENCH            := $(SEQ_BUILD)/$(SEQ_TB).vvp
 SEQ_BENCH_NETLIST    := $(SEQ_BUILD)/$(SEQ_TB)_netlist.vvp
 SEQ_BENCH_MODEL      := $(SEQ_BUILD)/$(SEQ_TB)_model.vvp
@@ -84,16 +85,16 @@ seq-test: $(SEQ_BENCH)
 	 cat $(SEQ_TEST_LOG); \
 	 test $$status -eq 0 && grep -qx 'failures = 0' $(SEQ_TEST_LOG)
 
-$(SEQ_BENCH): tb/$(SEQ_TB).sv $(SEQ_RTL) $(SEQ_KIT_VERILOG)
+$(SEQ_BENCH): $(SEQ_TB_SOURCES) $(SEQ_RTL) $(SEQ_KIT_VERILOG)
 	@$(call seq_need,$(IVERILOG))
 	@mkdir -p $(@D)
-	$(IVERILOG) $(SEQ_IVERILOG_FLAGS) -s $(SEQ_TB) -o $@ $(filter %.sv %.v,$^)
+	$(IVERILOG) $(SEQ_IVERILOG_FLAGS) -Itb -s $(SEQ_TB) -o $@ $(filter %.sv %.v,$^)
 
 # The same bench on the Yosys netlist, with the kit's functional cell models.
-seq-test-netlist: $(SEQ_NETLIST) $(SEQ_LOADS) tb/$(SEQ_TB).sv $(SEQ_KIT_VERILOG)
+seq-test-netlist: $(SEQ_NETLIST) $(SEQ_LOADS) $(SEQ_TB_SOURCES) $(SEQ_KIT_VERILOG)
 	@$(call seq_need,$(IVERILOG))
 	@$(call seq_need,$(VVP))
-	$(IVERILOG) $(SEQ_IVERILOG_FLAGS) -Wno-timescale -DPRESLA_SEQ_NETLIST -I$(SEQ_BUILD) -s $(SEQ_TB) \
+	$(IVERILOG) $(SEQ_IVERILOG_FLAGS) -Wno-timescale -DPRESLA_SEQ_NETLIST -Itb -I$(SEQ_BUILD) -s $(SEQ_TB) \
 	  -o $(SEQ_BENCH_NETLIST) tb/$(SEQ_TB).sv $(SEQ_NETLIST) $(SEQ_KIT_VERILOG)
 	@$(VVP) -n $(SEQ_BENCH_NETLIST) > $(SEQ_TEST_NETLIST_LOG) 2>&1; status=$$?; \
 	 cat $(SEQ_TEST_NETLIST_LOG); \
@@ -106,11 +107,11 @@ $(SEQ_LOADS): $(SEQ_NETLIST) tb/register_loads.awk
 	mv $@.part $@
 
 # The same bench on the hard macro's simulation model, which top.mk assembles.
-seq-test-model: $(SEQ_TOP_MODEL) tb/$(SEQ_TB).sv $(SEQ_KIT_VERILOG)
+seq-test-model: $(SEQ_TOP_MODEL) $(SEQ_TB_SOURCES) $(SEQ_KIT_VERILOG)
 	@$(call seq_need,$(IVERILOG))
 	@$(call seq_need,$(VVP))
 	@mkdir -p $(SEQ_BUILD)
-	$(IVERILOG) $(SEQ_IVERILOG_FLAGS) -DPRESLA_TOP_MODEL -s $(SEQ_TB) \
+	$(IVERILOG) $(SEQ_IVERILOG_FLAGS) -DPRESLA_TOP_MODEL -Itb -s $(SEQ_TB) \
 	  -o $(SEQ_BENCH_MODEL) tb/$(SEQ_TB).sv $(SEQ_TOP_MODEL) $(SEQ_KIT_VERILOG)
 	@$(VVP) -n $(SEQ_BENCH_MODEL) > $(SEQ_TEST_MODEL_LOG) 2>&1; status=$$?; \
 	 cat $(SEQ_TEST_MODEL_LOG); \

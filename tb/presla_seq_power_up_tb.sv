@@ -1,13 +1,5 @@
 `timescale 1ns / 1ps
 
-// The sequencer's outputs, in the RTL and the gate netlist alike, or inside the hard macro's
-// simulation model.
-`ifdef PRESLA_TOP_MODEL
-`define SEQUENCER dut.sequencer
-`else
-`define SEQUENCER dut
-`endif
-
 module presla_seq_power_up_tb;
 
     parameter int N_REL = 12;
@@ -37,52 +29,8 @@ module presla_seq_power_up_tb;
     int failures = 0;
     int edges_after_enable = -1;
 
-`ifdef PRESLA_TOP_MODEL
-    supply1 vdd;
-    supply0 vss;
-    wire    outp;
-    wire    outn;
-
-    presla_top dut (
-        .VDD   (vdd),
-        .VSS   (vss),
-        .INP   (vss),
-        .INN   (vss),
-        .OUTP  (outp),
-        .OUTN  (outn),
-        .EN    (en),
-        .CLK   (clk),
-        .RST_N (rst_n),
-        .READY (ready),
-        .GAIN  (gain_pin)
-    );
-
-    assign bias_en  = dut.sequencer.bias_en;
-    assign clamp    = dut.sequencer.clamp;
-    assign gain_sel = dut.sequencer.gain_sel;
-    assign gain     = dut.sequencer.gain;
-`else
-    // presla_top's gate on GAIN with EN
-    assign gain = en & gain_pin;
-
-    presla_seq
-`ifndef PRESLA_SEQ_NETLIST
-    #(
-        .N_REL (N_REL),
-        .N_RDY (N_RDY)
-    )
-`endif
-    dut (
-        .clk      (clk),
-        .rst_n    (rst_n),
-        .en       (en),
-        .gain     (gain),
-        .bias_en  (bias_en),
-        .clamp    (clamp),
-        .gain_sel (gain_sel),
-        .ready    (ready)
-    );
-`endif
+    // the sequencer, alone or inside the macro's simulation model
+`include "presla_seq_dut.svh"
 
     // CLOCK
     // Rising edges a quarter period after each 100 ns, clear of the RST_N and EN edges.
