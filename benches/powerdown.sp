@@ -30,6 +30,10 @@ CLP outp 0 2p
 CLN outn 0 2p
 CRDY ready 0 5f
 
+* KLU solver, faster than Sparse 1.3 on extracted cells. The configurations leave it out
+* of their options, because ngspice's .noise refuses it.
+.option klu
+
 .control
 tran 1n 6u
 meas tran pd_avg avg i(vdd) from=2u to=6u

@@ -20,6 +20,10 @@ CLP outp 0 2p
 CLN outn 0 2p
 
 * The core current is read as the drop across R_B over its typical value.
+* KLU solver, faster than Sparse 1.3 on extracted cells. The configurations leave it out
+* of their options, because ngspice's .noise refuses it.
+.option klu
+
 .control
 set wr_singlescale
 set wr_vecnames

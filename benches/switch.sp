@@ -31,6 +31,10 @@ CLP outp 0 2p
 CLN outn 0 2p
 CRDY ready 0 5f
 
+* KLU solver, faster than Sparse 1.3 on extracted cells. The configurations leave it out
+* of their options, because ngspice's .noise refuses it.
+.option klu
+
 .control
 set wr_singlescale
 set wr_vecnames

@@ -29,12 +29,18 @@ CLP outp 0 2p
 CLN outn 0 2p
 CRDY ready 0 5f
 
+* KLU solver, faster than Sparse 1.3 on extracted cells. The configurations leave it out
+* of their options, because ngspice's .noise refuses it.
+.option klu
+
 .control
 set wr_singlescale
 set wr_vecnames
 set numdgt=15
 save v(outp) v(outn) v(ready) v(vdd) i(vdd)
-tran 1n 10u
+* Largest step 10 ns, because the clock edges set their own short steps. A 1 ns step runs
+* 1.8 times as long on the flat extracted cell and moves the wake-up by 3 ns at tt.
+tran 10n 10u
 let vout = v(outp)-v(outn)
 let supply = -i(vdd)
 let ready = v(ready)
