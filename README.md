@@ -33,15 +33,15 @@ The chip holds RST_N low until VDD is within range (1.71 to 1.89 V): the sequenc
 | Simulation | build/top/presla_top_model.sv | the sequencer's RTL inside, OUTP and OUTN undriven (views/presla_top_model.sv) |
 | Schematic | cells/presla_top.spice | the analog macro and the routed sequencer, whose netlist make writes as SPICE from the flow's final Verilog (synth/presla_seq_routed.ys) |
 
-signoff/presla_top.toml judges the hard macro as one cell: DRC in KLayout's and Magic's rules, LVS that compares the routed sequencer's transistors with its netlist too, extraction, the LEF, and the locked function row through the bench top, which drives CLK, EN and RST_N through kit buffers from a bench supply and runs the wake-up with the whole cell extracted and the sequencer acting in transistors. The figures are from its run in CI (`.ci/run` on a clean clone at 4468e6b, 2026-12-26), where it ended in SIGNOFF PASS; the power-down rows and switch_us of signoff/presla.toml are judged on presla_top extracted as well.
+signoff/presla_top.toml judges the hard macro as one cell: DRC in KLayout's and Magic's rules, LVS that compares the routed sequencer's transistors with its netlist too, extraction, the LEF, and the locked function row through the bench top, which drives CLK, EN and RST_N through kit buffers from a bench supply and runs the wake-up with the whole cell extracted and the sequencer acting in transistors. The figures are from its run in CI (`.ci/run` on a clean clone at 378e3ee, 2026-12-26), where it ended in SIGNOFF PASS; the power-down rows and switch_us of signoff/presla.toml are judged on presla_top extracted as well.
 
 | Check or figure | Limit | tt | slow | fast |
 |---|---|---|---|---|
 | function, gain after wake-up | 1.88 to 2.12 V/V | 1.995 | 1.991 | 1.989 |
-| wake-up, EN to the output within 0.1 % of span | (≤ 10 us in the analog macro's row) | 1.376 us | 1.385 us | 1.369 us |
+| wake-up, EN to the output within 0.1 % of span | (≤ 10 us in the analog macro's row) | 1.373 us | 1.383 us | 1.365 us |
 | READY after EN | | 2.112 us | 2.113 us | 2.111 us |
-| supply current awake, clock running | (≤ 260 uA at tt in the analog macro's row) | 206.7 uA | 158.7 uA | 264.7 uA |
-| powerdown, EN low, clock running | ≤ 1 uA | 0.167 uA | 0.151 uA | 0.303 uA |
+| supply current awake, clock running | (≤ 260 uA at tt in the analog macro's row) | 206.8 uA | 158.7 uA | 264.7 uA |
+| powerdown, EN low, clock running | ≤ 1 uA | 0.167 uA | 0.151 uA | 0.304 uA |
 | change of setting, GAIN edge to the output within 0.1 % of span | ≤ 10 us (switch_us) | 1.640 us | 1.647 us | 1.635 us |
 | READY low after a GAIN edge, rising and falling | | 0.85, 0.69 ns | 1.20, 1.24 ns | 0.04, 0.41 ns |
 | DRC, KLayout and Magic rules | none | none | | |
@@ -91,7 +91,7 @@ Every figure below is from the sign-off run `signoff run signoff/presla.toml` th
 | cmrr | ≥ 74 dB | 82.6 dB | fast, vcm 0.4 V, sample 20 of 30 | 82.6 to 110.5 | the macro |
 | offset (stretch) | ≤ 3 mV | 0.833 mV | tt, sample 2 of 30 | judged at tt | the macro |
 | wakeup | ≤ 10 us | 1.38 us | slow | 1.37 to 1.38 | the macro; sequencer in cosimulation |
-| powerdown | ≤ 1 uA | 0.303 uA | fast | 0.151 to 0.303 | the hard macro presla_top; routed sequencer in transistors |
+| powerdown | ≤ 1 uA | 0.304 uA | fast | 0.151 to 0.304 | the hard macro presla_top; routed sequencer in transistors |
 | supply | ≤ 260 uA at tt | 200.6 uA | tt | | the macro; sequencer in cosimulation |
 | function_typical | 1.88 to 2.12 V/V at tt | 1.995 V/V | tt | | the macro; sequencer in cosimulation |
 | function | 1.88 to 2.12 V/V | 1.989 V/V | fast | 1.989 to 1.995 | the macro; sequencer in cosimulation |
@@ -186,4 +186,4 @@ make plots    # the datasheet curves in doc/ from build/signoff/presla, or from 
 | KLayout 0.30 | the layout plot (layout/plot.py, Python module), the active areas that the stress bench reads, the flow's GDS and the kit's DRC deck on the sequencer's layout |
 | GNU make | the build |
 
-.ci/run installs the Python packages and make when they are missing, and passes with an empty HOME. On a clean clone at 636334c it took 3040 s on this machine (8 cores), the seven sign-off runs side by side, over the 30 minutes that the specification aims at; the spec checks took 2343 s in signoff/presla.toml and 1632 s in signoff/presla_top.toml, against 1734 s for the whole run at 1a89ded.
+.ci/run installs the Python packages and make when they are missing, and passes with an empty HOME. On a clean clone at 378e3ee it took 2944 s on this machine (8 cores), the seven sign-off runs side by side, over the 30 minutes that the specification aims at; the spec checks took 2100 s in signoff/presla.toml and 857 s in signoff/presla_top.toml, against 1734 s for the whole run at 1a89ded.

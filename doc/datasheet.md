@@ -53,7 +53,7 @@ The sign-off corners are tt (1.8 V, 27 °C), slow (ss, 1.71 V, −40 °C, resist
 
 ## Performance
 
-Every row of the specification's limit table is listed below with its worst figure over the corners and where it occurs. All figures are from one sign-off run, `signoff run signoff/presla.toml` as `make test` runs it under `.ci/run` on a clean clone (4468e6b, 2026-12-26, build/signoff/presla). "Extracted macro" means that the analog macro is simulated as extracted from its layout as one flat cell (capacitance only): the four blocks, the three control buffers and the wiring. "Extracted blocks" means that the bench instantiates the bias core, the cascode bias and the input stage directly, each extracted from its own layout. Gain and INL are swept at 1.71 and 1.89 V and at vcm 0.4 and 0.6 V at every corner.
+Every row of the specification's limit table is listed below with its worst figure over the corners and where it occurs. All figures are from one sign-off run, `signoff run signoff/presla.toml` as `make test` runs it under `.ci/run` on a clean clone (378e3ee, 2026-12-26, build/signoff/presla). "Extracted macro" means that the analog macro is simulated as extracted from its layout as one flat cell (capacitance only): the four blocks, the three control buffers and the wiring. "Extracted blocks" means that the bench instantiates the bias core, the cascode bias and the input stage directly, each extracted from its own layout. Gain and INL are swept at 1.71 and 1.89 V and at vcm 0.4 and 0.6 V at every corner.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
@@ -62,7 +62,7 @@ Every row of the specification's limit table is listed below with its worst figu
 | noise | ≤ 6 µVrms, 10 Hz to 10 kHz | 2.91 µVrms | fast | extracted macro, .noise |
 | cmrr | ≥ 74 dB at 1 kHz | 82.6 dB | fast, vcm 0.4 V, sample 20 of 30 | extracted macro |
 | wakeup | ≤ 10 µs | 1.38 µs | slow | extracted macro, sequencer RTL by cosimulation |
-| powerdown | ≤ 1 µA | 0.303 µA | fast | extracted hard macro presla_top, routed sequencer in transistors, clock running |
+| powerdown | ≤ 1 µA | 0.304 µA | fast | extracted hard macro presla_top, routed sequencer in transistors, clock running |
 | supply | ≤ 260 µA at tt | 200.6 µA | tt | extracted macro, sequencer RTL by cosimulation |
 | offset (stretch) | ≤ 3 mV | 0.833 mV | tt, sample 2 of 30 | extracted macro |
 | noise_typical (stretch) | ≤ 3.5 µVrms at tt | 2.80 µVrms | tt | extracted macro, .noise |
@@ -80,10 +80,10 @@ Every row of the specification is met. The hard macro presla_top is judged on it
 | Figure | Limit | tt | slow | fast | Source |
 |---|---|---|---|---|---|
 | function, gain after wake-up | 1.88 to 2.12 V/V | 1.995 | 1.991 | 1.989 | extracted hard macro, bench top |
-| wake-up, EN to the output within 0.1 % of span | | 1.376 µs | 1.385 µs | 1.369 µs | extracted hard macro, bench top |
+| wake-up, EN to the output within 0.1 % of span | | 1.373 µs | 1.383 µs | 1.365 µs | extracted hard macro, bench top |
 | READY after EN | | 2.112 µs | 2.113 µs | 2.111 µs | extracted hard macro, bench top |
-| supply current awake, clock running | | 206.7 µA | 158.7 µA | 264.7 µA | extracted hard macro, bench top |
-| powerdown, EN low, clock running | ≤ 1 µA | 0.167 µA | 0.151 µA | 0.303 µA | extracted hard macro, bench powerdown |
+| supply current awake, clock running | | 206.8 µA | 158.7 µA | 264.7 µA | extracted hard macro, bench top |
+| powerdown, EN low, clock running | ≤ 1 µA | 0.167 µA | 0.151 µA | 0.304 µA | extracted hard macro, bench powerdown |
 | change of setting, GAIN edge to the output within 0.1 % of span | ≤ 10 µs | 1.640 µs | 1.647 µs | 1.635 µs | extracted hard macro, bench switch |
 | READY low after the GAIN pin crosses mid-supply, rising and falling edge | | 0.85, 0.69 ns | 1.20, 1.24 ns | 0.04, 0.41 ns | extracted hard macro, bench switch |
 
