@@ -19,11 +19,11 @@ XINPUT vdd 0 inp inn outp outn vbt vbc 0 presla_input
 CLP outp 0 2p
 CLN outn 0 2p
 
-* The core current is read as the drop across R_B over its typical value.
 * KLU solver, faster than Sparse 1.3 on extracted cells. The configurations leave it out
 * of their options, because ngspice's .noise refuses it.
 .option klu
 
+* The core current is read as the drop across R_B over its typical value.
 .control
 set wr_singlescale
 set wr_vecnames
